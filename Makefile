@@ -1,0 +1,27 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK ?= sky130A
+
+LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray phr_bias phr_opamp
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+OSDI := build/osdi/phr_isfet.osdi
+
+.PHONY: all netlists osdi clean
+
+all: netlists osdi
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x -o ../build/netlist -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export read_columns endpoint_inl settle_time figure
+}
+
+# numeric table, a fixed number of columns a row
+proc measure::read_columns {path count} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != $count} {
+            error "measure: $path line $number has [llength $line] fields, not $count"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string tolower $field] in {nan -nan inf -inf}} {
+                error "measure: $path line $number holds '$field', not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "measure: $path holds no rows"
+    }
+    return $rows
+}
+
+# largest distance from the endpoint line, in percent of the output span
+proc measure::endpoint_inl {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "measure: $count inputs against [llength $ys] outputs"
+    }
+    if {$count < 3} {
+        error "measure: endpoint line needs three points or more"
+    }
+    set x0 [lindex $xs 0]
+    set y0 [lindex $ys 0]
+    set x1 [lindex $xs end]
+    set y1 [lindex $ys end]
+    if {$x1 == $x0 || $y1 == $y0} {
+        error "measure: endpoints span nothing"
+    }
+    set slope [expr {($y1 - $y0) / double($x1 - $x0)}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set error [expr {abs($y - ($y0 + $slope * ($x - $x0)))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [expr {100.0 * $worst / abs($y1 - $y0)}]
+}
+
+# time from start until the signal stays within fraction of its final value
+proc measure::settle_time {times values final fraction start} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: settling needs matching time and value lists"
+    }
+    if {$fraction <= 0} {
+        error "measure: band fraction must be positive"
+    }
+    set band [expr {$fraction * abs($final)}]
+    set previous_time {}
+    foreach time $times {
+        if {$previous_time ne "" && $time < $previous_time} {
+            error "measure: time runs backwards at $time"
+        }
+        set previous_time $time
+    }
+    if {abs([lindex $values end] - $final) > $band} {
+        error "measure: the signal ends outside its band"
+    }
+
+    # last sample outside the band, then the crossing into it
+    set settled $start
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set time [lindex $times $index]
+        if {$time < $start} break
+        set value [lindex $values $index]
+        if {abs($value - $final) > $band} {
+            set next_time [lindex $times [expr {$index + 1}]]
+            set next_value [lindex $values [expr {$index + 1}]]
+            set edge [expr {$value > $final ? $final + $band : $final - $band}]
+            set settled [expr {$time + ($next_time - $time) * ($edge - $value) / double($next_value - $value)}]
+            break
+        }
+    }
+    return [expr {$settled - $start}]
+}
+
+# name = number, as signoff reads it
+proc measure::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "measure: $name is not a number"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,173 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+source [file join $here .. scripts measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc write_table {name rows} {
+    makeFile [join $rows \n] $name
+}
+
+proc run_script {script folder} {
+    exec tclsh [file join $::here .. scripts $script] $folder
+}
+
+# endpoint nonlinearity
+
+test inl-straight {a straight line has no nonlinearity} -body {
+    measure::endpoint_inl {0 1 2 3 4} {1 3 5 7 9}
+} -result 0.0
+
+test inl-bump {one point 0.5 high on a span of 24} -body {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 12} {incr k} {
+        lappend xs $k
+        lappend ys [expr {2.0 * $k + ($k == 4 ? 0.5 : 0.0)}]
+    }
+    near [measure::endpoint_inl $xs $ys] [expr {100 * 0.5 / 24}] 1e-9
+} -result 1
+
+test inl-worst-either-order {the larger of two deviations wins in both orders} -body {
+    set first [measure::endpoint_inl {0 1 2 3 4} {0 2.3 4 5.4 8}]
+    set second [measure::endpoint_inl {0 1 2 3 4} {0 1.4 4 6.3 8}]
+    list [near $first 7.5 1e-9] [near $second 7.5 1e-9]
+} -result {1 1}
+
+test inl-falling {a falling transfer gives the same figure as a rising one} -body {
+    set rising [measure::endpoint_inl {0 1 2} {0 1.2 2}]
+    set falling [measure::endpoint_inl {0 1 2} {0 -1.2 -2}]
+    list [near $rising 10.0 1e-9] [near $falling 10.0 1e-9]
+} -result {1 1}
+
+test inl-too-few {two points fail} -body {
+    measure::endpoint_inl {0 1} {0 1}
+} -returnCodes error -match glob -result {*three points*}
+
+test inl-flat {a flat output fails} -body {
+    measure::endpoint_inl {0 1 2} {1 1 1}
+} -returnCodes error -match glob -result {*span nothing*}
+
+# settling
+
+proc exponential {tau from to start stop step} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
+        lappend times $time
+        if {$time < $start} {
+            lappend values $from
+        } else {
+            lappend values [expr {$to + ($from - $to) * exp(-($time - $start) / $tau)}]
+        }
+    }
+    list $times $values
+}
+
+test settle-rising {rising exponential settles after tau ln 200} -body {
+    lassign [exponential 1e-6 0.0 1.0 2e-6 20e-6 1e-9] times values
+    near [measure::settle_time $times $values 1.0 0.005 2e-6] [expr {1e-6 * log(200)}] 2e-9
+} -result 1
+
+test settle-falling {falling edge to the same final value settles alike} -body {
+    lassign [exponential 1e-6 2.0 1.0 2e-6 20e-6 1e-9] times values
+    near [measure::settle_time $times $values 1.0 0.005 2e-6] [expr {1e-6 * log(200)}] 2e-9
+} -result 1
+
+test settle-from-start {time counts from the start mark, not from zero} -body {
+    lassign [exponential 1e-6 0.0 1.0 5e-6 30e-6 1e-9] times values
+    near [measure::settle_time $times $values 1.0 0.005 3e-6] [expr {2e-6 + 1e-6 * log(200)}] 2e-9
+} -result 1
+
+test settle-last-excursion {a late excursion below the band counts, an early one above does not} -body {
+    set times {0 1 2 3 4 5 6 7 8}
+    set late [measure::settle_time $times {0 1.2 1.0 1.0 0.9 1.0 1.0 1.0 1.0} 1.0 0.005 0]
+    set early [measure::settle_time $times {0 0.9 1.0 1.0 1.2 1.0 1.0 1.0 1.0} 1.0 0.005 0]
+    list [near $late 4.95 1e-9] [near $early 4.975 1e-9]
+} -result {1 1}
+
+test settle-never {a signal that ends outside its band fails} -body {
+    measure::settle_time {0 1 2} {0 0.5 0.9} 1.0 0.005 0
+} -returnCodes error -match glob -result {*outside its band*}
+
+test settle-backwards {time running backwards fails} -body {
+    measure::settle_time {0 2 1} {0 1 1} 1.0 0.005 0
+} -returnCodes error -match glob -result {*backwards*}
+
+# reading tables
+
+test read-missing {a missing file fails} -body {
+    measure::read_columns [file join [temporaryDirectory] nothing.txt] 2
+} -returnCodes error -match glob -result {*no file*}
+
+test read-garbled {a short line fails} -body {
+    measure::read_columns [write_table short.txt {{1 2} {3}}] 2
+} -returnCodes error -match glob -result {*1 fields*}
+
+test read-nan {a nan field fails} -body {
+    measure::read_columns [write_table nan.txt {{1 nan}}] 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-empty {an empty file fails} -body {
+    measure::read_columns [write_table empty.txt {}] 2
+} -returnCodes error -match glob -result {*no rows*}
+
+# bench scripts
+
+test linearity-bow {half a millivolt of bow on the 866 mV span} -body {
+    set printed [run_script linearity.tcl [file join $here cases linearity_bow]]
+    regexp {inl_pct = ([0-9.e+-]+)} $printed -> inl
+    regexp {span_mv = ([0-9.e+-]+)} $printed -> span
+    list [near $inl [expr {100 * 0.0005 / (3.8 * 0.228)}] 1e-5] [near $span 228 1e-6]
+} -result {1 1}
+
+test linearity-short {twelve points fail} -body {
+    run_script linearity.tcl [file join $here cases linearity_short]
+} -returnCodes error -match glob -result {*13 expected*}
+
+test wake-ready-later {ready decides when the output settles first} -body {
+    set folder [makeDirectory wake_ready]
+    lassign [exponential 2e-6 0.5 1.0 12e-6 200e-6 1e-7] times values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows "$time $value"
+    }
+    write_table wake_ready/wake.txt $rows
+    write_table wake_ready/marks.txt {{10e-6 52e-6 1.0}}
+    set printed [run_script wake.tcl $folder]
+    regexp {wake_us = ([0-9.e+-]+)} $printed -> wake
+    regexp {settle_us = ([0-9.e+-]+)} $printed -> settle
+    list [near $wake 42 1e-6] [near $settle [expr {2 + 2 * log(100)}] 0.01]
+} -result {1 1}
+
+test wake-settle-later {slow settling decides when it ends after ready} -body {
+    set folder [makeDirectory wake_slow]
+    lassign [exponential 10e-6 1.5 1.0 12e-6 300e-6 1e-7] times values
+    set rows {}
+    foreach time $times value $values {
+        lappend rows "$time $value"
+    }
+    write_table wake_slow/wake.txt $rows
+    write_table wake_slow/marks.txt {{10e-6 52e-6 1.0}}
+    set printed [run_script wake.tcl $folder]
+    regexp {wake_us = ([0-9.e+-]+)} $printed -> wake
+    near $wake [expr {2 + 10 * log(100)}] 0.01
+} -result 1
+
+test wake-no-marks {a run without its marks fails} -body {
+    set folder [makeDirectory wake_bare]
+    write_table wake_bare/wake.txt {{0 1} {1 1}}
+    run_script wake.tcl $folder
+} -returnCodes error -match glob -result {*no file*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]

@@ -1,0 +1,351 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=G}
+C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+W=100
+L=0.2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
+C {lab_pin.sym} 20 0 2 0 {name=l2 lab=OUT}
+C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=OUT}
+C {lab_pin.sym} 20 30 2 0 {name=l4 lab=D1}
+T {area for flicker noise} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 0 0 0 {name=l5 lab=LS}
+C {lab_pin.sym} 340 0 2 0 {name=l6 lab=OUT}
+C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
+C {lab_pin.sym} 340 30 2 0 {name=l8 lab=X}
+T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 0 0 0 {name=l9 lab=X}
+C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
+C {lab_pin.sym} 660 30 2 0 {name=l12 lab=VSS}
+T {shunt, low output impedance} 580 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 0 0 0 {name=l13 lab=OUT}
+C {lab_pin.sym} 980 0 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 980 30 2 0 {name=l16 lab=LS}
+T {level shift for cascode} 900 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5
+W=8
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=IB}
+C {lab_pin.sym} 1300 0 2 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 1300 30 2 0 {name=l20 lab=IB}
+T {diode for 1 ua input} 1220 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
+W=28
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 200 0 0 {name=l21 lab=IB}
+C {lab_pin.sym} 20 200 2 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 20 170 2 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 20 230 2 0 {name=l24 lab=OUT}
+T {top source, m1 plus shunt} -60 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M7
+W=4
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 200 0 0 {name=l25 lab=IB}
+C {lab_pin.sym} 340 200 2 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 340 170 2 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 340 230 2 0 {name=l28 lab=NB}
+T {feeds nfet mirror} 260 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8
+W=4
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 200 0 0 {name=l29 lab=NB}
+C {lab_pin.sym} 660 200 2 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 660 170 2 0 {name=l31 lab=NB}
+C {lab_pin.sym} 660 230 2 0 {name=l32 lab=VSS}
+T {nfet mirror diode} 580 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=M9
+W=16
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 200 0 0 {name=l33 lab=NB}
+C {lab_pin.sym} 980 200 2 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 980 170 2 0 {name=l35 lab=X}
+C {lab_pin.sym} 980 230 2 0 {name=l36 lab=VSS}
+T {m1 drain current} 900 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=M10
+W=4
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 200 0 0 {name=l37 lab=NB}
+C {lab_pin.sym} 1300 200 2 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 1300 170 2 0 {name=l39 lab=LS}
+C {lab_pin.sym} 1300 230 2 0 {name=l40 lab=VSS}
+T {level shift current} 1220 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M11
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 400 0 0 {name=l41 lab=EN}
+C {lab_pin.sym} 20 400 2 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 20 370 2 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 20 430 2 0 {name=l44 lab=OUT}
+T {parks output at vdd} -60 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=M12
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 400 0 0 {name=l45 lab=EN}
+C {lab_pin.sym} 340 400 2 0 {name=l46 lab=VDD}
+C {lab_pin.sym} 340 370 2 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 340 430 2 0 {name=l48 lab=IB}
+T {pfet mirror off} 260 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 400 0 0 {name=M13
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 400 0 0 {name=l49 lab=EN}
+C {lab_pin.sym} 660 400 2 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 660 370 2 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 660 430 2 0 {name=l52 lab=LS}
+T {cascode off} 580 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=M14
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 400 0 0 {name=l53 lab=ENB}
+C {lab_pin.sym} 980 400 2 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 980 370 2 0 {name=l55 lab=NB}
+C {lab_pin.sym} 980 430 2 0 {name=l56 lab=VSS}
+T {nfet mirror off} 900 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M15
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 400 0 0 {name=l57 lab=ENB}
+C {lab_pin.sym} 1300 400 2 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 1300 370 2 0 {name=l59 lab=X}
+C {lab_pin.sym} 1300 430 2 0 {name=l60 lab=VSS}
+T {shunt off} 1220 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 600 0 0 {name=l61 lab=EN}
+C {lab_pin.sym} 20 600 2 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 20 570 2 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 20 630 2 0 {name=l64 lab=ENB}
+T {enable inverter} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M17
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 600 0 0 {name=l65 lab=EN}
+C {lab_pin.sym} 340 600 2 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 340 570 2 0 {name=l67 lab=ENB}
+C {lab_pin.sym} 340 630 2 0 {name=l68 lab=VSS}
+T {enable inverter} 260 645 0 0 0.2 0.2 {}
+C {capa.sym} 640 600 0 0 {name=C1
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 640 570 0 0 {name=l69 lab=G}
+C {lab_pin.sym} 640 630 0 0 {name=l70 lab=OUT}
+T {wire estimate, shielded gate route} 580 645 0 0 0.2 0.2 {}
+C {capa.sym} 960 600 0 0 {name=C2
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
+C {lab_pin.sym} 960 630 0 0 {name=l72 lab=VSS}
+T {wire estimate, gate route} 900 645 0 0 0.2 0.2 {}
