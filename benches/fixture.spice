@@ -1,14 +1,17 @@
-* supply, sensor, electrode and adc load around phr_channel
+* supply, sensor, electrode, reference current and adc load around phr_channel
 vsupply vdd 0 {vdd}
 xdut vdd 0 iref en fg_rst fgs shs refe vout phr_channel
 
-.model sensor phr_isfet
 nsensor refe fgs shs ph psi sensor
 
-* drive impedances
+* sequencer outputs through their drive resistance
 ren en_drive en 1k
 rrst rst_drive fg_rst 1k
+
+* reference electrode and its source resistance
 relectrode electrode refe 10k
+
+* bench reference current, enabled with en
 rref iref 0 1g
 
 * adc sampling capacitor

@@ -100,6 +100,48 @@ proc measure::settle_time {times values final fraction start} {
     return [expr {$settled - $start}]
 }
 
+# phase margin of a loop gain given as frequency, real and imaginary parts
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set count [llength $frequencies]
+    if {$count < 2 || $count != [llength $reals] || $count != [llength $imaginaries]} {
+        error "measure: loop gain needs matching frequency, real and imaginary lists"
+    }
+    set pi [expr {acos(-1)}]
+    set previous_phase {}
+    set previous_magnitude {}
+    set previous_frequency {}
+    foreach frequency $frequencies real $reals imaginary $imaginaries {
+        if {$frequency <= 0} {
+            error "measure: frequency $frequency is not positive"
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set phase [expr {atan2($imaginary, $real) * 180 / $pi}]
+
+        # continuous phase from the first point on
+        if {$previous_phase ne ""} {
+            if {$frequency <= $previous_frequency} {
+                error "measure: frequencies must rise"
+            }
+            while {$phase - $previous_phase > 180} {set phase [expr {$phase - 360}]}
+            while {$phase - $previous_phase < -180} {set phase [expr {$phase + 360}]}
+        } elseif {$magnitude <= 1} {
+            error "measure: loop gain is below one at the lowest frequency"
+        } elseif {abs($phase) > 90} {
+            error "measure: loop gain starts at $phase degrees, so the feedback is positive"
+        }
+
+        if {$previous_magnitude ne "" && $magnitude <= 1 && $previous_magnitude > 1} {
+            set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
+            set crossing [expr {$previous_phase + $share * ($phase - $previous_phase)}]
+            return [expr {180 + $crossing}]
+        }
+        set previous_phase $phase
+        set previous_magnitude $magnitude
+        set previous_frequency $frequency
+    }
+    error "measure: loop gain never falls to one"
+}
+
 # name = number, as signoff reads it
 proc measure::figure {name value} {
     if {![string is double -strict $value]} {

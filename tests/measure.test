@@ -101,6 +101,71 @@ test settle-backwards {time running backwards fails} -body {
     measure::settle_time {0 2 1} {0 1 1} 1.0 0.005 0
 } -returnCodes error -match glob -result {*backwards*}
 
+# phase margin
+
+proc two_pole {gain first second} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set decade 0} {$decade <= 800} {incr decade} {
+        set frequency [expr {10 ** ($decade / 100.0)}]
+        set a [expr {1.0}]
+        set b [expr {$frequency / $first}]
+        set c [expr {1.0}]
+        set d [expr {$frequency / $second}]
+        # gain / ((a + jb)(c + jd))
+        set real [expr {$a * $c - $b * $d}]
+        set imaginary [expr {$a * $d + $b * $c}]
+        set denominator [expr {$real * $real + $imaginary * $imaginary}]
+        lappend frequencies $frequency
+        lappend reals [expr {$gain * $real / $denominator}]
+        lappend imaginaries [expr {-$gain * $imaginary / $denominator}]
+    }
+    list $frequencies $reals $imaginaries
+}
+
+proc two_pole_margin {gain first second} {
+    # unity crossing solved from |T| = 1, margin = 180 - atan(f/p1) - atan(f/p2)
+    set low 1.0
+    set high 1e8
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt((1 + ($middle / $first) ** 2) * (1 + ($middle / $second) ** 2))}]
+        if {$magnitude > 1} {set low $middle} else {set high $middle}
+    }
+    set pi [expr {acos(-1)}]
+    expr {180 - (atan($low / $first) + atan($low / $second)) * 180 / $pi}
+}
+
+test margin-two-pole {a two-pole loop matches its analytic margin} -body {
+    lassign [two_pole 1000 10 1e4] frequencies reals imaginaries
+    set margin [measure::phase_margin $frequencies $reals $imaginaries]
+    list [near $margin [two_pole_margin 1000 10 1e4] 0.5] [expr {$margin > 40 && $margin < 60}]
+} -result {1 1}
+
+test margin-poles-swapped {the order of the two poles does not matter} -body {
+    lassign [two_pole 1000 1e4 10] frequencies reals imaginaries
+    near [measure::phase_margin $frequencies $reals $imaginaries] [two_pole_margin 1000 10 1e4] 0.5
+} -result 1
+
+test margin-wide {poles far apart leave almost 90 degrees} -body {
+    lassign [two_pole 1000 10 1e7] frequencies reals imaginaries
+    near [measure::phase_margin $frequencies $reals $imaginaries] [two_pole_margin 1000 10 1e7] 0.5
+} -result 1
+
+test margin-sign {a loop of the wrong sign fails} -body {
+    lassign [two_pole -1000 10 1e5] frequencies reals imaginaries
+    measure::phase_margin $frequencies $reals $imaginaries
+} -returnCodes error -match glob -result {*positive*}
+
+test margin-no-crossing {a loop that stays above one fails} -body {
+    measure::phase_margin {1 10 100} {1000 500 200} {0 -10 -20}
+} -returnCodes error -match glob -result {*never falls*}
+
+test margin-below-one {a loop below one from the start fails} -body {
+    measure::phase_margin {1 10 100} {0.5 0.4 0.3} {0 0 0}
+} -returnCodes error -match glob -result {*below one*}
+
 # reading tables
 
 test read-missing {a missing file fails} -body {

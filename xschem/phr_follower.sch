@@ -12,7 +12,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 W=100
-L=0.2
+L=0.25
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 0 2 0 {name=l2 lab=OUT}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 30 2 0 {name=l4 lab=D1}
 T {area for flicker noise} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M2
 W=20
 L=0.5
 nf=2
@@ -40,7 +40,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 300 0 0 0 {name=l5 lab=LS}
@@ -48,9 +48,9 @@ C {lab_pin.sym} 340 0 2 0 {name=l6 lab=OUT}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
 C {lab_pin.sym} 340 30 2 0 {name=l8 lab=X}
 T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3
-W=2
-L=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,7 +59,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 0 0 0 {name=l9 lab=X}
@@ -67,9 +67,9 @@ C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 660 30 2 0 {name=l12 lab=VSS}
 T {shunt, low output impedance} 580 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4
-W=1
-L=2
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
+W=4
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,16 +78,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 0 0 0 {name=l13 lab=OUT}
-C {lab_pin.sym} 980 0 2 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 940 0 0 0 {name=l13 lab=LS}
+C {lab_pin.sym} 980 0 2 0 {name=l14 lab=OUT}
+C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=OUT}
 C {lab_pin.sym} 980 30 2 0 {name=l16 lab=LS}
 T {level shift for cascode} 900 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5
-W=8
+W=16
 L=16
 nf=1
 mult=1
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1300 30 2 0 {name=l20 lab=IB}
 T {diode for 1 ua input} 1220 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
-W=28
+W=64
 L=16
 nf=1
 mult=1
@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 170 2 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 230 2 0 {name=l24 lab=OUT}
 T {top source, m1 plus shunt} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M7
-W=4
+W=8
 L=16
 nf=1
 mult=1
@@ -144,7 +144,7 @@ C {lab_pin.sym} 340 170 2 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 340 230 2 0 {name=l28 lab=NB}
 T {feeds nfet mirror} 260 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8
-W=4
+W=8
 L=16
 nf=1
 mult=1
@@ -163,7 +163,7 @@ C {lab_pin.sym} 660 170 2 0 {name=l31 lab=NB}
 C {lab_pin.sym} 660 230 2 0 {name=l32 lab=VSS}
 T {nfet mirror diode} 580 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=M9
-W=16
+W=32
 L=16
 nf=1
 mult=1
@@ -182,7 +182,7 @@ C {lab_pin.sym} 980 170 2 0 {name=l35 lab=X}
 C {lab_pin.sym} 980 230 2 0 {name=l36 lab=VSS}
 T {m1 drain current} 900 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=M10
-W=4
+W=8
 L=16
 nf=1
 mult=1
@@ -333,19 +333,23 @@ C {lab_pin.sym} 340 600 2 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 340 570 2 0 {name=l67 lab=ENB}
 C {lab_pin.sym} 340 630 2 0 {name=l68 lab=VSS}
 T {enable inverter} 260 645 0 0 0.2 0.2 {}
-C {capa.sym} 640 600 0 0 {name=C1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 570 0 0 {name=l69 lab=X}
+C {lab_pin.sym} 640 630 0 0 {name=l70 lab=VSS}
+T {loop phase margin 60 deg} 580 645 0 0 0.2 0.2 {}
+C {capa.sym} 960 600 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 640 570 0 0 {name=l69 lab=G}
-C {lab_pin.sym} 640 630 0 0 {name=l70 lab=OUT}
-T {wire estimate, shielded gate route} 580 645 0 0 0.2 0.2 {}
-C {capa.sym} 960 600 0 0 {name=C2
+C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
+C {lab_pin.sym} 960 630 0 0 {name=l72 lab=OUT}
+T {wire estimate, shielded gate route} 900 645 0 0 0.2 0.2 {}
+C {capa.sym} 1280 600 0 0 {name=C2
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
-C {lab_pin.sym} 960 630 0 0 {name=l72 lab=VSS}
-T {wire estimate, gate route} 900 645 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 570 0 0 {name=l73 lab=G}
+C {lab_pin.sym} 1280 630 0 0 {name=l74 lab=VSS}
+T {wire estimate, gate route} 1220 645 0 0 0.2 0.2 {}

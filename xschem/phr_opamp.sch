@@ -88,9 +88,9 @@ C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 T {40 um2 for flicker noise} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3
-W=32
-L=2
-nf=8
+W=48
+L=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,9 +107,9 @@ C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=MIRROR}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
 T {lvt, low vsg for cm 1.5 v} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M4
-W=32
-L=2
-nf=8
+W=48
+L=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,9 +126,9 @@ C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=STAGE1}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
 T {lvt, low vsg for cm 1.5 v} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M6
-W=112
+W=84
 L=2
-nf=28
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,11 +143,11 @@ C {lab_pin.sym} 20 230 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=STAGE1}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VDD}
-T {density of m4, no offset} 40 310 0 0 0.2 0.2 {}
+T {vsg of m4 at 7 ua} 40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M7
-W=14
+W=12
 L=4
-nf=7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {lab_pin.sym} 320 230 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 280 260 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 320 290 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
-T {sink, 7 ua} 340 310 0 0 0.2 0.2 {}
+T {sink, 6 ua} 340 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 230 0 0 {name=l33 lab=STAGE1}
 C {lab_pin.sym} 600 290 0 0 {name=l34 lab=OUT}

@@ -1,0 +1,51 @@
+phr_channel drift: 1 s hold between two wakes at ph 7, with an ideal-capacitor control
+.include $ROOT/spice/phr_channel.spice
+.include $ROOT/spice/phr_core.spice
+.include $ROOT/benches/fixture.spice
+.model sensor phr_isfet
+
+* hold bench: gmin and abstol low enough that the gates keep their charge for 1 s
+.options gmin=1e-18 abstol=1e-16 method=gear
+
+* wake a at 1 ms reads ph 7 and ph 8 for the gain, wake b reads ph 7 after 1 s
+.param ta=1m tb={ta+1}
+.param tend={tb+100u}
+.csparam ta={ta} tb={tb} tend={tend}
+
+ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0
++ {ta+2u} 0 {ta+2.002u} {vdd} {ta+100u} {vdd} {ta+100.002u} 0
++ {tb+2u} 0 {tb+2.002u} {vdd} {tb+100u} {vdd} {tb+100.002u} 0)
+vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
+iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0
++ {ta+2u} 0 {ta+2.002u} 1u {ta+100u} 1u {ta+100.002u} 0
++ {tb+2u} 0 {tb+2.002u} 1u {tb+100u} 1u {tb+100.002u} 0)
+velectrode electrode 0 0.9
+vph ph 0 pwl(0 7 {ta+65u} 7 {ta+66u} 8 {ta+0.5m} 8 {ta+0.501m} 7)
+
+* control: an ideal 200 fF hold node shows the bench's own drift
+ccontrol control 0 200f
+.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45 v(control)=0.45
+
+.control
+set num_threads=1
+save v(vout) v(psi) v(control)
+tran 1u $&tend 0 1m
+
+let read_a = ta + 60u
+let read_gain = ta + 95u
+let read_b = tb + 60u
+meas tran vout_a find v(vout) at=$&read_a
+meas tran vout_gain find v(vout) at=$&read_gain
+meas tran vout_b find v(vout) at=$&read_b
+meas tran psi_a find v(psi) at=$&read_a
+meas tran psi_gain find v(psi) at=$&read_gain
+meas tran control_a find v(control) at=$&read_a
+meas tran control_b find v(control) at=$&read_b
+let gain = (vout_gain - vout_a) / (psi_gain - psi_a)
+let drift = 1000 * (vout_b - vout_a) / gain
+let control_drift = 1000 * (control_b - control_a)
+echo "drift_mv = $&drift"
+echo "control_mv = $&control_drift"
+echo "hold_gain_vv = $&gain"
+.endc
+.end

@@ -1,0 +1,30 @@
+phr_channel gain: reset at ph 7, then surface steps to ph 4 and ph 10 in one wake
+.include $ROOT/spice/phr_channel.spice
+.include $ROOT/spice/phr_core.spice
+.include $ROOT/benches/fixture.spice
+.model sensor phr_isfet
+
+* gates float after reset
+.options gmin=1e-18 abstol=1e-16 method=gear
+
+ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})
+vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
+iiref vdd iref pwl(0 0 2u 0 2.002u 1u)
+velectrode electrode 0 0.9
+vph ph 0 pwl(0 7 60u 7 61u 4 110u 4 111u 10)
+
+.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+
+.control
+set num_threads=1
+save v(vout) v(psi)
+tran 0.1u 150u
+
+meas tran vout_low find v(vout) at=100u
+meas tran vout_high find v(vout) at=150u
+meas tran psi_low find v(psi) at=100u
+meas tran psi_high find v(psi) at=150u
+let gain = (vout_low - vout_high) / (psi_low - psi_high)
+echo "gain_vv = $&gain"
+.endc
+.end

@@ -1,0 +1,34 @@
+phr_channel noise: output noise referred to the surface, 0.1 Hz to 1 kHz, awake after reset
+.include $ROOT/spice/phr_channel.spice
+.include $ROOT/spice/phr_core.spice
+.include $ROOT/benches/fixture.spice
+
+* the sensor's leakage path is opened so that the stated gate paths below set the operating point
+.model sensor phr_isfet r_leak=1e30 i_leak=0
+
+* noiseless 1e18 ohm paths from each gate to its reset level, for .op and .noise only
+rholds fgs xdut.vrst 1e18 noisy=0
+rholdr xdut.xcore.fgr xdut.vrst 1e18 noisy=0
+
+* klu breaks .noise
+.options sparse
+
+ven en_drive 0 {vdd}
+vrst rst_drive 0 0
+iiref vdd iref 1u
+velectrode electrode 0 0.9
+vph ph 0 dc 7 ac 1
+
+.control
+set num_threads=1
+ac dec 1 10 10
+let surface_per_ph = mag(v(psi)[0])
+let output_per_ph = mag(v(vout)[0])
+noise v(vout) vph dec 20 0.1 1k
+setplot noise2
+let surface_noise = 1e6 * inoise_total * surface_per_ph
+echo "noise_uv = $&surface_noise"
+let output_noise = 1e6 * onoise_total
+echo "output_noise_uv = $&output_noise"
+.endc
+.end

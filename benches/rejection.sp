@@ -1,0 +1,41 @@
+phr_channel rejection: reference electrode step of 50 mV, then a surface step of one ph
+.include $ROOT/spice/phr_channel.spice
+.include $ROOT/spice/phr_core.spice
+.include $ROOT/benches/fixture.spice
+.model sensor phr_isfet
+
+* gates float after reset; no seed here, so the mismatch samples differ
+.options gmin=1e-18 abstol=1e-16 method=gear
+
+ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})
+vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
+iiref vdd iref pwl(0 0 2u 0 2.002u 1u)
+velectrode electrode 0 pwl(0 0.9 55u 0.9 56u 0.95)
+vph ph 0 pwl(0 7 100u 7 101u 6)
+
+.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+
+.control
+set num_threads=1
+save v(vout) v(psi) v(refe) v(vdd)
+tran 0.1u 140u
+
+meas tran vout_cal find v(vout) at=50u
+meas tran vout_common find v(vout) at=95u
+meas tran vout_surface find v(vout) at=140u
+meas tran refe_cal find v(refe) at=50u
+meas tran refe_step find v(refe) at=95u
+meas tran psi_cal find v(psi) at=95u
+meas tran psi_step find v(psi) at=140u
+meas tran supply find v(vdd) at=50u
+
+let common_gain = (vout_common - vout_cal) / (refe_step - refe_cal)
+let differential_gain = (vout_surface - vout_common) / (psi_step - psi_cal)
+let rejection = 20 * log10(abs(differential_gain) / abs(common_gain))
+let offset = 1000 * (vout_cal - supply / 2) / differential_gain
+echo "common_gain_vv = $&common_gain"
+echo "differential_gain_vv = $&differential_gain"
+echo "rejection_db = $&rejection"
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=REFE}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=FGR}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=OUTR}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=FGR}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=REFE}
+T {matches 200 ff passivation} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=C2 model=cap_mim_m3_1 W=15.1 L=15.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=FGR}
+C {lab_pin.sym} 320 30 0 0 {name=l4 lab=OUTR}
+T {dummy of plate to shield} 260 45 0 0 0.2 0.2 {}
+C {capa.sym} 640 0 0 0 {name=C3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=FGR}
+C {lab_pin.sym} 640 30 0 0 {name=l6 lab=VSS}
+T {plate estimate, residual to substrate} 580 45 0 0 0.2 0.2 {}
