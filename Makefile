@@ -25,3 +25,7 @@ build/osdi/%.osdi: model/%.va
 
 clean:
 	rm -rf build
+
+.PHONY: isfet
+isfet: build/osdi/phr_isfet.osdi
+	ngspice -b benches/isfet.sp

@@ -22,8 +22,11 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0
 velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 {ta+65u} 7 {ta+66u} 8 {ta+0.5m} 8 {ta+0.501m} 7)
 
-* control: an ideal 200 fF hold node shows the bench's own drift
+* control: a 200 fF hold node on a reverse junction with no saturation current, whose only
+* leak is the simulator's gmin, shows the bench's own drift
 ccontrol control 0 200f
+dcontrol 0 control nojunction
+.model nojunction d is=1e-30
 .ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45 v(control)=0.45
 
 .control

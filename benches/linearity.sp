@@ -13,14 +13,15 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u)
 velectrode electrode 0 0.9
 
 * the sensitivity moves with temperature, so the ph steps are scaled from two spare
-* sensors at ph 4 and 10 to keep the surface span at 228 mV at every corner
+* sensors at ph 4 and 10 to keep the surface span at 228 mV at every corner; the
+* calibration runs at ph 7 (level 6)
 .param step=15u start=50u
 .csparam step={step} start={start}
 vph4 ph4 0 4
 vph10 ph10 0 10
 nspare4 0 0 0 ph4 psi4 sensor
 nspare10 0 0 0 ph10 psi10 sensor
-vlevel level 0 pwl(0 0 {start} 0
+vlevel level 0 pwl(0 6 {start-1u} 6 {start} 0
 + {start+1*step} 0 {start+1*step+1u} 1 {start+2*step} 1 {start+2*step+1u} 2
 + {start+3*step} 2 {start+3*step+1u} 3 {start+4*step} 3 {start+4*step+1u} 4
 + {start+5*step} 4 {start+5*step+1u} 5 {start+6*step} 5 {start+6*step+1u} 6

@@ -22,11 +22,11 @@ vph ph 0 dc 7 ac 1
 .control
 set num_threads=1
 ac dec 1 10 10
-let surface_per_ph = mag(v(psi)[0])
-let output_per_ph = mag(v(vout)[0])
+let surface_per_ph = mag(v(psi))
+set surface_per_ph = $&surface_per_ph
 noise v(vout) vph dec 20 0.1 1k
 setplot noise2
-let surface_noise = 1e6 * inoise_total * surface_per_ph
+let surface_noise = 1e6 * inoise_total * $surface_per_ph
 echo "noise_uv = $&surface_noise"
 let output_noise = 1e6 * onoise_total
 echo "output_noise_uv = $&output_noise"

@@ -1,0 +1,199 @@
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] loopgain.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "stability: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        error "stability: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+set root [pwd]
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+setting SIGNOFF_VDD
+set osdi [file join $root build osdi phr_isfet.osdi]
+if {![file readable $osdi]} {
+    error "stability: no compiled sensor model $osdi"
+}
+
+set cells [read_text $netlist]
+set missing {}
+foreach cell {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
+        lappend missing $cell
+    }
+}
+if {[llength $missing] > 0} {
+    error "stability: $netlist lacks [join $missing {, }], so the bench's cell list must name them"
+}
+
+# the shunt transistor's gate is cut from node x inside a copy of the follower
+set probe [loopgain::probe_subcircuit $cells phr_follower phr_follower_probe XM3 X SHUNT_GATE]
+write_text [file join $folder probe.spice] $probe
+
+# gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
+# output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
+set cases {
+    cm_high 0.16 0.16
+    cm_low -0.16 -0.16
+    out_high 0.108 0
+    out_low -0.108 0
+}
+set loops {
+    opamp drive vout
+    sensing sensing_x sensing_gate
+    reference reference_x reference_gate
+}
+set sweep "dec 20 1 1g"
+
+set deck {}
+lappend deck "phr_channel stability: loops broken in place with their loads, gates held at set offsets from vrst"
+lappend deck ".include $header" ".include $netlist" ".include [file join $folder probe.spice]"
+lappend deck {
+.model sensor phr_isfet r_leak=1e30 i_leak=0
+
+* the gates float, so gmin and abstol are lowered as in the hold benches
+.options gmin=1e-18 abstol=1e-16
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 en iref vrst ibs ibr iba phr_bias
+xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
+xrs vdd 0 fg_rst vrst fgs phr_resetgate
+xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
+xrr vdd 0 fg_rst vrst fgr phr_resetgate
+xcr refe fgr outr 0 phr_refcap
+xra vdd 0 en shs outr p n vout phr_rarray
+xamp vdd 0 en iba p n drive phr_opamp
+
+* bench loads
+nsensor refe fgs shs ph psi sensor
+ren en_drive en 1k
+rrst rst_drive fg_rst 1k
+relectrode electrode refe 10k
+rref iref 0 1g
+cadc vout 0 2p
+ven en_drive 0 {vdd}
+vrst rst_drive 0 0
+iiref vdd iref 1u
+velectrode electrode 0 0.9
+vph ph 0 7
+
+* noiseless 1e18 ohm paths hold each gate at vrst plus its offset, for .op and .ac only
+esensing sensing_hold sensing_shift vrst 0 1
+vsensing sensing_shift 0 dc 0
+rsensing fgs sensing_hold 1e18 noisy=0
+ereference reference_hold reference_shift vrst 0 1
+vreference reference_shift 0 dc 0
+rreference fgr reference_hold 1e18 noisy=0
+}
+
+lappend deck "* loop breaks"
+foreach {name drive load} $loops {
+    lappend deck {*}[loopgain::break_lines $name $drive $load]
+}
+
+lappend deck "" ".control" "set num_threads=1" "set wr_singlescale"
+foreach {case sensing reference} $cases {
+    lappend deck "" "* $case" "alter vsensing dc = $sensing" "alter vreference dc = $reference" "op"
+    set report "point $case"
+    foreach node {vrst fgs fgr shs outr p n vout} {
+        lappend deck "let point_$node = v($node)"
+        append report " $node \$&point_$node"
+    }
+    lappend deck "echo \"$report\""
+    foreach {name drive load} $loops {
+        lappend deck {*}[loopgain::sweep_lines $name $drive $load $sweep ${case}_$name]
+    }
+}
+lappend deck ".endc" ".end"
+write_text [file join $folder stability.sp] [join $deck \n]
+
+# ngspice starts in the run folder, which has no .spiceinit of its own
+write_text [file join $folder .spiceinit] [join [list \
+    "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" \
+    "osdi '$osdi'"] \n]
+
+cd $folder
+if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
+    error "stability: ngspice failed ($message), see [file join $folder stability.log]"
+}
+set log [read_text stability.log]
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
+        error "stability: ngspice reported '[string trim $line]', see [file join $folder stability.log]"
+    }
+}
+
+# gates where they were set
+set points [open points.txt w]
+foreach {case sensing reference} $cases {
+    if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 16} {
+        error "stability: no operating point for case $case"
+    }
+    set point [dict create {*}$fields]
+    dict for {node value} $point {
+        if {![string is double -strict $value]} {
+            error "stability: case $case gives $node '$value'"
+        }
+    }
+    set vrst [dict get $point vrst]
+    foreach {node offset} [list fgs $sensing fgr $reference] {
+        set error [expr {[dict get $point $node] - $vrst - $offset}]
+        if {abs($error) > 1e-3} {
+            error "stability: case $case holds $node [format %.4f $error] V from its set point"
+        }
+    }
+    puts $points "$case $fields"
+}
+close $points
+
+set worst [dict create]
+foreach {case sensing reference} $cases {
+    foreach {name drive load} $loops {
+        set voltage [measure::read_columns ${case}_${name}_voltage.txt 5]
+        set current [measure::read_columns ${case}_${name}_current.txt 3]
+        lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
+        if {[catch {
+            set margin [measure::phase_margin $frequencies $reals $imaginaries]
+            set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
+        } message]} {
+            error "stability: $name loop, case $case: $message"
+        }
+        set low [loopgain::low_frequency_db $reals $imaginaries]
+        set group [expr {$name eq "opamp" ? "opamp" : "follower"}]
+        dict lappend worst $group [list $margin $unity $low $name $case]
+    }
+}
+
+foreach group {opamp follower} {
+    set cases_of_group [lsort -real -index 0 [dict get $worst $group]]
+    lassign [lindex $cases_of_group 0] margin unity low
+    measure::figure ${group}_pm_deg $margin
+    measure::figure ${group}_ugf_hz $unity
+    set lowest [lindex [lsort -real -index 2 $cases_of_group] 0 2]
+    measure::figure ${group}_loop_db $lowest
+}
+foreach group {opamp follower} {
+    foreach entry [dict get $worst $group] {
+        lassign $entry margin unity low name case
+        measure::figure ${name}_${case}_pm_deg $margin
+    }
+}
