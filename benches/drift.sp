@@ -2,6 +2,7 @@ phr_channel drift: 1 s hold between two wakes at ph 7, with an ideal-capacitor c
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
+vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * hold bench: gmin and abstol low enough that the gates keep their charge for 1 s

@@ -1,5 +1,4 @@
-* supply, sensor, electrode, reference current and adc load around phr_channel
-vsupply vdd 0 {vdd}
+* sensor, electrode, reference current and adc load around phr_channel
 xdut vdd 0 iref en fg_rst fgs shs refe vout phr_channel
 
 nsensor refe fgs shs ph psi sensor

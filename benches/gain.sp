@@ -2,6 +2,7 @@ phr_channel gain: reset at ph 7, then surface steps to ph 4 and ph 10 in one wak
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
+vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * gates float after reset

@@ -9,6 +9,7 @@ ntied refe fgb fgb ph psib sensor
 
 .control
 set num_threads=1
+* relative to the project root, where make isfet runs the deck
 pre_osdi build/osdi/phr_isfet.osdi
 let failed = 0
 set per_ph = c_mv_ph
@@ -26,6 +27,9 @@ foreach tc 0 37 70
     echo "alpha_$tc$celsius = $&alpha"
     let psi_ph7 = 1e3 * v(psi)[3]
     echo "psi_ph7_$tc$psi_unit = $&psi_ph7"
+    let line = v(psi)[0] + (v(psi)[6] - v(psi)[0]) * (v(ph) - 4) / 6
+    let deviation = 1e3 * vecmax(abs(v(psi) - line))
+    echo "nonlinearity_$tc$psi_unit = $&deviation"
   else
     echo "sensitivity_$tc$per_ph = failed"
     let failed = 1

@@ -2,6 +2,7 @@ phr_channel noise: output noise referred to the surface, 0.1 Hz to 1 kHz, awake 
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
+vsupply vdd 0 {vdd}
 
 * the sensor's leakage path is opened so that the stated gate paths below set the operating point
 .model sensor phr_isfet r_leak=1e30 i_leak=0
@@ -22,11 +23,13 @@ vph ph 0 dc 7 ac 1
 .control
 set num_threads=1
 ac dec 1 10 10
-let surface_per_ph = mag(v(psi))
-set surface_per_ph = $&surface_per_ph
+let output_per_surface = mag(v(vout)) / mag(v(psi))
+set output_per_surface = $&output_per_surface
 noise v(vout) vph dec 20 0.1 1k
 setplot noise2
-let surface_noise = 1e6 * inoise_total * $surface_per_ph
+
+* the gain is flat over the band, so the output noise is referred through its 10 hz value
+let surface_noise = 1e6 * onoise_total / $output_per_surface
 echo "noise_uv = $&surface_noise"
 let output_noise = 1e6 * onoise_total
 echo "output_noise_uv = $&output_noise"

@@ -2,6 +2,7 @@ phr_channel rejection: reference electrode step of 50 mV, then a surface step of
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
+vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * gates float after reset; no seed here, so the mismatch samples differ

@@ -2,6 +2,7 @@ phr_channel supply: active current after a calibration, reference current includ
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
+vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * gates float after reset

@@ -6,7 +6,7 @@ module phr_isfet(REFE, FG, SHLD, PH, PSI);
     input PH;
     output PSI;
     electrical REFE, FG, SHLD, PH, PSI;
-    electrical surface;
+    electrical psi0;
 
     // site binding, double site si3n4
     parameter real ka = 63.1e-9 from (0:inf);
@@ -66,7 +66,7 @@ module phr_isfet(REFE, FG, SHLD, PH, PSI);
         sq = sqrt(8 * `P_EPS0 * epsilon_bulk * avogadro * `P_K * $temperature * 1000 * ionic_strength);
 
         // surface proton activity from the boltzmann factor
-        ln_h = -ln(10) * V(PH) - V(surface) / vt;
+        ln_h = -ln(10) * V(PH) - V(psi0) / vt;
 
         // amphoteric silanol sites, centred on the point of zero charge
         w = min(max(ln_h - 0.5 * ln(ka * kb), -limit), limit);
@@ -77,17 +77,17 @@ module phr_isfet(REFE, FG, SHLD, PH, PSI);
         sigma_nit = `P_Q * nnit / (1 + exp(u));
 
         // charge of the surface plane, sites plus the plate coupling through the stack
-        sigma_surface = sigma_sil + sigma_nit + c_series * (V(REFE) + V(surface) - V(FG)) / area;
+        sigma_surface = sigma_sil + sigma_nit + c_series * (V(REFE) + V(psi0) - V(FG)) / area;
 
         // gouy-chapman and stern
         psi_h = 2 * vt * asinh(sigma_surface / sq);
-        residual = V(surface) - psi_h - sigma_surface / c_stern;
-        I(surface) <+ g_residual * residual;
+        residual = V(psi0) - psi_h - sigma_surface / c_stern;
+        I(psi0) <+ g_residual * residual;
 
-        V(PSI) <+ V(surface);
+        V(PSI) <+ V(psi0);
 
         // stack, shield and residual plate capacitance
-        I(FG, REFE) <+ ddt(c_series * (V(FG, REFE) - V(surface)));
+        I(FG, REFE) <+ ddt(c_series * (V(FG, REFE) - V(psi0)));
         I(FG, SHLD) <+ ddt(c_shield * V(FG, SHLD));
         I(FG) <+ ddt(c_residual * V(FG));
 

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval loopgain {
     namespace export voltage_ratio current_ratio middlebrook loop_table unity_frequency \
-        low_frequency_db break_lines sweep_lines probe_subcircuit
+        low_frequency_db worst break_lines sweep_lines probe_subcircuit
 }
 
 # complex numbers as {real imaginary}
@@ -132,6 +132,24 @@ proc loopgain::low_frequency_db {reals imaginaries} {
         error "loopgain: loop gain is zero"
     }
     return [expr {20 * log10($magnitude)}]
+}
+
+# entry with the smallest first element, a phase margin
+proc loopgain::worst {entries} {
+    if {[llength $entries] == 0} {
+        error "loopgain: nothing to choose from"
+    }
+    set chosen {}
+    foreach entry $entries {
+        set value [lindex $entry 0]
+        if {![string is double -strict $value]} {
+            error "loopgain: '$value' is not a number"
+        }
+        if {$chosen eq "" || $value < [lindex $chosen 0]} {
+            set chosen $entry
+        }
+    }
+    return $chosen
 }
 
 # the break: drive is the side that feeds the loop's return, load the side that takes the injection

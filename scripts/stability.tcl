@@ -24,176 +24,228 @@ proc write_text {path text} {
     close $channel
 }
 
-set root [pwd]
-set folder [setting SIGNOFF_DIR]
-set header [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-setting SIGNOFF_VDD
-set osdi [file join $root build osdi phr_isfet.osdi]
-if {![file readable $osdi]} {
-    error "stability: no compiled sensor model $osdi"
-}
-
-set cells [read_text $netlist]
-set missing {}
-foreach cell {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp} {
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
-        lappend missing $cell
+try {
+    set root [pwd]
+    set folder [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    setting SIGNOFF_VDD
+    set osdi [file join $root build osdi phr_isfet.osdi]
+    if {![file readable $osdi]} {
+        error "stability: no compiled sensor model $osdi"
     }
-}
-if {[llength $missing] > 0} {
-    error "stability: $netlist lacks [join $missing {, }], so the bench's cell list must name them"
-}
 
-# the shunt transistor's gate is cut from node x inside a copy of the follower
-set probe [loopgain::probe_subcircuit $cells phr_follower phr_follower_probe XM3 X SHUNT_GATE]
-write_text [file join $folder probe.spice] $probe
-
-# gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
-# output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
-set cases {
-    cm_high 0.16 0.16
-    cm_low -0.16 -0.16
-    out_high 0.108 0
-    out_low -0.108 0
-}
-set loops {
-    opamp drive vout
-    sensing sensing_x sensing_gate
-    reference reference_x reference_gate
-}
-set sweep "dec 20 1 1g"
-
-set deck {}
-lappend deck "phr_channel stability: loops broken in place with their loads, gates held at set offsets from vrst"
-lappend deck ".include $header" ".include $netlist" ".include [file join $folder probe.spice]"
-lappend deck {
-.model sensor phr_isfet r_leak=1e30 i_leak=0
-
-* the gates float, so gmin and abstol are lowered as in the hold benches
-.options gmin=1e-18 abstol=1e-16
-
-vsupply vdd 0 {vdd}
-xbias vdd 0 en iref vrst ibs ibr iba phr_bias
-xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
-xrs vdd 0 fg_rst vrst fgs phr_resetgate
-xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
-xrr vdd 0 fg_rst vrst fgr phr_resetgate
-xcr refe fgr outr 0 phr_refcap
-xra vdd 0 en shs outr p n vout phr_rarray
-xamp vdd 0 en iba p n drive phr_opamp
-
-* bench loads
-nsensor refe fgs shs ph psi sensor
-ren en_drive en 1k
-rrst rst_drive fg_rst 1k
-relectrode electrode refe 10k
-rref iref 0 1g
-cadc vout 0 2p
-ven en_drive 0 {vdd}
-vrst rst_drive 0 0
-iiref vdd iref 1u
-velectrode electrode 0 0.9
-vph ph 0 7
-
-* noiseless 1e18 ohm paths hold each gate at vrst plus its offset, for .op and .ac only
-esensing sensing_hold sensing_shift vrst 0 1
-vsensing sensing_shift 0 dc 0
-rsensing fgs sensing_hold 1e18 noisy=0
-ereference reference_hold reference_shift vrst 0 1
-vreference reference_shift 0 dc 0
-rreference fgr reference_hold 1e18 noisy=0
-}
-
-lappend deck "* loop breaks"
-foreach {name drive load} $loops {
-    lappend deck {*}[loopgain::break_lines $name $drive $load]
-}
-
-lappend deck "" ".control" "set num_threads=1" "set wr_singlescale"
-foreach {case sensing reference} $cases {
-    lappend deck "" "* $case" "alter vsensing dc = $sensing" "alter vreference dc = $reference" "op"
-    set report "point $case"
-    foreach node {vrst fgs fgr shs outr p n vout} {
-        lappend deck "let point_$node = v($node)"
-        append report " $node \$&point_$node"
-    }
-    lappend deck "echo \"$report\""
-    foreach {name drive load} $loops {
-        lappend deck {*}[loopgain::sweep_lines $name $drive $load $sweep ${case}_$name]
-    }
-}
-lappend deck ".endc" ".end"
-write_text [file join $folder stability.sp] [join $deck \n]
-
-# ngspice starts in the run folder, which has no .spiceinit of its own
-write_text [file join $folder .spiceinit] [join [list \
-    "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" \
-    "osdi '$osdi'"] \n]
-
-cd $folder
-if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
-    error "stability: ngspice failed ($message), see [file join $folder stability.log]"
-}
-set log [read_text stability.log]
-foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
-        error "stability: ngspice reported '[string trim $line]', see [file join $folder stability.log]"
-    }
-}
-
-# gates where they were set
-set points [open points.txt w]
-foreach {case sensing reference} $cases {
-    if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 16} {
-        error "stability: no operating point for case $case"
-    }
-    set point [dict create {*}$fields]
-    dict for {node value} $point {
-        if {![string is double -strict $value]} {
-            error "stability: case $case gives $node '$value'"
+    set cells [read_text $netlist]
+    set missing {}
+    foreach cell {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
+            lappend missing $cell
         }
     }
-    set vrst [dict get $point vrst]
-    foreach {node offset} [list fgs $sensing fgr $reference] {
-        set error [expr {[dict get $point $node] - $vrst - $offset}]
-        if {abs($error) > 1e-3} {
-            error "stability: case $case holds $node [format %.4f $error] V from its set point"
+    if {[llength $missing] > 0} {
+        error "stability: $netlist lacks [join $missing {, }], so the bench's cell list must name them"
+    }
+
+    # the shunt transistor's gate is cut from node x inside a copy of the follower
+    set probe [loopgain::probe_subcircuit $cells phr_follower phr_follower_probe XM3 X SHUNT_GATE]
+    write_text [file join $folder probe.spice] $probe
+
+    # gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
+    # output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
+    set cases {
+        cm_high 0.16 0.16
+        cm_low -0.16 -0.16
+        out_high 0.108 0
+        out_low -0.108 0
+    }
+    set loops {
+        opamp drive vout
+        sensing sensing_x sensing_gate
+        reference reference_x reference_gate
+    }
+    set sweep "dec 20 1 1g"
+
+    proc deck_lines {header netlist probe offsets analyses} {
+        set deck {}
+        lappend deck "phr_channel stability: loops broken in place with their loads, gates held at set offsets from vrst"
+        lappend deck ".include $header" ".include $netlist" ".include $probe"
+        lappend deck {
+    .model sensor phr_isfet r_leak=1e30 i_leak=0
+
+    * the gates float, so gmin and abstol are lowered as in the hold benches
+    .options gmin=1e-18 abstol=1e-16
+
+    vsupply vdd 0 {vdd}
+    xbias vdd 0 en iref vrst ibs ibr iba phr_bias
+    xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
+    xrs vdd 0 fg_rst vrst fgs phr_resetgate
+    xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
+    xrr vdd 0 fg_rst vrst fgr phr_resetgate
+    xcr refe fgr outr 0 phr_refcap
+    xra vdd 0 en shs outr p n vout phr_rarray
+    xamp vdd 0 en iba p n drive phr_opamp
+
+    * bench loads
+    nsensor refe fgs shs ph psi sensor
+    ren en_drive en 1k
+    rrst rst_drive fg_rst 1k
+    relectrode electrode refe 10k
+    rref iref 0 1g
+    cadc vout 0 2p
+    ven en_drive 0 {vdd}
+    vrst rst_drive 0 0
+    iiref vdd iref 1u
+    velectrode electrode 0 0.9
+    vph ph 0 7
+
+    * Noiseless 1e12 ohm paths hold each gate at vrst plus an offset, for .op and .ac only.
+    * The off reset gate leaks about as much as 2e14 ohm, so a 1e18 ohm path would leave
+    * the gates wherever that leakage puts them. The path's pole with the gate, 0.2 Hz,
+    * lies below the sweep.
+    esensing sensing_hold sensing_shift vrst 0 1
+    vsensing sensing_shift 0 dc 0
+    rsensing fgs sensing_hold 1e12 noisy=0
+    ereference reference_hold reference_shift vrst 0 1
+    vreference reference_shift 0 dc 0
+    rreference fgr reference_hold 1e12 noisy=0
+    }
+
+        lappend deck "* loop breaks"
+        foreach {name drive load} $::loops {
+            lappend deck {*}[loopgain::break_lines $name $drive $load]
+        }
+
+        lappend deck "" ".control" "set num_threads=1" "set wr_singlescale"
+        foreach {case sensing reference} $offsets {
+            lappend deck "" "* $case" "alter vsensing dc = $sensing" "alter vreference dc = $reference" "op"
+            set report "point $case"
+            foreach node $::reported {
+                lappend deck "let point_$node = v($node)"
+                append report " $node \$&point_$node"
+            }
+            lappend deck "echo \"$report\""
+            if {$analyses} {
+                foreach {name drive load} $::loops {
+                    lappend deck {*}[loopgain::sweep_lines $name $drive $load $::sweep ${case}_$name]
+                }
+            }
+        }
+        lappend deck ".endc" ".end"
+        return [join $deck \n]
+    }
+
+    proc simulate {deck} {
+        write_text stability.sp $deck
+        if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
+            error "stability: ngspice failed ($message), see [file join [pwd] stability.log]"
+        }
+        set log [read_text stability.log]
+        foreach line [split $log \n] {
+            if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
+                error "stability: ngspice reported '[string trim $line]', see [file join [pwd] stability.log]"
+            }
+        }
+        return $log
+    }
+
+    # gate errors from their set points, in volts
+    proc gate_errors {log targets} {
+        set errors {}
+        foreach {case sensing reference} $targets {
+            if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 2 * [llength $::reported]} {
+                error "stability: no operating point for case $case"
+            }
+            set point [dict create {*}$fields]
+            dict for {node value} $point {
+                if {![string is double -strict $value]} {
+                    error "stability: case $case gives $node '$value'"
+                }
+            }
+            set vrst [dict get $point vrst]
+            lappend errors $case \
+                [expr {[dict get $point fgs] - $vrst - $sensing}] \
+                [expr {[dict get $point fgr] - $vrst - $reference}]
+            dict set ::points $case $fields
+        }
+        return $errors
+    }
+
+    set reported {vrst fgs fgr shs outr p n vout}
+    set probe_path [file join $folder probe.spice]
+    set points [dict create]
+
+    # ngspice starts in the run folder, which has no .spiceinit of its own
+    cd $folder
+    write_text .spiceinit [join [list \
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" \
+        "osdi '$osdi'"] \n]
+
+    # trim the offsets so that the gates land on their set points despite the switch leakage
+    set offsets $cases
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set log [simulate [deck_lines $header $netlist $probe_path $offsets 0]]
+        set trimmed {}
+        set settled 1
+
+        set errors [gate_errors $log $cases]
+        foreach {case sensing reference} $offsets {error_case sensing_error reference_error} $errors {
+            if {abs($sensing_error) > 2e-4 || abs($reference_error) > 2e-4} {
+                set settled 0
+            }
+            lappend trimmed $case [expr {$sensing - $sensing_error}] [expr {$reference - $reference_error}]
+        }
+        if {$settled} break
+        set offsets $trimmed
+    }
+
+    set log [simulate [deck_lines $header $netlist $probe_path $offsets 1]]
+    foreach {case sensing_error reference_error} [gate_errors $log $cases] {
+        if {abs($sensing_error) > 1e-3 || abs($reference_error) > 1e-3} {
+            error "stability: case $case holds the gates [format {%.4f and %.4f} $sensing_error $reference_error] V from their set points"
         }
     }
-    puts $points "$case $fields"
-}
-close $points
+    set channel [open points.txt w]
+    dict for {case fields} $points {
+        puts $channel "$case $fields"
+    }
+    close $channel
 
-set worst [dict create]
-foreach {case sensing reference} $cases {
-    foreach {name drive load} $loops {
-        set voltage [measure::read_columns ${case}_${name}_voltage.txt 5]
-        set current [measure::read_columns ${case}_${name}_current.txt 3]
-        lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
-        if {[catch {
-            set margin [measure::phase_margin $frequencies $reals $imaginaries]
-            set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
-        } message]} {
-            error "stability: $name loop, case $case: $message"
+    set worst [dict create]
+    foreach {case sensing reference} $cases {
+        foreach {name drive load} $loops {
+            set voltage [measure::read_columns ${case}_${name}_voltage.txt 5]
+            set current [measure::read_columns ${case}_${name}_current.txt 3]
+            lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
+            if {[catch {
+                set margin [measure::phase_margin $frequencies $reals $imaginaries]
+                set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
+            } message]} {
+                error "stability: $name loop, case $case: $message"
+            }
+            set low [loopgain::low_frequency_db $reals $imaginaries]
+            set group [expr {$name eq "opamp" ? "opamp" : "follower"}]
+            dict lappend worst $group [list $margin $unity $low $name $case]
         }
-        set low [loopgain::low_frequency_db $reals $imaginaries]
-        set group [expr {$name eq "opamp" ? "opamp" : "follower"}]
-        dict lappend worst $group [list $margin $unity $low $name $case]
     }
-}
 
-foreach group {opamp follower} {
-    set cases_of_group [lsort -real -index 0 [dict get $worst $group]]
-    lassign [lindex $cases_of_group 0] margin unity low
-    measure::figure ${group}_pm_deg $margin
-    measure::figure ${group}_ugf_hz $unity
-    set lowest [lindex [lsort -real -index 2 $cases_of_group] 0 2]
-    measure::figure ${group}_loop_db $lowest
-}
-foreach group {opamp follower} {
-    foreach entry [dict get $worst $group] {
-        lassign $entry margin unity low name case
-        measure::figure ${name}_${case}_pm_deg $margin
+    foreach group {opamp follower} {
+        set entries [dict get $worst $group]
+        lassign [loopgain::worst $entries] margin unity
+        measure::figure ${group}_pm_deg $margin
+        measure::figure ${group}_ugf_hz $unity
+        set gains {}
+        foreach entry $entries {
+            lappend gains [lrange $entry 2 end]
+        }
+        measure::figure ${group}_loop_db [lindex [loopgain::worst $gains] 0]
     }
+    foreach group {opamp follower} {
+        foreach entry [dict get $worst $group] {
+            lassign $entry margin unity low name case
+            measure::figure ${name}_${case}_pm_deg $margin
+        }
+    }
+} on error {message} {
+    puts stderr $message
+    exit 1
 }

@@ -65,7 +65,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 0 0 0 {name=l9 lab=X}
 C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
-C {lab_pin.sym} 660 30 2 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 660 30 2 0 {name=l12 lab=SH}
 T {shunt, low output impedance} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
 W=4
@@ -276,8 +276,27 @@ C {lab_pin.sym} 980 400 2 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 980 370 2 0 {name=l55 lab=NB}
 C {lab_pin.sym} 980 430 2 0 {name=l56 lab=VSS}
 T {nfet mirror off} 900 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} 1280 400 0 0 {name=M15
 W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 400 0 0 {name=l101 lab=EN}
+C {lab_pin.sym} 1300 400 2 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 1300 370 2 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 1300 430 2 0 {name=l104 lab=X}
+T {cascode drain to vdd, m2 sees no vsd} 1220 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=M18
+W=4
 L=0.5
 nf=1
 mult=1
@@ -290,11 +309,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 400 0 0 {name=l57 lab=ENB}
-C {lab_pin.sym} 1300 400 2 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1300 370 2 0 {name=l59 lab=X}
-C {lab_pin.sym} 1300 430 2 0 {name=l60 lab=VSS}
-T {shunt off} 1220 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 800 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 1300 800 2 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 1300 770 2 0 {name=l107 lab=SH}
+C {lab_pin.sym} 1300 830 2 0 {name=l108 lab=VSS}
+T {shunt foot, regular vt blocks sleep leakage} 1220 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
 W=1
 L=0.5

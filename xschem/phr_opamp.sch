@@ -165,8 +165,17 @@ C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
 T {sink, 6 ua} 340 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 230 0 0 {name=l33 lab=STAGE1}
-C {lab_pin.sym} 600 290 0 0 {name=l34 lab=OUT}
+C {lab_pin.sym} 600 290 0 0 {name=l34 lab=ZERO}
 T {miller, 1.5 pf} 640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 520 0 0 {name=RZ
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 490 0 0 {name=l55 lab=ZERO}
+C {lab_pin.sym} 600 550 0 0 {name=l56 lab=OUT}
+C {lab_pin.sym} 580 520 0 0 {name=l57 lab=VSS}
+T {about 43 kohm, left-half-plane zero near the output pole, 2 pf load} 640 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MNI
 W=0.42
 L=1

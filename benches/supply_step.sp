@@ -1,0 +1,42 @@
+phr_channel supply step: calibration at 1.98 V, ordinary wake at 1.62 V, both at ph 7
+.include $ROOT/spice/phr_channel.spice
+.include $ROOT/spice/phr_core.spice
+.include $ROOT/benches/fixture.spice
+.model sensor phr_isfet
+
+* gates float after reset
+.options gmin=1e-18 abstol=1e-16 method=gear
+
+* the battery sags by 0.36 V in sleep; the system reads vout against vdd/2
+.param tw=1.1m tend={tw+100u}
+.csparam tw={tw} tend={tend}
+vsupply vdd 0 pwl(0 1.98 500u 1.98 600u 1.62)
+
+ven en_drive 0 pwl(0 0 2u 0 2.002u 1.98 100u 1.98 100.002u 0 {tw+2u} 0 {tw+2.002u} 1.62)
+vrst rst_drive 0 pwl(0 0 12u 0 12.002u 1.98 32u 1.98 32.002u 0)
+iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 {tw+2u} 0 {tw+2.002u} 1u)
+velectrode electrode 0 0.9
+vph ph 0 7
+
+.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(shs) v(xdut.xcore.outr)
+tran 0.1u $&tend 0 2u
+
+let read_b = tw + 95u
+meas tran vout_a find v(vout) at=95u
+meas tran supply_a find v(vdd) at=95u
+meas tran vout_b find v(vout) at=$&read_b
+meas tran supply_b find v(vdd) at=$&read_b
+let error_a = vout_a - supply_a / 2
+let error_b = vout_b - supply_b / 2
+
+* referred to the surface with the nominal channel gain
+let shift = 1000 * (error_b - error_a) / 3.8
+let raw = 1000 * (vout_b - vout_a) / 3.8
+echo "supply_step_shift_mv = $&shift"
+echo "supply_step_raw_mv = $&raw"
+.endc
+.end
