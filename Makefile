@@ -6,7 +6,7 @@ LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray phr_bias phr_opamp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/osdi/phr_isfet.osdi
 
-.PHONY: all netlists osdi clean
+.PHONY: all netlists osdi test channel clean
 
 all: netlists osdi
 
@@ -22,6 +22,12 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
+
+test:
+	@for t in tests/*.test; do tclsh $$t || exit 1; done
+
+channel: all
+	signoff sim signoff/phr_channel.toml channel --corner tt
 
 clean:
 	rm -rf build

@@ -23,7 +23,8 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0
 velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 0.5 7 0.501 4 {ta+500u} 4 {ta+501u} 10)
 
-.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+* gates start near their sleep level, as after an earlier calibration
+.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
 
 .control
 set num_threads=1
@@ -45,6 +46,8 @@ meas tran shs_a find v(shs) at=$&tread_a
 meas tran shs_b find v(shs) at=$&tread_b
 meas tran outr_a find v(xdut.xcore.outr) at=$&tread_a
 meas tran supply find v(vdd) at=$&tread_a
+meas tran fgs_min min v(fgs) from=32u
+meas tran fgr_min min v(xdut.xcore.fgr) from=32u
 
 let gain = (vout_a - vout_b) / (psi_a - psi_b)
 * larger and smaller of two
@@ -59,6 +62,8 @@ echo "gain_vv = $&gain"
 echo "cal_offset_mv = $&mid_error"
 echo "gate_high_v = $&gate_high"
 echo "gate_low_v = $&gate_low"
+let gate_min = (fgs_min + fgr_min - abs(fgs_min - fgr_min)) / 2
+echo "gate_min_v = $&gate_min"
 echo "follower_out_high_v = $&out_high"
 echo "follower_out_low_v = $&out_low"
 echo "follower_top_margin_v = $&top_margin"

@@ -28,7 +28,8 @@ vph ph 0 pwl(0 7 {ta+65u} 7 {ta+66u} 8 {ta+0.5m} 8 {ta+0.501m} 7)
 ccontrol control 0 200f
 dcontrol 0 control nojunction
 .model nojunction d is=1e-30
-.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45 v(control)=0.45
+* gates start near their sleep level, as after an earlier calibration
+.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2} v(control)=0.45
 
 .control
 set num_threads=1

@@ -31,7 +31,8 @@ vlevel level 0 pwl(0 6 {start-1u} 6 {start} 0
 + {start+11*step} 10 {start+11*step+1u} 11 {start+12*step} 11 {start+12*step+1u} 12)
 bph ph 0 v = 7 - (v(level) - 6) * 0.019 * 6 / (v(psi4) - v(psi10))
 
-.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+* gates start near their sleep level, as after an earlier calibration
+.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
 
 .control
 set num_threads=1

@@ -14,7 +14,8 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0)
 velectrode electrode 0 0.9
 vph ph 0 7
 
-.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+* gates start near their sleep level, as after an earlier calibration
+.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
 
 .control
 set num_threads=1

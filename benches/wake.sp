@@ -19,7 +19,8 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 {tw+2u} 0 {tw+2.002u} 1
 velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 500u 7 501u 10)
 
-.ic v(fgs)=0.45 v(xdut.xcore.fgr)=0.45
+* gates start near their sleep level, as after an earlier calibration
+.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
 
 .control
 set num_threads=1

@@ -155,7 +155,8 @@ r_leak               1e16         ohm       architecture, ISFET bench model
 i_leak               10e-18       A         architecture, ISFET bench model
 ==================== ============ ========= ===========================================================================================
 
-The double-site formulation of silanol and amine sites on Si3N4 is the one of Savadjiev's thesis, appendix C, and of Harrak and Naimi, Design and Simulation of an ISFET Readout Circuit with Low Thermal Sensitivity, section 2, equation (3).
+Savadjiev's thesis is G. Savadjiev, Design and Fabrication of an Ion Sensitive Field Effect Transistor and Readout Circuit (master's thesis, 2020).
+The double-site formulation of silanol and amine sites on Si3N4 is the one of Savadjiev's thesis, appendix C, and of Harrak and Naimi, Design and Simulation of an Ion Sensitive Field Effect Transistor (ISFET) Readout Circuit, with Low Thermal Sensitivity, section 2, equation (3).
 The thesis names the constants by the charge of the site they release, so its K_a is the constant kb of appendix A's reaction (A.2) and its K_b is ka of reaction (A.1).
 With the thesis's site densities the model gives 56 mV/pH at 37 C.
 Both densities are scaled by one factor, which keeps their ratio, so that the chord sensitivity from pH 4 to 10 at 37 C is 38 mV/pH.

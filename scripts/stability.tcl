@@ -1,6 +1,25 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] loopgain.tcl]
 
+# gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
+# output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
+set cases {
+    cm_high 0.16 0.16
+    cm_low -0.16 -0.16
+    out_high 0.108 0
+    out_low -0.108 0
+}
+
+# loop, drive side, load side
+set loops {
+    opamp drive vout
+    sensing sensing_x sensing_gate
+    reference reference_x reference_gate
+}
+set sweep "dec 20 1 1g"
+set reported {vrst fgs fgr shs outr p n vout}
+set cell_names {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp}
+
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "stability: $name is not set"
@@ -24,12 +43,117 @@ proc write_text {path text} {
     close $channel
 }
 
+proc deck_lines {header netlist probe offsets analyses} {
+    set deck {}
+    lappend deck "phr_channel stability: loops broken in place with their loads, gates held at set offsets from vrst"
+    lappend deck ".include $header" ".include $netlist" ".include $probe"
+    lappend deck {
+.model sensor phr_isfet r_leak=1e30 i_leak=0
+
+* The gates float, so gmin and abstol are lowered as in the hold benches. The operating
+* point at ss, 0 C, 1.8 V needs more than the default 100 iterations.
+.options gmin=1e-18 abstol=1e-16 itl1=1000
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 en iref vrst ibs ibr iba phr_bias
+xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
+xrs vdd 0 fg_rst vrst fgs phr_resetgate
+xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
+xrr vdd 0 fg_rst vrst fgr phr_resetgate
+xcr refe fgr outr 0 phr_refcap
+xra vdd 0 en shs outr p n vout phr_rarray
+xamp vdd 0 en iba p n drive phr_opamp
+
+* bench loads
+nsensor refe fgs shs ph psi sensor
+ren en_drive en 1k
+rrst rst_drive fg_rst 1k
+relectrode electrode refe 10k
+rref iref 0 1g
+cadc vout 0 2p
+ven en_drive 0 {vdd}
+vrst rst_drive 0 0
+iiref vdd iref 1u
+velectrode electrode 0 0.9
+vph ph 0 7
+
+* Noiseless 1e12 ohm paths hold each gate at vrst plus an offset, for .op and .ac only.
+* The off reset gate leaks about as much as 2e14 ohm at tt, so a 1e18 ohm path would leave
+* the gates wherever that leakage puts them. The path's pole with the gate, 0.2 Hz,
+* lies below the sweep.
+esensing sensing_hold sensing_shift vrst 0 1
+vsensing sensing_shift 0 dc 0
+rsensing fgs sensing_hold 1e12 noisy=0
+ereference reference_hold reference_shift vrst 0 1
+vreference reference_shift 0 dc 0
+rreference fgr reference_hold 1e12 noisy=0
+}
+
+    lappend deck "* loop breaks"
+    foreach {name drive load} $::loops {
+        lappend deck {*}[loopgain::break_lines $name $drive $load]
+    }
+
+    lappend deck "" ".control" "set num_threads=1" "set wr_singlescale"
+    foreach {case sensing reference} $offsets {
+        lappend deck "" "* $case" "alter vsensing dc = [format %.6f $sensing]" "alter vreference dc = [format %.6f $reference]" "op"
+        set report "point $case"
+        foreach node $::reported {
+            lappend deck "let point_$node = v($node)"
+            append report " $node \$&point_$node"
+        }
+        lappend deck "echo \"$report\""
+        if {$analyses} {
+            foreach {name drive load} $::loops {
+                lappend deck {*}[loopgain::sweep_lines $name $drive $load $::sweep ${case}_$name]
+            }
+        }
+    }
+    lappend deck ".endc" ".end"
+    return [join $deck \n]
+}
+
+proc simulate {deck} {
+    write_text stability.sp $deck
+    if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
+        error "stability: ngspice failed ($message), see [file join [pwd] stability.log]"
+    }
+    set log [read_text stability.log]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
+            error "stability: ngspice reported '[string trim $line]', see [file join [pwd] stability.log]"
+        }
+    }
+    return $log
+}
+
+# gate errors from their set points, in volts
+proc gate_errors {log targets} {
+    set errors {}
+    foreach {case sensing reference} $targets {
+        if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 2 * [llength $::reported]} {
+            error "stability: no operating point for case $case"
+        }
+        set point [dict create {*}$fields]
+        dict for {node value} $point {
+            if {![string is double -strict $value]} {
+                error "stability: case $case gives $node '$value'"
+            }
+        }
+        set vrst [dict get $point vrst]
+        lappend errors $case \
+            [expr {[dict get $point fgs] - $vrst - $sensing}] \
+            [expr {[dict get $point fgr] - $vrst - $reference}]
+        dict set ::points $case $fields
+    }
+    return $errors
+}
+
 try {
     set root [pwd]
     set folder [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
-    setting SIGNOFF_VDD
     set osdi [file join $root build osdi phr_isfet.osdi]
     if {![file readable $osdi]} {
         error "stability: no compiled sensor model $osdi"
@@ -37,7 +161,7 @@ try {
 
     set cells [read_text $netlist]
     set missing {}
-    foreach cell {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp} {
+    foreach cell $cell_names {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
             lappend missing $cell
         }
@@ -47,132 +171,8 @@ try {
     }
 
     # the shunt transistor's gate is cut from node x inside a copy of the follower
-    set probe [loopgain::probe_subcircuit $cells phr_follower phr_follower_probe XM3 X SHUNT_GATE]
-    write_text [file join $folder probe.spice] $probe
-
-    # gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
-    # output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
-    set cases {
-        cm_high 0.16 0.16
-        cm_low -0.16 -0.16
-        out_high 0.108 0
-        out_low -0.108 0
-    }
-    set loops {
-        opamp drive vout
-        sensing sensing_x sensing_gate
-        reference reference_x reference_gate
-    }
-    set sweep "dec 20 1 1g"
-
-    proc deck_lines {header netlist probe offsets analyses} {
-        set deck {}
-        lappend deck "phr_channel stability: loops broken in place with their loads, gates held at set offsets from vrst"
-        lappend deck ".include $header" ".include $netlist" ".include $probe"
-        lappend deck {
-    .model sensor phr_isfet r_leak=1e30 i_leak=0
-
-    * the gates float, so gmin and abstol are lowered as in the hold benches
-    .options gmin=1e-18 abstol=1e-16
-
-    vsupply vdd 0 {vdd}
-    xbias vdd 0 en iref vrst ibs ibr iba phr_bias
-    xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
-    xrs vdd 0 fg_rst vrst fgs phr_resetgate
-    xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
-    xrr vdd 0 fg_rst vrst fgr phr_resetgate
-    xcr refe fgr outr 0 phr_refcap
-    xra vdd 0 en shs outr p n vout phr_rarray
-    xamp vdd 0 en iba p n drive phr_opamp
-
-    * bench loads
-    nsensor refe fgs shs ph psi sensor
-    ren en_drive en 1k
-    rrst rst_drive fg_rst 1k
-    relectrode electrode refe 10k
-    rref iref 0 1g
-    cadc vout 0 2p
-    ven en_drive 0 {vdd}
-    vrst rst_drive 0 0
-    iiref vdd iref 1u
-    velectrode electrode 0 0.9
-    vph ph 0 7
-
-    * Noiseless 1e12 ohm paths hold each gate at vrst plus an offset, for .op and .ac only.
-    * The off reset gate leaks about as much as 2e14 ohm, so a 1e18 ohm path would leave
-    * the gates wherever that leakage puts them. The path's pole with the gate, 0.2 Hz,
-    * lies below the sweep.
-    esensing sensing_hold sensing_shift vrst 0 1
-    vsensing sensing_shift 0 dc 0
-    rsensing fgs sensing_hold 1e12 noisy=0
-    ereference reference_hold reference_shift vrst 0 1
-    vreference reference_shift 0 dc 0
-    rreference fgr reference_hold 1e12 noisy=0
-    }
-
-        lappend deck "* loop breaks"
-        foreach {name drive load} $::loops {
-            lappend deck {*}[loopgain::break_lines $name $drive $load]
-        }
-
-        lappend deck "" ".control" "set num_threads=1" "set wr_singlescale"
-        foreach {case sensing reference} $offsets {
-            lappend deck "" "* $case" "alter vsensing dc = $sensing" "alter vreference dc = $reference" "op"
-            set report "point $case"
-            foreach node $::reported {
-                lappend deck "let point_$node = v($node)"
-                append report " $node \$&point_$node"
-            }
-            lappend deck "echo \"$report\""
-            if {$analyses} {
-                foreach {name drive load} $::loops {
-                    lappend deck {*}[loopgain::sweep_lines $name $drive $load $::sweep ${case}_$name]
-                }
-            }
-        }
-        lappend deck ".endc" ".end"
-        return [join $deck \n]
-    }
-
-    proc simulate {deck} {
-        write_text stability.sp $deck
-        if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
-            error "stability: ngspice failed ($message), see [file join [pwd] stability.log]"
-        }
-        set log [read_text stability.log]
-        foreach line [split $log \n] {
-            if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
-                error "stability: ngspice reported '[string trim $line]', see [file join [pwd] stability.log]"
-            }
-        }
-        return $log
-    }
-
-    # gate errors from their set points, in volts
-    proc gate_errors {log targets} {
-        set errors {}
-        foreach {case sensing reference} $targets {
-            if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 2 * [llength $::reported]} {
-                error "stability: no operating point for case $case"
-            }
-            set point [dict create {*}$fields]
-            dict for {node value} $point {
-                if {![string is double -strict $value]} {
-                    error "stability: case $case gives $node '$value'"
-                }
-            }
-            set vrst [dict get $point vrst]
-            lappend errors $case \
-                [expr {[dict get $point fgs] - $vrst - $sensing}] \
-                [expr {[dict get $point fgr] - $vrst - $reference}]
-            dict set ::points $case $fields
-        }
-        return $errors
-    }
-
-    set reported {vrst fgs fgr shs outr p n vout}
-    set probe_path [file join $folder probe.spice]
-    set points [dict create]
+    set probe [file join $folder probe.spice]
+    write_text $probe [loopgain::probe_subcircuit $cells phr_follower phr_follower_probe XM3 X SHUNT_GATE]
 
     # ngspice starts in the run folder, which has no .spiceinit of its own
     cd $folder
@@ -181,14 +181,13 @@ try {
         "osdi '$osdi'"] \n]
 
     # trim the offsets so that the gates land on their set points despite the switch leakage
+    set points [dict create]
     set offsets $cases
     for {set pass 1} {$pass <= 4} {incr pass} {
-        set log [simulate [deck_lines $header $netlist $probe_path $offsets 0]]
+        set log [simulate [deck_lines $header $netlist $probe $offsets 0]]
         set trimmed {}
         set settled 1
-
-        set errors [gate_errors $log $cases]
-        foreach {case sensing reference} $offsets {error_case sensing_error reference_error} $errors {
+        foreach {case sensing reference} $offsets {name sensing_error reference_error} [gate_errors $log $cases] {
             if {abs($sensing_error) > 2e-4 || abs($reference_error) > 2e-4} {
                 set settled 0
             }
@@ -198,7 +197,7 @@ try {
         set offsets $trimmed
     }
 
-    set log [simulate [deck_lines $header $netlist $probe_path $offsets 1]]
+    set log [simulate [deck_lines $header $netlist $probe $offsets 1]]
     foreach {case sensing_error reference_error} [gate_errors $log $cases] {
         if {abs($sensing_error) > 1e-3 || abs($reference_error) > 1e-3} {
             error "stability: case $case holds the gates [format {%.4f and %.4f} $sensing_error $reference_error] V from their set points"
@@ -210,22 +209,32 @@ try {
     }
     close $channel
 
+    # loop gain, margin and crossing of every loop in every case, each written to margins.txt
     set worst [dict create]
+    set failures {}
+    set summary [open margins.txt w]
     foreach {case sensing reference} $cases {
         foreach {name drive load} $loops {
-            set voltage [measure::read_columns ${case}_${name}_voltage.txt 5]
-            set current [measure::read_columns ${case}_${name}_current.txt 3]
-            lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
             if {[catch {
+                set voltage [measure::read_columns ${case}_${name}_voltage.txt 5]
+                set current [measure::read_columns ${case}_${name}_current.txt 3]
+                lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
+                set low [loopgain::low_frequency_db $reals $imaginaries]
                 set margin [measure::phase_margin $frequencies $reals $imaginaries]
                 set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
             } message]} {
-                error "stability: $name loop, case $case: $message"
+                lappend failures "$name loop, case $case: $message"
+                puts $summary "$name $case failed: $message"
+                continue
             }
-            set low [loopgain::low_frequency_db $reals $imaginaries]
+            puts $summary [format "%s %s margin %.2f deg, crossing %.4g Hz, low-frequency gain %.2f dB" $name $case $margin $unity $low]
             set group [expr {$name eq "opamp" ? "opamp" : "follower"}]
             dict lappend worst $group [list $margin $unity $low $name $case]
         }
+    }
+    close $summary
+    if {[llength $failures] > 0} {
+        error "stability: [join $failures {; }]"
     }
 
     foreach group {opamp follower} {

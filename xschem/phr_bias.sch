@@ -165,7 +165,7 @@ C {lab_pin.sym} 320 290 0 0 {name=l31 lab=CASP}
 C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
 T {self-cascode upper, wide} 340 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MNV
-W=1
+W=0.5
 L=4
 nf=1
 mult=1
@@ -182,9 +182,9 @@ C {lab_pin.sym} 620 230 0 0 {name=l33 lab=CASV}
 C {lab_pin.sym} 580 260 0 0 {name=l34 lab=IREF}
 C {lab_pin.sym} 620 290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 260 0 0 {name=l36 lab=VSS}
-T {replica sink 0.2 ua, self-cascode lower} 640 310 0 0 0.2 0.2 {}
+T {replica sink 0.1 ua, self-cascode lower} 640 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MCV
-W=4
+W=2
 L=1
 nf=1
 mult=1
@@ -197,7 +197,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 230 0 0 {name=l37 lab=REPLICA}
+C {lab_pin.sym} 920 230 0 0 {name=l37 lab=VRST}
 C {lab_pin.sym} 880 260 0 0 {name=l38 lab=IREF}
 C {lab_pin.sym} 920 290 0 0 {name=l39 lab=CASV}
 C {lab_pin.sym} 920 260 0 0 {name=l40 lab=VSS}
@@ -278,85 +278,9 @@ C {lab_pin.sym} 280 520 0 0 {name=l54 lab=PGATE}
 C {lab_pin.sym} 320 550 0 0 {name=l55 lab=IBA}
 C {lab_pin.sym} 320 520 0 0 {name=l56 lab=VDD}
 T {self-cascode upper} 340 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=MPM
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 620 490 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 580 520 0 0 {name=l58 lab=PGATE}
-C {lab_pin.sym} 620 550 0 0 {name=l59 lab=PCASM}
-C {lab_pin.sym} 620 520 0 0 {name=l60 lab=VDD}
-T {mid level 0.5 ua, lower} 640 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MQM
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 920 490 0 0 {name=l61 lab=PCASM}
-C {lab_pin.sym} 880 520 0 0 {name=l62 lab=PGATE}
-C {lab_pin.sym} 920 550 0 0 {name=l63 lab=MID}
-C {lab_pin.sym} 920 520 0 0 {name=l64 lab=VDD}
-T {self-cascode upper} 940 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MD1
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 490 0 0 {name=l65 lab=MID}
-C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=MID}
-C {lab_pin.sym} 1220 550 0 0 {name=l67 lab=MIDLOW}
-C {lab_pin.sym} 1220 520 0 0 {name=l68 lab=VSS}
-T {two vgs, mid level} 1240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=MD2
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 490 0 0 {name=l69 lab=MIDLOW}
-C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=MIDLOW}
-C {lab_pin.sym} 1520 550 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1520 520 0 0 {name=l72 lab=VSS}
-T {two vgs, mid level} 1540 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MREP
-W=10
-L=0.2
+W=5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -369,29 +293,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 750 0 0 {name=l73 lab=MID}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=REPLICA}
-C {lab_pin.sym} 20 810 0 0 {name=l75 lab=REPLICA}
+C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VRST}
+C {lab_pin.sym} 20 810 0 0 {name=l75 lab=VRST}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=MID}
-T {follower m1 density, 0.2 ua} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MSW
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 750 0 0 {name=l77 lab=VRST}
-C {lab_pin.sym} 280 780 0 0 {name=l78 lab=EN}
-C {lab_pin.sym} 320 810 0 0 {name=l79 lab=REPLICA}
-C {lab_pin.sym} 320 780 0 0 {name=l80 lab=VSS}
-T {replica off vrst in sleep} 340 830 0 0 0.2 0.2 {}
+T {follower m1 at its density (2.1 ua in 100 um), same l, well at source} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MNI
 W=0.42
 L=1
@@ -468,8 +373,126 @@ C {lab_pin.sym} 1480 780 0 0 {name=l94 lab=EN}
 C {lab_pin.sym} 1520 810 0 0 {name=l95 lab=PGATE}
 C {lab_pin.sym} 1520 780 0 0 {name=l96 lab=VDD}
 T {sources off in sleep} 1540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MSM
-W=0.42
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MDT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1070 0 0 {name=l201 lab=DTOP}
+C {lab_pin.sym} -20 1040 0 0 {name=l202 lab=SLEEP}
+C {lab_pin.sym} 20 1010 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 20 1040 0 0 {name=l204 lab=VDD}
+T {divider off in sleep} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1040 0 0 {name=RD1
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 1010 0 0 {name=l206 lab=DTOP}
+C {lab_pin.sym} 300 1070 0 0 {name=l207 lab=DV1}
+C {lab_pin.sym} 280 1040 0 0 {name=l208 lab=VSS}
+T {divider unit, 0.33 ua in 13 units at 1.8 v} 340 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1040 0 0 {name=RD2
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 1010 0 0 {name=l210 lab=DV1}
+C {lab_pin.sym} 600 1070 0 0 {name=l211 lab=DV2}
+C {lab_pin.sym} 580 1040 0 0 {name=l212 lab=VSS}
+T {divider unit} 640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1040 0 0 {name=RD3
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 1010 0 0 {name=l214 lab=DV2}
+C {lab_pin.sym} 900 1070 0 0 {name=l215 lab=MID}
+C {lab_pin.sym} 880 1040 0 0 {name=l216 lab=VSS}
+T {mid tap, 10 of 13 units below, about 0.77 vdd} 940 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1040 0 0 {name=RD4
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 1010 0 0 {name=l218 lab=MID}
+C {lab_pin.sym} 1200 1070 0 0 {name=l219 lab=DL1}
+C {lab_pin.sym} 1180 1040 0 0 {name=l220 lab=VSS}
+T {divider unit} 1240 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1040 0 0 {name=RD5
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 1010 0 0 {name=l222 lab=DL1}
+C {lab_pin.sym} 1500 1070 0 0 {name=l223 lab=DL2}
+C {lab_pin.sym} 1480 1040 0 0 {name=l224 lab=VSS}
+T {divider unit} 1540 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=RD6
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l226 lab=DL2}
+C {lab_pin.sym} 0 1330 0 0 {name=l227 lab=DL3}
+C {lab_pin.sym} -20 1300 0 0 {name=l228 lab=VSS}
+T {divider unit} 40 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1300 0 0 {name=RD7
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 1270 0 0 {name=l230 lab=DL3}
+C {lab_pin.sym} 300 1330 0 0 {name=l231 lab=DL4}
+C {lab_pin.sym} 280 1300 0 0 {name=l232 lab=VSS}
+T {divider unit} 340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=RD8
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 1270 0 0 {name=l234 lab=DL4}
+C {lab_pin.sym} 600 1330 0 0 {name=l235 lab=DL5}
+C {lab_pin.sym} 580 1300 0 0 {name=l236 lab=VSS}
+T {divider unit} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1300 0 0 {name=RD9
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 1270 0 0 {name=l238 lab=DL5}
+C {lab_pin.sym} 900 1330 0 0 {name=l239 lab=DL6}
+C {lab_pin.sym} 880 1300 0 0 {name=l240 lab=VSS}
+T {divider unit} 940 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1300 0 0 {name=RD10
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 1270 0 0 {name=l242 lab=DL6}
+C {lab_pin.sym} 1200 1330 0 0 {name=l243 lab=DL7}
+C {lab_pin.sym} 1180 1300 0 0 {name=l244 lab=VSS}
+T {divider unit} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1300 0 0 {name=RD11
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 1270 0 0 {name=l246 lab=DL7}
+C {lab_pin.sym} 1500 1330 0 0 {name=l247 lab=DL8}
+C {lab_pin.sym} 1480 1300 0 0 {name=l248 lab=VSS}
+T {divider unit} 1540 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MDB
+W=1
 L=0.5
 nf=1
 mult=1
@@ -482,14 +505,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1010 0 0 {name=l97 lab=MID}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=SLEEP}
-C {lab_pin.sym} 20 1070 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=VSS}
-T {mid level off in sleep} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MK1
+C {lab_pin.sym} 20 1530 0 0 {name=l249 lab=DBOT}
+C {lab_pin.sym} -20 1560 0 0 {name=l250 lab=EN}
+C {lab_pin.sym} 20 1590 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 20 1560 0 0 {name=l252 lab=VSS}
+T {divider off in sleep} 40 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MKS
 W=0.42
-L=10
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -501,14 +524,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1010 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 280 1040 0 0 {name=l102 lab=KPG}
-C {lab_pin.sym} 320 1070 0 0 {name=l103 lab=KPG}
-C {lab_pin.sym} 320 1040 0 0 {name=l104 lab=VDD}
-T {keeper mirror diode} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MK2
-W=0.42
-L=10
+C {lab_pin.sym} 20 1850 0 0 {name=l253 lab=KS}
+C {lab_pin.sym} -20 1820 0 0 {name=l254 lab=EN}
+C {lab_pin.sym} 20 1790 0 0 {name=l255 lab=VDD}
+C {lab_pin.sym} 20 1820 0 0 {name=l256 lab=VDD}
+T {keeper on in sleep only, off awake so it never loads the replica} 40 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1820 0 0 {name=MKP1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -520,204 +543,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1010 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 580 1040 0 0 {name=l106 lab=KPG}
-C {lab_pin.sym} 620 1070 0 0 {name=l107 lab=KN}
-C {lab_pin.sym} 620 1040 0 0 {name=l108 lab=VDD}
-T {keeper mirror} 640 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1040 0 0 {name=MK3
-W=0.84
-L=10
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 1010 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 880 1040 0 0 {name=l110 lab=KPG}
-C {lab_pin.sym} 920 1070 0 0 {name=l111 lab=MIDK}
-C {lab_pin.sym} 920 1040 0 0 {name=l112 lab=VDD}
-T {keeper mid level source, 2x} 940 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MK4
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1010 0 0 {name=l113 lab=KN}
-C {lab_pin.sym} 1180 1040 0 0 {name=l114 lab=KN}
-C {lab_pin.sym} 1220 1070 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 1220 1040 0 0 {name=l116 lab=VSS}
-T {keeper diode} 1240 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1040 0 0 {name=MK5
-W=3.36
-L=10
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1010 0 0 {name=l117 lab=KPG}
-C {lab_pin.sym} 1480 1040 0 0 {name=l118 lab=KN}
-C {lab_pin.sym} 1520 1070 0 0 {name=l119 lab=KS}
-C {lab_pin.sym} 1520 1040 0 0 {name=l120 lab=VSS}
-T {keeper, k times wider} 1540 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MK6
-W=0.42
-L=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=KS}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=KN}
-C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=KSTACK}
-C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=VSS}
-T {sets keeper current, few na} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MK13
-W=0.42
-L=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1270 0 0 {name=l125 lab=KSTACK}
-C {lab_pin.sym} 280 1300 0 0 {name=l126 lab=KN}
-C {lab_pin.sym} 320 1330 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 320 1300 0 0 {name=l128 lab=VSS}
-T {sets keeper current, few na} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1300 0 0 {name=MK7
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1270 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 580 1300 0 0 {name=l130 lab=START}
-C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=START}
-C {lab_pin.sym} 620 1300 0 0 {name=l132 lab=VDD}
-T {start-up, nearly off once running} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1300 0 0 {name=MK8
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 920 1270 0 0 {name=l133 lab=START}
-C {lab_pin.sym} 880 1300 0 0 {name=l134 lab=START2}
-C {lab_pin.sym} 920 1330 0 0 {name=l135 lab=START2}
-C {lab_pin.sym} 920 1300 0 0 {name=l136 lab=VDD}
-T {start-up, nearly off once running} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1300 0 0 {name=MK14
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1270 0 0 {name=l137 lab=START2}
-C {lab_pin.sym} 1180 1300 0 0 {name=l138 lab=KN}
-C {lab_pin.sym} 1220 1330 0 0 {name=l139 lab=KN}
-C {lab_pin.sym} 1220 1300 0 0 {name=l140 lab=VDD}
-T {start-up, nearly off once running} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=MK9
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1270 0 0 {name=l141 lab=MIDK}
-C {lab_pin.sym} 1480 1300 0 0 {name=l142 lab=MIDK}
-C {lab_pin.sym} 1520 1330 0 0 {name=l143 lab=MIDKLOW}
-C {lab_pin.sym} 1520 1300 0 0 {name=l144 lab=VSS}
-T {keeper mid level} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MK10
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1530 0 0 {name=l145 lab=MIDKLOW}
-C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=MIDKLOW}
-C {lab_pin.sym} 20 1590 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 20 1560 0 0 {name=l148 lab=VSS}
-T {keeper mid level} 40 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=MK11
-W=0.42
-L=0.2
+C {lab_pin.sym} 320 1850 0 0 {name=l257 lab=KP}
+C {lab_pin.sym} 280 1820 0 0 {name=l258 lab=KP}
+C {lab_pin.sym} 320 1790 0 0 {name=l259 lab=KS}
+C {lab_pin.sym} 320 1820 0 0 {name=l260 lab=KS}
+T {keeper pfet diode, subthreshold} 340 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MKP2
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -729,14 +562,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1530 0 0 {name=l149 lab=MIDK}
-C {lab_pin.sym} 280 1560 0 0 {name=l150 lab=VRST}
-C {lab_pin.sym} 320 1590 0 0 {name=l151 lab=VRST}
-C {lab_pin.sym} 320 1560 0 0 {name=l152 lab=MIDK}
-T {keeper replica of m1} 340 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MK12
+C {lab_pin.sym} 620 1850 0 0 {name=l261 lab=VRST}
+C {lab_pin.sym} 580 1820 0 0 {name=l262 lab=VRST}
+C {lab_pin.sym} 620 1790 0 0 {name=l263 lab=KP}
+C {lab_pin.sym} 620 1820 0 0 {name=l264 lab=KP}
+T {keeper pfet diode, subthreshold} 640 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=MKN1
 W=0.42
-L=20
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -748,8 +581,45 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1530 0 0 {name=l153 lab=VRST}
-C {lab_pin.sym} 580 1560 0 0 {name=l154 lab=KN}
-C {lab_pin.sym} 620 1590 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 620 1560 0 0 {name=l156 lab=VSS}
-T {keeper replica sink, half} 640 1610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1790 0 0 {name=l265 lab=VRST}
+C {lab_pin.sym} 880 1820 0 0 {name=l266 lab=VRST}
+C {lab_pin.sym} 920 1850 0 0 {name=l267 lab=KN}
+C {lab_pin.sym} 920 1820 0 0 {name=l268 lab=VSS}
+T {keeper nfet diode, sets 0.7 to 0.85 v in sleep} 940 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MKN2
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1790 0 0 {name=l269 lab=KN}
+C {lab_pin.sym} 1180 1820 0 0 {name=l270 lab=KN}
+C {lab_pin.sym} 1220 1850 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 1220 1820 0 0 {name=l272 lab=VSS}
+T {keeper nfet diode, under 5 na at ff, 70 c} 1240 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=RD12
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l400 lab=DL8}
+C {lab_pin.sym} 0 2110 0 0 {name=l401 lab=DL9}
+C {lab_pin.sym} -20 2080 0 0 {name=l402 lab=VSS}
+T {divider unit} 40 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 2080 0 0 {name=RD13
+L=450
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 2050 0 0 {name=l410 lab=DL9}
+C {lab_pin.sym} 300 2110 0 0 {name=l411 lab=DBOT}
+C {lab_pin.sym} 280 2080 0 0 {name=l412 lab=VSS}
+T {divider unit} 340 2130 0 0 0.2 0.2 {}

@@ -106,8 +106,8 @@ C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1300 30 2 0 {name=l20 lab=IB}
 T {diode for 1 ua input} 1220 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
-W=64
-L=16
+W=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,7 +123,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l21 lab=IB}
 C {lab_pin.sym} 20 200 2 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 20 170 2 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 230 2 0 {name=l24 lab=OUT}
-T {top source, m1 plus shunt} -60 245 0 0 0.2 0.2 {}
+T {top source, short: its noise goes to the shunt, and a small gate lets ib settle fast} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M7
 W=8
 L=16
@@ -290,11 +290,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 400 0 0 {name=l101 lab=EN}
-C {lab_pin.sym} 1300 400 2 0 {name=l102 lab=VDD}
-C {lab_pin.sym} 1300 370 2 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 1300 430 2 0 {name=l104 lab=X}
-T {cascode drain to vdd, m2 sees no vsd} 1220 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 400 0 0 {name=l141 lab=EN}
+C {lab_pin.sym} 1300 400 2 0 {name=l142 lab=VDD}
+C {lab_pin.sym} 1300 370 2 0 {name=l143 lab=VDD}
+C {lab_pin.sym} 1300 430 2 0 {name=l144 lab=X}
+T {parks x at vdd, m2 sees no vsd} 1220 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=M18
 W=4
 L=0.5
@@ -309,11 +309,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 800 0 0 {name=l105 lab=EN}
-C {lab_pin.sym} 1300 800 2 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 1300 770 2 0 {name=l107 lab=SH}
-C {lab_pin.sym} 1300 830 2 0 {name=l108 lab=VSS}
-T {shunt foot, regular vt blocks sleep leakage} 1220 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 800 0 0 {name=l145 lab=NB}
+C {lab_pin.sym} 1300 800 2 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 1300 770 2 0 {name=l147 lab=SH}
+C {lab_pin.sym} 1300 830 2 0 {name=l148 lab=VSS}
+T {shunt foot, limits pull-down until bias is up} 1220 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
 W=1
 L=0.5
