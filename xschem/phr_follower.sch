@@ -46,7 +46,7 @@ spiceprefix=X
 C {lab_pin.sym} 300 0 0 0 {name=l5 lab=LS}
 C {lab_pin.sym} 340 0 2 0 {name=l6 lab=OUT}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
-C {lab_pin.sym} 340 30 2 0 {name=l8 lab=X}
+C {lab_pin.sym} 340 30 2 0 {name=l8 lab=Y}
 T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3
 W=4
@@ -276,7 +276,7 @@ C {lab_pin.sym} 980 400 2 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 980 370 2 0 {name=l55 lab=NB}
 C {lab_pin.sym} 980 430 2 0 {name=l56 lab=VSS}
 T {nfet mirror off} 900 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 400 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M15
 W=1
 L=0.5
 nf=1
@@ -287,16 +287,35 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 400 0 0 {name=l141 lab=EN}
-C {lab_pin.sym} 1300 400 2 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 1300 370 2 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 1300 430 2 0 {name=l144 lab=X}
-T {parks x at vdd, m2 sees no vsd} 1220 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 400 0 0 {name=l161 lab=ENB}
+C {lab_pin.sym} 1300 400 2 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 1300 370 2 0 {name=l163 lab=X}
+C {lab_pin.sym} 1300 430 2 0 {name=l164 lab=VSS}
+T {shunt off} 1220 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=M19
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1000 0 0 {name=l165 lab=EN}
+C {lab_pin.sym} 1300 1000 2 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 1300 970 2 0 {name=l167 lab=Y}
+C {lab_pin.sym} 1300 1030 2 0 {name=l168 lab=X}
+T {opens cascode path in sleep} 1220 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=M18
-W=4
+W=40
 L=0.5
 nf=1
 mult=1
@@ -313,7 +332,7 @@ C {lab_pin.sym} 1260 800 0 0 {name=l145 lab=NB}
 C {lab_pin.sym} 1300 800 2 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1300 770 2 0 {name=l147 lab=SH}
 C {lab_pin.sym} 1300 830 2 0 {name=l148 lab=VSS}
-T {shunt foot, limits pull-down until bias is up} 1220 845 0 0 0.2 0.2 {}
+T {shunt foot, off until bias is up, sinks 12 ua at ss} 1220 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
 W=1
 L=0.5
