@@ -33,8 +33,8 @@ W=0.42
 L=2
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ad="'1.058 * W * 0.29'"
+pd="'1.058 * 2 * (W + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -46,7 +46,7 @@ C {lab_pin.sym} 300 0 0 0 {name=l5 lab=RSTB}
 C {lab_pin.sym} 340 0 2 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=VRST}
 C {lab_pin.sym} 340 30 2 0 {name=l8 lab=FG}
-T {equal junction on fg} 260 45 0 0 0.2 0.2 {}
+T {fg drain 5.8% larger, its leakage cancels the nfet drain at ff, 70 C} 260 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M3
 W=0.42
 L=0.5
