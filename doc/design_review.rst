@@ -25,9 +25,9 @@ Faults found in the plan
    * - DR-2
      - serious
      - A pfet mirror over an nfet input pair leaves the pair out of saturation above about 1.0 V of input common mode at ss, 0 C.
-     - The op-amp mirror is pfet_01v8_lvt, which keeps the pair saturated from 0.9 to 1.5 V at every corner.
-     - stability bench at both common-mode extremes, gain bench
-     - yes
+     - The op-amp mirror is pfet_01v8_lvt. A block run of the op-amp outside the configuration gave a V_DS margin of the pair of 0.18 V or more from 0.9 to 1.5 V of common mode at tt, ss and ff, the least at ss and 1.5 V.
+     - stability bench at both common-mode extremes (phase margin only, the pair's margin is not printed yet), gain bench
+     - partly
    * - DR-3
      - serious
      - The 80 x 80 um sensing plate has 53 fF to substrate that nothing bootstraps, which cuts the coupling to 0.76 and the rejection to 12 dB.
@@ -61,7 +61,7 @@ Faults found in the plan
    * - DR-8
      - serious
      - A 5.4 um2 follower device makes 25 to 28 uV of flicker noise per gate, and the channel total exceeds 50 uV.
-     - M1 is 25 um2, the current sources are 16 um long, and the op-amp input devices are 40 um2 each.
+     - M1 is 25 um2, the mirror devices that set its current are 16 um long, and the op-amp input devices are 40 um2 each. The bench prints 75 uV at tt and 173 uV at ss, dominated by flicker noise of the bias branches that feed each follower and of the follower's own mirror.
      - noise bench (stretch row)
      - yes
    * - DR-9
@@ -73,7 +73,7 @@ Faults found in the plan
    * - DR-10
      - minor
      - Power-down switches in the VDD and VSS legs of the array add 1.7 % to the ground leg at ss, 0 C.
-     - The switches are sized well below 0.5 % of 4 units. VOUT is referred to VDD/2 by construction, and no midpoint port is brought out.
+     - The switches are estimated at under 0.1 % of 4 units (a unit is 206 kohm at tt). VOUT is referred to VDD/2 by construction, and no midpoint port is brought out.
      - rejection bench with mismatch
      - yes
    * - DR-11
@@ -100,3 +100,38 @@ Faults found in the plan
      - Calibration is lost on power loss. CAL_OK is cleared by RST_N, and the system must run a calibration wake first.
      - sequencer bench (not built yet)
      - no, waits for the sequencer
+
+Cases from the second reading
+-----------------------------
+
+Each case was run in the shortest simulation that could show it. The figures come from the runs named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - Case
+     - Failing case
+     - Result and fix
+     - Covered by
+     - Status
+   * - 1
+     - Ordinary wakes never reset the gates, so common-mode leakage adds up over many sleeps until the followers leave their window.
+     - It holds. Awake, the loss acts on the unbootstrapped part of the gate alone, 3.8 times more than in sleep. The first reset gate lost 31 mV of awake common mode per 1 s sleep at ff and 70 C. The drain junctions of the reset gate are now balanced and the loss is 0.54 mV per 1 s sleep (drift bench at ff, 70 C, gate voltages read at both wakes). No limit for the time between buffer calibrations is set, and no bench starts a wake with that charge already lost.
+     - signoff/pending (hold_accumulation)
+     - still open
+   * - 2
+     - A calibration at high supply and temperature leaves no headroom at low supply and cold.
+     - It holds, and is worse than the case states. V_SG of M1 does not depend on the supply, but it moves from 0.604 V at 70 C to 0.775 V at 0 C (tt), and the bootstrap multiplies the change by 3.8 on the follower output. A calibration at 70 C and a wake at 0 C would put both outputs about 0.65 V higher. The fix changes the plan (a V_SG held against temperature, or a bounded temperature range between calibrations) and waits for review.
+     - signoff/pending (cross_calibration)
+     - still open
+   * - 3
+     - A supply change after calibration reads as a pH change.
+     - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. VOUT alone moves by 47 mV at the surface, VOUT - VDD/2 by 0.41 mV at tt, and the project's own row holds that shift within 2 mV at every corner.
+     - supply_step bench and row
+     - fixed
+   * - 4
+     - Stopping the clock as WAKE falls leaves EN and FG_RST high for the whole sleep.
+     - The sequencer is not built. Its description in the README says that CLK must run until EN is low, and its bench must stop CLK at the earliest permitted edge after an ordinary wake and after a calibration cut during reset, then check EN and FG_RST.
+     - signoff/pending (seq_clock_stop)
+     - not built yet
