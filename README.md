@@ -24,6 +24,8 @@ IREF ─ phr_bias (cascoded mirror, VRST replica, EN) ─ bias currents
 | phr_channel | spice/phr_channel.spice | core, bias and op-amp |
 | phr_isfet | model/phr_isfet.va | bench model of the sensor (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
 
+No block is self-biased. The mirror is driven from IREF, VRST is set awake by a switched divider and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench, which breaks them in place.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -43,7 +45,29 @@ The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and C
 
 ## Results
 
-RESULTS
+Every figure below is from the whole run `signoff run signoff/phr_channel.toml` (build/signoff/phr_channel/spec/table.md) on the schematics, with junction areas and estimated wire loads, at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The verdict of that run is SIGNOFF OPEN, and every open item is in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.884 V/V | tt | met |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.880) | met |
+| gain, surface to output | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.879) | met |
+| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 59.0 dB | tt, 70 C, 1.98 V, sample 19 | met |
+| rejection, ss and ff, 20 samples | at least 30 dB | 48.4 dB | ff, sample 19 | met |
+| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.077 % | ss | met |
+| wake, later of READY and 0.5 % settling | at most 50 us | 42 us (READY) | every corner | met |
+| supply_active | at most 60 uA | 25.1 uA | tt | met |
+| supply_sleep, clock stopped | at most 0.5 uA | 0.0058 uA | ff | met |
+| opamp_pm, gain-4 loop, four common-mode and output cases | at least 45 deg | 68.5 deg | ff | met |
+| follower_pm, worse follower, four cases | at least 45 deg | 55.1 deg | tt | met |
+| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -8.9 to 9.3 mV | tt | measured |
+| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.010 mV (least -0.161 mV) | ss, 70 C | met |
+| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 173 uV rms (75 uV at tt) | ss | missed |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.18 mV | ff | met |
+| model_gain | at most 2 % | none | | pending, channel model not built |
+| seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
+
+The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (a .noise run at 1 Hz, tt), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took CI_TIME.
 
 ## Sign-off
 
