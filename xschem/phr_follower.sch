@@ -377,17 +377,19 @@ C {lab_pin.sym} 640 630 0 0 {name=l70 lab=VSS}
 T {loop phase margin 60 deg} 580 645 0 0 0.2 0.2 {}
 C {capa.sym} 960 600 0 0 {name=C1
 m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+value=10f}
 C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
 C {lab_pin.sym} 960 630 0 0 {name=l72 lab=OUT}
 T {wire estimate, shielded gate route} 900 645 0 0 0.2 0.2 {}
 C {capa.sym} 1280 600 0 0 {name=C2
 m=1
-value=0.5f
-footprint=1206
-device="ceramic capacitor"}
+value=0.5f}
 C {lab_pin.sym} 1280 570 0 0 {name=l73 lab=G}
 C {lab_pin.sym} 1280 630 0 0 {name=l74 lab=VSS}
 T {wire estimate, gate route} 1220 645 0 0 0.2 0.2 {}
+C {capa.sym} 1600 600 0 0 {name=C4
+m=1
+value=20f}
+C {lab_pin.sym} 1600 570 0 0 {name=l200 lab=OUT}
+C {lab_pin.sym} 1600 630 0 0 {name=l201 lab=VSS}
+T {wire estimate, output route to array and shield feed} 1540 645 0 0 0.2 0.2 {}

@@ -18,9 +18,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l4 lab=OUTR}
 T {dummy of plate to shield} 260 45 0 0 0.2 0.2 {}
 C {capa.sym} 640 0 0 0 {name=C3
 m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
+value=2f}
 C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=FGR}
 C {lab_pin.sym} 640 30 0 0 {name=l6 lab=VSS}
 T {plate estimate, residual to substrate} 580 45 0 0 0.2 0.2 {}
