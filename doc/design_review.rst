@@ -127,7 +127,7 @@ Each case was run in the shortest simulation that could show it. The figures com
      - still open
    * - 3
      - A supply change after calibration reads as a pH change.
-     - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. VOUT alone moves by 47 mV at the surface, VOUT - VDD/2 by 0.41 mV at tt, and the project's own row holds that shift within 2 mV at every corner.
+     - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. In the whole run VOUT alone moves by the equivalent of 47 mV at the surface at every corner, and VOUT - VDD/2 by -0.10 to 0.21 mV. The project's own row holds that shift within 2 mV.
      - supply_step bench and row
      - fixed
    * - 4

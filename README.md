@@ -39,7 +39,7 @@ No block is self-biased. The mirror is driven from IREF, VRST is set awake by a 
 | REFE | in | reference electrode, 0.6 to 1.2 V, held within 50 mV of its calibration value |
 | VOUT | out | VDD/2 + 4 (V_S - V_R), drives the 2 pF ADC sampling capacitor |
 
-VOUT is referred to VDD/2, and the calibration stores the surface potential, not the supply. The system must therefore measure VDD on every wake and read VOUT - VDD/2, or use an ADC whose reference is VDD. A fall of the supply from 1.98 to 1.62 V between calibration and wake moves VOUT by the equivalent of 47 mV at the surface, and VOUT - VDD/2 by 0.41 mV (supply_step bench, tt).
+VOUT is referred to VDD/2, and the calibration stores the surface potential, not the supply. The system must therefore measure VDD on every wake and read VOUT - VDD/2, or use an ADC whose reference is VDD. A fall of the supply from 1.98 to 1.62 V between calibration and wake moves VOUT by the equivalent of 47 mV at the surface, and VOUT - VDD/2 by 0.05 mV (supply_step bench of the whole run, tt).
 
 The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is not built yet, and the benches drive EN and FG_RST as it will, through 1 kohm with 2 ns edges. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls.
 
@@ -50,24 +50,24 @@ Every figure below is from the whole run `signoff run signoff/phr_channel.toml` 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.884 V/V | tt | met |
-| function, whole-channel gain | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.880) | met |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.879) | met |
 | gain, surface to output | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.879) | met |
 | rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 59.0 dB | tt, 70 C, 1.98 V, sample 19 | met |
 | rejection, ss and ff, 20 samples | at least 30 dB | 48.4 dB | ff, sample 19 | met |
-| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.077 % | ss | met |
+| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.078 % | ss | met |
 | wake, later of READY and 0.5 % settling | at most 50 us | 42 us (READY) | every corner | met |
 | supply_active | at most 60 uA | 25.1 uA | tt | met |
 | supply_sleep, clock stopped | at most 0.5 uA | 0.0058 uA | ff | met |
 | opamp_pm, gain-4 loop, four common-mode and output cases | at least 45 deg | 68.5 deg | ff | met |
-| follower_pm, worse follower, four cases | at least 45 deg | 55.1 deg | tt | met |
+| follower_pm, worse follower, four cases | at least 45 deg | 53.1 deg | ff | met |
 | offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -8.9 to 9.3 mV | tt | measured |
-| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.010 mV (least -0.161 mV) | ss, 70 C | met |
+| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.010 mV (least -0.083 mV) | ss, 70 C | met |
 | noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 173 uV rms (75 uV at tt) | ss | missed |
-| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.18 mV | ff | met |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.21 mV | ff | met |
 | model_gain | at most 2 % | none | | pending, channel model not built |
 | seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
 
-The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (a .noise run at 1 Hz, tt), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took 37 s on 8 cores.
+The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (a .noise run at 1 Hz, tt), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took 34 s on 8 cores.
 
 ## Sign-off
 
