@@ -43,7 +43,7 @@ Faults found in the plan
    * - DR-5
      - serious
      - ngspice puts gmin of 1e-12 S across every junction, so a held gate relaxes with a 0.1 s time constant and a 1 s hold reports about 110 mV whatever the devices do.
-     - Every bench that holds a gate sets gmin = 1e-18 S and abstol = 1e-16 A and says so. The noise and stability benches give each gate a stated noiseless 1e18 ohm path to VRST. The drift bench carries a control node whose only leak is gmin.
+     - Every bench that holds a gate sets gmin = 1e-18 S and abstol = 1e-16 A and says so. The noise bench gives each gate a stated noiseless 1e18 ohm path to VRST. The stability bench must set its gates 0.16 V away from VRST against the leakage of the off reset gates (about 2e14 ohm at tt), so its stated noiseless paths are 1e12 ohm, whose pole with the gate lies at 0.2 Hz, below its sweep. The drift bench carries a control node whose only leak is gmin.
      - drift bench (control_mv)
      - yes
    * - DR-6
