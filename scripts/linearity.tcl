@@ -1,17 +1,7 @@
 # endpoint nonlinearity of the output against the surface potential
 source [file join [file dirname [info script]] measure.tcl]
 
-proc run_folder {arguments} {
-    if {[llength $arguments] > 0} {
-        return [lindex $arguments 0]
-    }
-    if {[info exists ::env(SIGNOFF_DIR)]} {
-        return $::env(SIGNOFF_DIR)
-    }
-    error "linearity: no run folder given"
-}
-
-set rows [measure::read_columns [file join [run_folder $argv] linearity.txt] 2]
+set rows [measure::read_columns [file join [measure::run_folder $argv] linearity.txt] 2]
 if {[llength $rows] != 13} {
     error "linearity: [llength $rows] points, 13 expected"
 }

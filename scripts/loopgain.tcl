@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval loopgain {
-    namespace export voltage_ratio current_ratio middlebrook loop_table unity_frequency \
+    namespace export voltage_ratio current_ratio middlebrook loop_table \
         low_frequency_db worst break_lines sweep_lines probe_subcircuit
 }
 
@@ -86,41 +86,6 @@ proc loopgain::loop_table {voltage_rows current_rows {injected {1 0}}} {
         lappend imaginaries $imaginary
     }
     return [list $frequencies $reals $imaginaries]
-}
-
-# first fall of the magnitude through one, interpolated on log scales
-proc loopgain::unity_frequency {frequencies reals imaginaries} {
-    set count [llength $frequencies]
-    if {$count < 2 || $count != [llength $reals] || $count != [llength $imaginaries]} {
-        error "loopgain: unity frequency needs matching frequency, real and imaginary lists"
-    }
-    set previous_frequency {}
-    set previous_magnitude {}
-    foreach frequency $frequencies real $reals imaginary $imaginaries {
-        if {$frequency <= 0} {
-            error "loopgain: frequency $frequency is not positive"
-        }
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$previous_frequency eq ""} {
-            if {$magnitude <= 1} {
-                error "loopgain: loop gain is below one at the lowest frequency"
-            }
-        } else {
-            if {$frequency <= $previous_frequency} {
-                error "loopgain: frequencies must rise"
-            }
-            if {$magnitude <= 1} {
-                if {$magnitude == 0} {
-                    return $frequency
-                }
-                set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
-                return [expr {exp(log($previous_frequency) + $share * (log($frequency) - log($previous_frequency)))}]
-            }
-        }
-        set previous_frequency $frequency
-        set previous_magnitude $magnitude
-    }
-    error "loopgain: loop gain never falls to one"
 }
 
 proc loopgain::low_frequency_db {reals imaginaries} {

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_columns endpoint_inl settle_time figure
+    namespace export read_columns endpoint_inl settle_time unity_crossing phase_margin run_folder figure
 }
 
 # numeric table, a fixed number of columns a row
@@ -100,8 +100,9 @@ proc measure::settle_time {times values final fraction start} {
     return [expr {$settled - $start}]
 }
 
-# phase margin of a loop gain given as frequency, real and imaginary parts
-proc measure::phase_margin {frequencies reals imaginaries} {
+# first fall of a loop gain through one, as {frequency phase}: frequency interpolated on log
+# scales, phase in degrees and continuous from the lowest frequency
+proc measure::unity_crossing {frequencies reals imaginaries} {
     set count [llength $frequencies]
     if {$count < 2 || $count != [llength $reals] || $count != [llength $imaginaries]} {
         error "measure: loop gain needs matching frequency, real and imaginary lists"
@@ -130,16 +131,35 @@ proc measure::phase_margin {frequencies reals imaginaries} {
             error "measure: loop gain starts at $phase degrees, so the feedback is positive"
         }
 
-        if {$previous_magnitude ne "" && $magnitude <= 1 && $previous_magnitude > 1} {
+        if {$previous_magnitude ne "" && $magnitude <= 1} {
+            if {$magnitude == 0} {
+                return [list $frequency $phase]
+            }
             set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
-            set crossing [expr {$previous_phase + $share * ($phase - $previous_phase)}]
-            return [expr {180 + $crossing}]
+            return [list \
+                [expr {exp(log($previous_frequency) + $share * (log($frequency) - log($previous_frequency)))}] \
+                [expr {$previous_phase + $share * ($phase - $previous_phase)}]]
         }
         set previous_phase $phase
         set previous_magnitude $magnitude
         set previous_frequency $frequency
     }
     error "measure: loop gain never falls to one"
+}
+
+proc measure::phase_margin {frequencies reals imaginaries} {
+    return [expr {180 + [lindex [unity_crossing $frequencies $reals $imaginaries] 1]}]
+}
+
+# run folder: the first argument, else signoff's SIGNOFF_DIR
+proc measure::run_folder {arguments} {
+    if {[llength $arguments] > 0} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "measure: no run folder given"
 }
 
 # name = number, as signoff reads it

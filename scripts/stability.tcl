@@ -220,8 +220,8 @@ try {
                 set current [measure::read_columns ${case}_${name}_current.txt 3]
                 lassign [loopgain::loop_table $voltage $current] frequencies reals imaginaries
                 set low [loopgain::low_frequency_db $reals $imaginaries]
-                set margin [measure::phase_margin $frequencies $reals $imaginaries]
-                set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
+                lassign [measure::unity_crossing $frequencies $reals $imaginaries] unity phase
+                set margin [expr {180 + $phase}]
             } message]} {
                 lappend failures "$name loop, case $case: $message"
                 puts $summary "$name $case failed: $message"

@@ -1,17 +1,7 @@
 # wake time: the later of ready and the output settling to 0.5 % of its final value
 source [file join [file dirname [info script]] measure.tcl]
 
-proc run_folder {arguments} {
-    if {[llength $arguments] > 0} {
-        return [lindex $arguments 0]
-    }
-    if {[info exists ::env(SIGNOFF_DIR)]} {
-        return $::env(SIGNOFF_DIR)
-    }
-    error "wake: no run folder given"
-}
-
-set folder [run_folder $argv]
+set folder [measure::run_folder $argv]
 set marks [lindex [measure::read_columns [file join $folder marks.txt] 3] 0]
 lassign $marks wake ready final
 set rows [measure::read_columns [file join $folder wake.txt] 2]

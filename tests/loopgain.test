@@ -142,7 +142,7 @@ test table-margin {margin and crossing of the two-pole hand loop on a 20 per dec
     lassign [hand_rows $hand [sweep 1 1e9 20]] voltage_rows current_rows
     lassign [loopgain::loop_table $voltage_rows $current_rows] frequencies reals imaginaries
     set measured [measure::phase_margin $frequencies $reals $imaginaries]
-    set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
+    set unity [lindex [measure::unity_crossing $frequencies $reals $imaginaries] 0]
     list [expr {$margin > 30 && $margin < 80}] [near $measured $margin 0.3] [relative $unity $crossing 0.01]
 } -result {1 1 1}
 
@@ -172,7 +172,7 @@ test unity-single-pole {A = 100, pole 1 kHz: crossing at 1 kHz times sqrt(A^2 - 
         lappend reals $real
         lappend imaginaries $imaginary
     }
-    set unity [loopgain::unity_frequency $frequencies $reals $imaginaries]
+    set unity [lindex [measure::unity_crossing $frequencies $reals $imaginaries] 0]
     set margin [measure::phase_margin $frequencies $reals $imaginaries]
     set expected [expr {180 - atan(sqrt(9999.0)) * 180 / acos(-1)}]
     list [relative $unity [expr {1e3 * sqrt(9999.0)}] 0.01] [near $margin $expected 0.05]
@@ -231,15 +231,15 @@ test table-no-file {a missing run file fails} -body {
 } -returnCodes error -match glob -result {*no file*}
 
 test unity-never {a loop gain that never falls to one fails} -body {
-    loopgain::unity_frequency {1 10 100} {10 9 8} {0 0 0}
+    measure::unity_crossing {1 10 100} {10 9 8} {0 0 0}
 } -returnCodes error -match glob -result {*never falls*}
 
 test unity-starts-low {a loop gain below one at the start fails} -body {
-    loopgain::unity_frequency {1 10 100} {0.5 0.4 0.3} {0 0 0}
+    measure::unity_crossing {1 10 100} {0.5 0.4 0.3} {0 0 0}
 } -returnCodes error -match glob -result {*below one*}
 
 test unity-falling-frequency {frequencies out of order fail} -body {
-    loopgain::unity_frequency {1 10 5} {10 5 0.5} {0 0 0}
+    measure::unity_crossing {1 10 5} {10 5 0.5} {0 0 0}
 } -returnCodes error -match glob -result {*must rise*}
 
 # subcircuit copy

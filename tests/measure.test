@@ -232,6 +232,38 @@ test wake-no-marks {a run without its marks fails} -body {
     run_script wake.tcl $folder
 } -returnCodes error -match glob -result {*no file*}
 
+test crossing-single-pole {A = 10, pole 100 Hz: crossing at 100 Hz times sqrt(99), phase -84.26 deg} -body {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set exponent 0} {$exponent <= 80} {incr exponent} {
+        set frequency [expr {10 ** ($exponent / 20.0)}]
+        set ratio [expr {$frequency / 100.0}]
+        lappend frequencies $frequency
+        lappend reals [expr {10 / (1 + $ratio * $ratio)}]
+        lappend imaginaries [expr {-10 * $ratio / (1 + $ratio * $ratio)}]
+    }
+    lassign [measure::unity_crossing $frequencies $reals $imaginaries] frequency phase
+    list [near [expr {$frequency / (100 * sqrt(99))}] 1 0.01] [near $phase [expr {-atan(sqrt(99)) * 180 / acos(-1)}] 0.2]
+} -result {1 1}
+
+test run-folder-argument {the argument wins over SIGNOFF_DIR} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) /from/environment
+    set chosen [list [measure::run_folder {/from/argument}] [measure::run_folder {}]]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set chosen
+} -result {/from/argument /from/environment}
+
+test run-folder-none {no argument and no SIGNOFF_DIR fails} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {measure::run_folder {}} message]
+    array set ::env $saved
+    list $code [string match {*no run folder*} $message]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
