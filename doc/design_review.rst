@@ -122,7 +122,7 @@ Each case was run in the shortest simulation that could show it. The figures com
      - still open
    * - 2
      - A calibration at high supply and temperature leaves no headroom at low supply and cold.
-     - It holds, and is worse than the case states. V_SG of M1 does not depend on the supply, but it moves from 0.604 V at 70 C to 0.775 V at 0 C (tt), and the bootstrap multiplies the change by 3.8 on the follower output. A calibration at 70 C and a wake at 0 C would put both outputs about 0.65 V higher. The fix changes the plan (a V_SG held against temperature, or a bounded temperature range between calibrations) and waits for review.
+     - It holds, and is worse than the case states. V_SG of M1 does not depend on the supply, but it moves from 0.604 V at 70 C to 0.775 V at 0 C (tt, a DC run of the follower alone with its gate at 0.45 V), and the bootstrap multiplies the change by 3.8 on the follower output (a copy of the wake bench with the reference current raised after calibration). A calibration at 70 C and a wake at 0 C would put both outputs about 0.65 V higher. The fix changes the plan (a V_SG held against temperature, or a bounded temperature range between calibrations) and waits for review.
      - signoff/pending (cross_calibration)
      - still open
    * - 3
