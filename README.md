@@ -67,7 +67,7 @@ Every figure below is from the whole run `signoff run signoff/phr_channel.toml` 
 | model_gain | at most 2 % | none | | pending, channel model not built |
 | seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
 
-The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (the device contributions of the noise bench at 1 Hz, tt, run in ngspice with the kit's combined library), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took 34 s on 8 cores.
+The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (the device contributions of the noise bench at 1 Hz, tt, run in ngspice with the kit's combined library), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took 37 s on 8 cores.
 
 ## Sign-off
 
