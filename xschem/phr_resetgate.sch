@@ -4,14 +4,50 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=RST}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VRST}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=FG}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+N -300 -220 420 -220 {lab=VDD}
+N -300 220 420 220 {lab=VSS}
+N -140 -220 -140 -130 {lab=VDD}
+N -140 -100 -110 -100 {lab=VDD}
+N -110 -220 -110 -100 {lab=VDD}
+N -140 -70 -140 10 {lab=RSTB}
+N -140 70 -140 220 {lab=VSS}
+N -140 40 -110 40 {lab=VSS}
+N -110 40 -110 220 {lab=VSS}
+N -300 -30 -180 -30 {lab=RST}
+N -180 -100 -180 40 {lab=RST}
+N -220 -30 -220 140 {lab=RST}
+N -220 140 200 140 {lab=RST}
+N 200 120 200 140 {lab=RST}
+N -140 -30 -60 -30 {lab=RSTB}
+N -60 -140 -60 -30 {lab=RSTB}
+N -60 -140 200 -140 {lab=RSTB}
+N 200 -140 200 -120 {lab=RSTB}
+N 170 -80 170 80 {lab=VRST}
+N 230 -80 230 80 {lab=FG}
+N 40 0 170 0 {lab=VRST}
+N 230 0 420 0 {lab=FG}
+C {iopin.sym} -300 -220 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 220 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -30 0 0 {name=p3 lab=RST}
+C {ipin.sym} 40 0 0 0 {name=p4 lab=VRST}
+C {iopin.sym} 420 0 0 0 {name=p5 lab=FG}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -100 0 0 {name=M3
 W=0.42
-L=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -160 40 0 0 {name=M4
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,12 +59,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=RST}
-C {lab_pin.sym} 20 0 2 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=FG}
-C {lab_pin.sym} 20 30 2 0 {name=l4 lab=VRST}
-T {long channel, low off leakage} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2
+T {own inverter} -100 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 3 1 {name=M2
 W=0.42
 L=2
 nf=1
@@ -42,33 +74,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 300 0 0 0 {name=l5 lab=RSTB}
-C {lab_pin.sym} 340 0 2 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=VRST}
-C {lab_pin.sym} 340 30 2 0 {name=l8 lab=FG}
-T {fg drain 5.8% larger, its leakage cancels the nfet drain at ff, 70 C} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M3
+C {lab_pin.sym} 200 -80 3 0 {name=l1 lab=VDD}
+C {lab_wire.sym} -80 -30 0 0 {name=l3 lab=RSTB}
+T {fg drain 5.8% larger, its leakage
+cancels the nfet drain at ff, 70 C} 250 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 1 1 {name=M1
 W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 0 0 0 {name=l9 lab=RST}
-C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 660 30 2 0 {name=l12 lab=RSTB}
-T {own inverter} 580 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4
-W=0.42
-L=0.5
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,8 +92,5 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 0 0 0 {name=l13 lab=RST}
-C {lab_pin.sym} 980 0 2 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=RSTB}
-C {lab_pin.sym} 980 30 2 0 {name=l16 lab=VSS}
-T {own inverter} 900 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 80 1 0 {name=l2 lab=VSS}
+T {long channel, low off leakage} 250 150 0 0 0.2 0.2 {}
