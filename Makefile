@@ -6,9 +6,12 @@ LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray phr_bias phr_opamp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/osdi/phr_isfet.osdi
 
-.PHONY: all netlists osdi test channel clean
+CORE_LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-all: netlists osdi
+.PHONY: all netlists osdi test channel clean layout render
+
+all: netlists osdi build/netlist/phr_core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +19,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x -o ../build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the drawn core's schematic for LVS: ideal capacitors in the leaves are
+# estimated wire loads, which extraction replaces
+build/netlist/phr_core.spice: spice/phr_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	sed '/^[Cc]/d' $(CORE_LEAVES:%=build/netlist/%.spice) spice/phr_core.spice > $@
+
+layout: build/layout/phr_core.gds
+
+build/layout/phr_core.gds: layout/phr_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phr_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+render: doc/phr_core.png
+
+doc/phr_core.png: build/layout/phr_core.gds layout/render.py
+	$${PYTHON_EXE:-python3} layout/render.py $< $@ 1200
 
 osdi: $(OSDI)
 
