@@ -20,6 +20,7 @@ set dummy_w 15.1
 # grid
 set slot_pitch 0.8
 set slot_clear 0.6
+set mim_clear 1.6
 set track_pitch 0.8
 set track_w 0.4
 set stub_w 0.4
@@ -138,8 +139,9 @@ proc anchors {device rects mirror} {
     if {$kind eq "mim"} {
         lassign $nets top bottom
         lassign [bounds [rects_of $rects mimcapcontact]] cx1
-        lassign [bounds [rects_of $rects metal3]] px1 py1 px2
-        lappend found [list $top left m4 $cx1 0.0] [list $bottom right m3 $px2 0.0]
+        lassign [bounds [rects_of $rects metal3]] px1
+        lappend found [list $bottom left m3 [expr {$px1 + 0.5}] 0.0] \
+            [list $top left m4 [expr {$cx1 + 0.5}] 0.0]
     } else {
         lassign $params w l nf
         lassign $nets dnet gnet snet bnet
@@ -167,12 +169,12 @@ proc anchors {device rects mirror} {
             lassign $r a b c d
             if {$b > 0} { lappend top $r } else { lappend bottom $r }
         }
-        set bars [list $top]
-        if {[llength $top] < $nf} { lappend bars $bottom }
-        foreach bar $bars {
+        foreach bar [list $top $bottom] used [list 1 [expr {[llength $top] < $nf}]] {
             if {$bar eq {}} continue
             lassign [bounds $bar] a b c d
-            rect_later m1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+            set grow [expr {max(0.06, (0.42 - ($c - $a)) / 2.0)}]
+            rect_later m1 [expr {$a - $grow}] [expr {$b - 0.03}] [expr {$c + $grow}] [expr {$d + 0.03}]
+            if {!$used} continue
             set first [lindex [lsort -real -index 0 $bar] 0]
             lassign $first fa fb fc fd
             lappend found [list $gnet left m1 [expr {($fa + $fc) / 2.0}] [expr {($b + $d) / 2.0}]]
@@ -196,7 +198,7 @@ proc rect_later {layer x1 y1 x2 y2} { global later; lappend later [list $layer $
 # returns the slots {net x ytip} that reach the channel
 
 proc build_row {devices x0 edge direction} {
-    global slot_pitch slot_clear row_gap later jog_w
+    global slot_pitch slot_clear mim_clear row_gap later jog_w
     set slots {}
     set x $x0
     set previous_right 0
@@ -220,8 +222,9 @@ proc build_row {devices x0 edge direction} {
             } elseif {$net ni $right} { lappend right $net }
         }
         lassign $box bx1 by1 bx2 by2
-        set need [expr {$previous_right + [llength $left] * $slot_pitch}]
-        set x [expr {$x + max($row_gap, $need + $slot_clear)}]
+        set clear [expr {$kind eq "mim" ? $mim_clear : $slot_clear}]
+        set reach_left [expr {$clear + ([llength $left] - 1) * $slot_pitch}]
+        set x [expr {$x + max($row_gap, $previous_right + $reach_left + $slot_pitch)}]
         set ox [expr {$x - $bx1}]
         if {$direction eq "down"} { set oy [expr {$edge - $by1}] } else { set oy [expr {$edge - $by2}] }
         set ox [expr {round($ox * 200.0) / 200.0}]
@@ -239,12 +242,12 @@ proc build_row {devices x0 edge direction} {
         set slot_x [dict create]
         set i 0
         foreach net $left {
-            dict set slot_x left,$net [expr {$ox + $bx1 - $slot_clear - $i * $slot_pitch}]
+            dict set slot_x left,$net [expr {$ox + $bx1 - $clear - $i * $slot_pitch}]
             incr i
         }
         set i 0
         foreach net $right {
-            dict set slot_x right,$net [expr {$ox + $bx2 + $slot_clear + $i * $slot_pitch}]
+            dict set slot_x right,$net [expr {$ox + $bx2 + $clear + $i * $slot_pitch}]
             incr i
         }
         set tips [dict create]
@@ -260,7 +263,8 @@ proc build_row {devices x0 edge direction} {
                     via2 $sx $ay
                 }
                 m3 {
-                    rect m3 $ax [expr {$ay - 0.2}] $sx [expr {$ay + 0.2}]
+                    set end [expr {$sx < $ax ? $sx - 0.2 : $sx + 0.2}]
+                    rect m3 $ax [expr {$ay - 0.2}] $end [expr {$ay + 0.2}]
                 }
                 m4 {
                     rect m4 $ax [expr {$ay - 0.2}] $sx [expr {$ay + 0.2}]
@@ -277,13 +281,23 @@ proc build_row {devices x0 edge direction} {
             }
         }
         dict for {key ytip} $tips {
+            set ytip [expr {$direction eq "down" ? $ytip + 0.2 : $ytip - 0.2}]
             regexp {^[a-z]+,(.*)$} $key -> net
+            set ys [lmap a $found {
+                lassign $a n side layer ax ay
+                if {"$side,$n" ne $key || $layer ne "m1"} continue
+                expr {$ay + $oy}
+            }]
+            if {[llength $ys] > 1} {
+                set sx [dict get $slot_x $key]
+                rect m2 [expr {$sx - 0.14}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.14}] [tcl::mathfunc::max {*}$ys]
+            }
             lappend slots [list $net [dict get $slot_x $key] $ytip]
         }
         set x [expr {$ox + $bx2}]
-        set previous_right [expr {[llength $right] * $slot_pitch}]
+        set previous_right [expr {$clear + ([llength $right] - 1) * $slot_pitch}]
     }
-    set x [expr {$x + $previous_right + $slot_clear}]
+    set x [expr {$x + $previous_right + $slot_pitch}]
     return [list $slots $x $far]
 }
 
