@@ -28,7 +28,8 @@ module phr_isfet(REFE, FG, SHLD, PH, PSI);
     parameter real epsilon_dielectric = 7.5 from (0:inf);
     parameter real thickness_dielectric = 10e-9 from (0:inf);
     parameter real c_pass = 201e-15 from (0:inf);
-    parameter real c_shield = 464e-15 from [0:inf);
+    parameter real c_shield = 74.5e-15 from [0:inf);
+    parameter real c_shield_substrate = 253e-15 from [0:inf);
     parameter real c_residual = 2e-15 from [0:inf);
 
     // floating-gate leakage
@@ -90,6 +91,7 @@ module phr_isfet(REFE, FG, SHLD, PH, PSI);
         I(FG, REFE) <+ ddt(c_series * (V(FG, REFE) - V(psi0)));
         I(FG, SHLD) <+ ddt(c_shield * V(FG, SHLD));
         I(FG) <+ ddt(c_residual * V(FG));
+        I(SHLD) <+ ddt(c_shield_substrate * V(SHLD));
 
         // leakage
         I(FG, REFE) <+ V(FG, REFE) / r_leak + white_noise(4 * `P_K * $temperature / r_leak, "r_leak");

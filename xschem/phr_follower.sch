@@ -11,9 +11,9 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=G}
 C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=100
-L=0.25
-nf=10
+W=29
+L=0.18
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
 C {lab_pin.sym} 20 0 2 0 {name=l2 lab=OUT}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 30 2 0 {name=l4 lab=D1}
-T {area for flicker noise} -60 45 0 0 0.2 0.2 {}
+T {44 ff gate, short for low vsg at the gate floor} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M2
 W=20
 L=0.5
@@ -49,7 +49,7 @@ C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
 C {lab_pin.sym} 340 30 2 0 {name=l8 lab=Y}
 T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3
-W=4
+W=8
 L=0.5
 nf=1
 mult=1
@@ -66,9 +66,9 @@ C {lab_pin.sym} 620 0 0 0 {name=l9 lab=X}
 C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 660 30 2 0 {name=l12 lab=SH}
-T {shunt, low output impedance} 580 45 0 0 0.2 0.2 {}
+T {shunt, wide for low gate drive at the window bottom} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
-W=4
+W=12
 L=0.25
 nf=1
 mult=1
@@ -85,7 +85,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l13 lab=LS}
 C {lab_pin.sym} 980 0 2 0 {name=l14 lab=OUT}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=OUT}
 C {lab_pin.sym} 980 30 2 0 {name=l16 lab=LS}
-T {level shift for cascode} 900 45 0 0 0.2 0.2 {}
+T {level shift for cascode, wide for a small m1 vsd} 900 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5
 W=16
 L=16
@@ -315,7 +315,7 @@ C {lab_pin.sym} 1300 970 2 0 {name=l167 lab=Y}
 C {lab_pin.sym} 1300 1030 2 0 {name=l168 lab=X}
 T {opens cascode path in sleep} 1220 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=M18
-W=40
+W=12
 L=0.5
 nf=1
 mult=1
@@ -332,7 +332,7 @@ C {lab_pin.sym} 1260 800 0 0 {name=l145 lab=NB}
 C {lab_pin.sym} 1300 800 2 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1300 770 2 0 {name=l147 lab=SH}
 C {lab_pin.sym} 1300 830 2 0 {name=l148 lab=VSS}
-T {shunt foot, off until bias is up, sinks 12 ua at ss} 1220 845 0 0 0.2 0.2 {}
+T {shunt foot, off until bias is up; narrow so the wake slews without undershoot, sinks 2.8 ua extra at ss} 1220 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
 W=1
 L=0.5
@@ -380,16 +380,16 @@ m=1
 value=10f}
 C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
 C {lab_pin.sym} 960 630 0 0 {name=l72 lab=OUT}
-T {wire estimate, shielded gate route} 900 645 0 0 0.2 0.2 {}
+T {estimated wire load, shielded gate route} 900 645 0 0 0.2 0.2 {}
 C {capa.sym} 1280 600 0 0 {name=C2
 m=1
 value=0.5f}
 C {lab_pin.sym} 1280 570 0 0 {name=l73 lab=G}
 C {lab_pin.sym} 1280 630 0 0 {name=l74 lab=VSS}
-T {wire estimate, gate route} 1220 645 0 0 0.2 0.2 {}
+T {estimated wire load, gate route} 1220 645 0 0 0.2 0.2 {}
 C {capa.sym} 1600 600 0 0 {name=C4
 m=1
 value=20f}
 C {lab_pin.sym} 1600 570 0 0 {name=l200 lab=OUT}
 C {lab_pin.sym} 1600 630 0 0 {name=l201 lab=VSS}
-T {wire estimate, output route to array and shield feed} 1540 645 0 0 0.2 0.2 {}
+T {estimated wire load, output route to array and shield feed} 1540 645 0 0 0.2 0.2 {}
