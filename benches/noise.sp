@@ -7,12 +7,14 @@ vsupply vdd 0 {vdd}
 * the sensor's leakage path is opened so that the stated gate paths below set the operating point
 .model sensor phr_isfet r_leak=1e30 i_leak=0
 
-* noiseless 1e18 ohm paths from each gate to its reset level, for .op and .noise only
-rholds fgs xdut.vrst 1e18 noisy=0
-rholdr xdut.xcore.fgr xdut.vrst 1e18 noisy=0
+* Noiseless 1e14 ohm paths from each gate to its reset level, for .op and .noise only. The off
+* reset gates leak a few aA to fA, which on 1e16 ohm or more holds the gates 0.3 V off their
+* reset level. The path's pole with the gate, below 0.01 Hz, lies a decade under the band.
+rholds fgs xdut.vrst 1e14 noisy=0
+rholdr xdut.xcore.fgr xdut.vrst 1e14 noisy=0
 
-* klu breaks .noise
-.options sparse
+* klu breaks .noise; gmin and abstol as in the hold benches, so that only the stated paths hold the gates
+.options sparse gmin=1e-18 abstol=1e-16 itl1=1000
 
 ven en_drive 0 {vdd}
 vrst rst_drive 0 0
