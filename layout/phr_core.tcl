@@ -12,10 +12,12 @@ drc off
 load phr_core
 
 # sizes
-set m1_w 100.0
-set m1_nf 10
+set m1_w 29.0
+set m1_l 0.18
+set m1_nf 4
 set refcap_w 9.85
-set dummy_w 15.1
+set dummy_w 5.95
+set load_w 11.1
 
 # grid
 set slot_pitch 0.8
@@ -364,10 +366,10 @@ proc follower {side} {
         [list m12_$side p {1 0.5 1} [list $ib EN VDD VDD]] \
         [list m13_$side p {1 0.5 1} [list LS_$n EN VDD VDD]] \
         [list m16_$side p {1 0.5 1} [list ENB_$n EN VDD VDD]] \
-        [list m4_$side p {4 0.25 1} [list LS_$n LS_$n $o $o]] \
+        [list m4_$side p {12 0.25 1} [list LS_$n LS_$n $o $o]] \
         [list m2_$side plvt {20 0.5 2} [list Y_$n LS_$n D1_$n $o]]]
     set bottom [list \
-        [list m18_$side n {40 0.5 4} [list SH_$n NB_$n VSS VSS]] \
+        [list m18_$side n {12 0.5 1} [list SH_$n NB_$n VSS VSS]] \
         [list m9_$side n {32 16 2} [list X_$n NB_$n VSS VSS]] \
         [list m8_$side n {8 16 1} [list NB_$n NB_$n VSS VSS]] \
         [list m10_$side n {8 16 1} [list LS_$n NB_$n VSS VSS]] \
@@ -375,7 +377,7 @@ proc follower {side} {
         [list m15_$side n {1 0.5 1} [list X_$n ENB_$n VSS VSS]] \
         [list m17_$side n {1 0.5 1} [list ENB_$n EN VSS VSS]] \
         [list m19_$side n {2 0.5 1} [list Y_$n EN X_$n VSS]] \
-        [list m3_$side nlvt {4 0.5 1} [list $o X_$n SH_$n VSS]] \
+        [list m3_$side nlvt {8 0.5 1} [list $o X_$n SH_$n VSS]] \
         [list c3_$side mim {16 16} [list X_$n VSS]]]
     return [list $top $bottom]
 }
@@ -401,13 +403,14 @@ set reset_r [resetgate r]
 set half_w [expr {$m1_w / 2.0}]
 set half_nf [expr {$m1_nf / 2}]
 set quad [list \
-    [list [list m1_sa p [list $half_w 0.25 $half_nf] {D1_S FGS SHS SHS}] 0] \
-    [list [list m1_ra p [list $half_w 0.25 $half_nf] {D1_R FGR OUTR OUTR}] 0] \
-    [list [list m1_rb p [list $half_w 0.25 $half_nf] {D1_R FGR OUTR OUTR}] 1] \
-    [list [list m1_sb p [list $half_w 0.25 $half_nf] {D1_S FGS SHS SHS}] 1]]
+    [list [list m1_sa p [list $half_w $m1_l $half_nf] {D1_S FGS SHS SHS}] 0] \
+    [list [list m1_ra p [list $half_w $m1_l $half_nf] {D1_R FGR OUTR OUTR}] 0] \
+    [list [list m1_rb p [list $half_w $m1_l $half_nf] {D1_R FGR OUTR OUTR}] 1] \
+    [list [list m1_sb p [list $half_w $m1_l $half_nf] {D1_S FGS SHS SHS}] 1]]
 set refcap [list \
     [list [list c2 mim [list $dummy_w $dummy_w] {FGR OUTR}] 1] \
-    [list [list c1 mim [list $refcap_w $refcap_w] {FGR REFE}] 1]]
+    [list [list c1 mim [list $refcap_w $refcap_w] {FGR REFE}] 1] \
+    [list [list c4 mim [list $load_w $load_w] {OUTR VSS}] 1]]
 set refcap_width 0.0
 foreach entry $refcap {
     lassign [measure [lindex $entry 0]] gen box
