@@ -232,6 +232,7 @@ proc build_row {devices x0 edge direction} {
         set ox [expr {round($ox * 200.0) / 200.0}]
         set oy [expr {round($oy * 200.0) / 200.0}]
         place $def $ox $oy
+        set ::origin($name) $ox
         if {$direction eq "down"} {
             set far [expr {max($far, $oy + $by2)}]
         } else {
@@ -431,11 +432,11 @@ set chains [dict create \
     F {N FB1 FB2 FB3 VOUT} \
     S {SHS P} \
     R {OUTR N}]
-set unit_stripes 8
+set unit_stripes 12
 set unit_l 435.0
 
-proc build_array {x0 edge} {
-    global unit_order chains unit_stripes unit_l slot_clear
+proc build_array {axis edge} {
+    global unit_order chains unit_stripes unit_l
     set count [expr {[llength $unit_order] * $unit_stripes}]
     set l [expr {$unit_l / $unit_stripes}]
     lassign [generate sky130_fd_pr__res_high_po_0p69 \
@@ -443,7 +444,7 @@ proc build_array {x0 edge} {
     set all {}
     dict for {layer list} $rects { lappend all {*}$list }
     lassign [bounds $all] bx1 by1 bx2 by2
-    set ox [expr {round(($x0 + $slot_clear - $bx1) * 200.0) / 200.0}]
+    set ox [expr {round(($axis - ($bx1 + $bx2) / 2.0) * 200.0) / 200.0}]
     set oy [expr {round(($edge - $by2) * 200.0) / 200.0}]
     place $def $ox $oy
 
@@ -521,7 +522,8 @@ set channel_low [build_channel $low_slots $low_edge up {}]
 # array row, stubs up into the array channel
 set array_nets {VSS SHS P OUTR N VOUT UP1 UP2 UP3 UP4 UP5 UP6 UP7 LEGH DN1 DN2 DN3 DN4 DN5 DN6 DN7 LEGL FB1 FB2 FB3 EN ENB_A VDD}
 set array_edge [expr {$low_far - 1.0 - [llength $array_nets] * $track_pitch - 1.0}]
-lassign [build_array 0.0 $array_edge] array_slots array_end array_far
+set axis [expr {($origin(m1_ra) + $origin(m1_rb)) / 2.0}]
+lassign [build_array $axis $array_edge] array_slots array_end array_far
 lassign [build_row $array_switches $array_end $array_edge up] switch_slots switch_end
 set channel_array [build_channel [concat $array_slots $switch_slots] $array_edge up \
     {P N VOUT SHS OUTR VSS}]
@@ -565,6 +567,16 @@ foreach net $all_nets {
         lset extents $index $extent
     }
 }
+
+# gate tracks mirror each other about the axis
+set extent [lindex $extents 0]
+lassign [dict get $extent FGS] s1 s2
+lassign [dict get $extent FGR] r1 r2
+set low [expr {min($s1, 2.0 * $axis - $r2)}]
+set high [expr {max($s2, 2.0 * $axis - $r1)}]
+dict set extent FGS [list $low $high]
+dict set extent FGR [list [expr {2.0 * $axis - $high}] [expr {2.0 * $axis - $low}]]
+lset extents 0 $extent
 
 # tracks
 set half [expr {$track_w / 2.0}]

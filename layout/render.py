@@ -30,15 +30,15 @@ for (layer, datatype), colour, name in layers:
     props.source = f"{layer}/{datatype}@1"
     props.fill_color = int(colour[1:], 16)
     props.frame_color = int(colour[1:], 16)
-    props.dither_pattern = 2
+    props.dither_pattern = 0
     props.transparent = True
     props.name = name
     view.insert_layer(view.end_layers(), props)
 if len(sys.argv) > 4:
     x1, y1, x2, y2 = (float(v) for v in sys.argv[4].split(","))
-    view.zoom_box(db.DBox(x1, y1, x2, y2))
+    box = db.DBox(x1, y1, x2, y2)
 else:
-    view.zoom_fit()
-box = view.box()
+    layout = view.cellview(index).layout()
+    box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
 height = int(width * box.height() / box.width())
-view.save_image_with_options(png, width, height, 0, 0, 0, box, True)
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
