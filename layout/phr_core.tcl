@@ -31,7 +31,10 @@ set row_gap 1.4
 
 proc u {v} { return [expr {int(round($v * 200.0))}] }
 
+set drawing 1
+
 proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -43,9 +46,9 @@ proc centred {x y half} {
         [expr {[u $x] + $half}] [expr {[u $y] + $half}]
 }
 
-proc via1 {x y} { centred $x $y 26; sky130::via1_draw }
-proc via2 {x y} { centred $x $y 28; sky130::via2_draw }
-proc via3 {x y} { centred $x $y 32; sky130::via3_draw }
+proc via1 {x y} { if {$::drawing} { centred $x $y 26; sky130::via1_draw } }
+proc via2 {x y} { if {$::drawing} { centred $x $y 28; sky130::via2_draw } }
+proc via3 {x y} { if {$::drawing} { centred $x $y 32; sky130::via3_draw } }
 
 # device generation and geometry
 
@@ -104,6 +107,7 @@ proc bounds {list} {
 }
 
 proc place {def x y} {
+    if {!$::drawing} return
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $def child 0 0
 }
@@ -497,7 +501,7 @@ proc build_array {axis edge} {
         }
         incr unit
     }
-    return [list $slots [expr {$ox + $bx2}] [expr {$oy + $by1}]]
+    return [list $slots [expr {$ox + $bx2}] [expr {$oy + $by1}] [expr {$ox + $bx1}]]
 }
 
 set array_switches [tagged [list \
@@ -513,17 +517,20 @@ set up_order {VDD VSS EN FG_RST VRST SHS FGS +SHS +OUTR FGR OUTR}
 set channel_up [build_channel $top_slots $top_edge down $up_order]
 set up_bottom [expr {[lindex $channel_up 0 end 1] - 0.6}]
 
-# bottom row, stubs up into the lower channel
+# bottom row, stubs up into the lower channel, centred on the axis
+set axis [expr {($origin(m1_ra) + $origin(m1_rb)) / 2.0}]
 set low_tracks [llength [row_nets $bottom_row]]
 set low_edge [expr {$up_bottom - 1.0 - $low_tracks * $track_pitch - 1.0}]
-lassign [build_row $bottom_row 0.0 $low_edge up] low_slots low_end low_far
+set drawing 0
+set low_width [lindex [build_row $bottom_row 0.0 $low_edge up] 1]
+set drawing 1
+lassign [build_row $bottom_row [expr {$axis - $low_width / 2.0}] $low_edge up] low_slots low_end low_far
 set channel_low [build_channel $low_slots $low_edge up {}]
 
 # array row, stubs up into the array channel
 set array_nets {VSS SHS P OUTR N VOUT UP1 UP2 UP3 UP4 UP5 UP6 UP7 LEGH DN1 DN2 DN3 DN4 DN5 DN6 DN7 LEGL FB1 FB2 FB3 EN ENB_A VDD}
 set array_edge [expr {$low_far - 1.0 - [llength $array_nets] * $track_pitch - 1.0}]
-set axis [expr {($origin(m1_ra) + $origin(m1_rb)) / 2.0}]
-lassign [build_array $axis $array_edge] array_slots array_end array_far
+lassign [build_array $axis $array_edge] array_slots array_end array_far array_start
 lassign [build_row $array_switches $array_end $array_edge up] switch_slots switch_end
 set channel_array [build_channel [concat $array_slots $switch_slots] $array_edge up \
     {P N VOUT SHS OUTR VSS}]
@@ -531,7 +538,7 @@ set channel_array [build_channel [concat $array_slots $switch_slots] $array_edge
 # links between channels, sensing nets on the left, the rest on the right
 set channels [list $channel_up $channel_low $channel_array]
 set right_x [expr {max($top_end, $low_end, $switch_end) + 1.0}]
-set left_x -1.0
+set left_x [expr {min(0.0, $array_start) - 1.0}]
 set all_nets {}
 foreach channel $channels {
     foreach t [lindex $channel 0] {
