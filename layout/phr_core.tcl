@@ -140,7 +140,7 @@ proc measure {device} {
 
 # anchors in device coordinates: {net side layer x y}
 proc anchors {device rects mirror} {
-    lassign $device name kind params nets
+    lassign $device name kind params nets drain_grow
     set found {}
     if {$kind eq "mim"} {
         lassign $nets top bottom
@@ -160,6 +160,18 @@ proc anchors {device rects mirror} {
         } else {
             set ys 0.0; set yd 0.0; set yb {}
         }
+        # a longer drain where the schematic draws a larger junction
+        if {$drain_grow ne ""} {
+            set diff [expr {$kind in {p plvt} ? "pdiff" : "ndiff"}]
+            lassign [bounds [rects_of $rects $diff]] da db dc dd
+            set d_index [expr {$mirror ? 0 : [llength $stripes] - 1}]
+            if {[lindex $stripes $d_index 0] > 0} {
+                rect_later $diff [expr {$dc - 0.01}] [expr {-$finger / 2.0}] [expr {$dc + $drain_grow}] [expr {$finger / 2.0}]
+            } else {
+                rect_later $diff [expr {$da - $drain_grow}] [expr {-$finger / 2.0}] [expr {$da + 0.01}] [expr {$finger / 2.0}]
+            }
+        }
+
         set index 0
         foreach stripe $stripes {
             lassign $stripe x
@@ -393,7 +405,7 @@ proc resetgate {side} {
     return [list \
         [list rm3_$side p {0.42 0.5 1} [list RSTB_$n FG_RST VDD VDD]] \
         [list rm4_$side n {0.42 0.5 1} [list RSTB_$n FG_RST VSS VSS]] \
-        [list rm2_$side p {0.42 2 1} [list $g RSTB_$n VRST VDD]] \
+        [list rm2_$side p {0.42 2 1} [list $g RSTB_$n VRST VDD] 0.02] \
         [list rm1_$side n {0.42 2 1} [list $g FG_RST VRST VSS]]]
 }
 
