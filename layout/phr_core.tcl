@@ -525,7 +525,7 @@ set array_switches [tagged [list \
 # top row, stubs down into the upper channel
 set top_edge 0.0
 lassign [build_row $top_row 0.0 $top_edge down] top_slots top_end
-set up_order {VDD VSS EN FG_RST VRST SHS FGS +SHS +OUTR FGR OUTR}
+set up_order {SHS FGS +SHS +OUTR FGR OUTR VDD VSS EN FG_RST VRST}
 set channel_up [build_channel $top_slots $top_edge down $up_order]
 set up_bottom [expr {[lindex $channel_up 0 end 1] - 0.6}]
 
