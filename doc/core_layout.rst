@@ -10,7 +10,7 @@ The drawn core holds the two followers, the two reset gates, the reference capac
 Floorplan
 ---------
 
-The core is 376.8 um wide and 139.1 um high (52,420 um2). Its devices stand in three rows, and each row is wired through the channel of met2 tracks above or below it.
+The core is 376.8 um wide and 139.9 um high (52,722 um2). Its devices stand in three rows, and each row is wired through the channel of met2 tracks above or below it.
 
 ==========  ==========================================================================  ==============
 Row         Contents, from left to right                                                Channel
@@ -81,9 +81,9 @@ signoff/phr_core.toml judges the drawn core. `signoff run signoff/phr_core.toml`
 Row                                              Limit        tt          ss          ff
 ===============================================  ===========  ==========  ==========  ==========
 follower_gain, from the gates to SHS - OUTR      0.99 to 1.0  0.9968      0.9974      0.9957
-surface_gain, from the surface (stretch)         none         0.9423      0.9438      0.9400
+surface_gain, from the surface (stretch)         none         0.9423      0.9437      0.9400
 rejection, surface over REFE step (stretch)      none         57.1 dB     50.1 dB     43.5 dB
-area (stretch)                                   none         52,420 um2
+area (stretch)                                   none         52,722 um2
 ===============================================  ===========  ==========  ==========  ==========
 
 The planted layout fault (tests/faults/m1_well_at_vdd.patch) wires the well tap of one sensing half of M1 to VDD, and LVS fails on it.

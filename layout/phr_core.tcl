@@ -1,7 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/phr_core.tcl
-# Draws phr_core into build/layout: three rows of kit devices, each row wired
-# by vertical met3 stubs to its own channel of met2 tracks, one track a net.
-
 set root [pwd]
 set out [file join $root build layout]
 file mkdir $out
@@ -31,6 +27,7 @@ set row_gap 1.4
 
 proc u {v} { return [expr {int(round($v * 200.0))}] }
 
+# a dry run with drawing off measures a row before it is drawn
 set drawing 1
 
 proc rect {layer x1 y1 x2 y2} {
@@ -321,7 +318,8 @@ proc build_row {devices x0 edge direction} {
 }
 
 # a channel: one met2 track a net, stubs from the row's slots
-# returns {net y} for each track
+# returns the tracks {net y} and each net's extent; a name with + only
+# reserves a track
 
 proc build_channel {slots edge direction order} {
     global track_pitch track_w stub_w
@@ -540,7 +538,10 @@ lassign [build_row $bottom_row [expr {$axis - $low_width / 2.0}] $low_edge up] l
 set channel_low [build_channel $low_slots $low_edge up {}]
 
 # array row, stubs up into the array channel
-set array_nets {VSS SHS P OUTR N VOUT UP1 UP2 UP3 UP4 UP5 UP6 UP7 LEGH DN1 DN2 DN3 DN4 DN5 DN6 DN7 LEGL FB1 FB2 FB3 EN ENB_A VDD}
+set array_nets [concat VSS [row_nets $array_switches]]
+foreach nodes [dict values $chains] {
+    foreach net $nodes { if {$net ni $array_nets} { lappend array_nets $net } }
+}
 set array_edge [expr {$low_far - 1.0 - [llength $array_nets] * $track_pitch - 1.0}]
 lassign [build_array $axis $array_edge] array_slots array_end array_far array_start
 lassign [build_row $array_switches $array_end $array_edge up] switch_slots switch_end
