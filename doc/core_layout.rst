@@ -1,11 +1,11 @@
 phr_core layout
 ===============
 
-The drawn core holds the two followers, the two reset gates, the reference capacitor with its dummy and the reference output's load, and the resistor array of the difference amplifier, as spice/phr_core.spice and its four leaf schematics give them. It is drawn by layout/phr_core.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/phr_core.gds. The LVS schematic, build/netlist/phr_core.spice, is the core's netlist above the four leaf netlists with their estimated wire loads removed, because extraction gives the drawn wiring's capacitance instead.
+The drawn core holds the two followers, the two reset gates, the reference capacitor with its dummy and the reference output's load, and the resistor array of the difference amplifier, as spice/phr_core.spice and its four leaf schematics give them. It is drawn by layout/phr_core.tcl in Magic from the kit's device generators, and ``make layout`` writes build/layout/phr_core.gds. The LVS schematic, build/netlist/phr_core.spice, is the core's netlist above the four leaf netlists with their estimated wire loads removed, because extraction gives the drawn wiring's capacitance instead.
 
 .. figure:: phr_core.png
 
-   The core as built (met1 blue, met2 red, met3 green, poly resistors red). The image is generated from the built GDS by `make render`.
+   The core as built (met1 blue, met2 pink, met3 green, resistor poly red). The image is generated from the built GDS by ``make render``.
 
 Floorplan
 ---------
@@ -39,7 +39,7 @@ Position    Unit
 13 to 23    R L U F L U L U F L U
 ==========  =====================================================
 
-S and R are the input units from SHS and OUTR, U and L the upper and lower legs of eight units each (to VDD and VSS), and F the four feedback units. Each class has its centroid on the axis.
+S and R are the input units from SHS and OUTR, U and L the upper and lower legs of eight units each (to VDD and VSS), and F the four feedback units. Each of the classes U, L and F has its centroid on the axis.
 
 The reset pfet's drain on the held gate is drawn 0.04 um longer than its source, which gives it the larger junction of the schematic, so that its leakage cancels the nfet drain's as on the schematic.
 
@@ -75,7 +75,7 @@ P, N, VOUT  array            difference-amplifier network
 Verification
 ------------
 
-signoff/phr_core.toml judges the drawn core. `signoff run signoff/phr_core.toml` gave zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the rows below on the extracted core (benches/core.sp, the core alone with bench currents of 1 uA into IBS and IBR, a reset level per corner, the sensor model on FGS and SHS, and VOUT held at mid-supply).
+signoff/phr_core.toml judges the drawn core. ``signoff run signoff/phr_core.toml`` gave zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the rows below on the extracted core (benches/core.sp, the core alone with bench currents of 1 uA into IBS and IBR, a reset level per corner, the sensor model on FGS and SHS, and VOUT held at mid-supply).
 
 ===============================================  ===========  ==========  ==========  ==========
 Row                                              Limit        tt          ss          ff
