@@ -1,0 +1,83 @@
+source [file join [file dirname [info script]] runs.tcl]
+
+# common-mode share of the window that the loss may take between buffer calibrations
+set share_mv 35
+
+# Calibration, wake a at 1 ms with a ph step for the coupling, 1 s of sleep with the clock
+# stopped, wake b. The step is held at 1 ms in sleep.
+proc hold_run {name temp vdd} {
+    set ta 1e-3
+    set tb [expr {$ta + 1}]
+    set points [calibration_points 0 $vdd]
+    foreach wake [list $ta $tb] {
+        dict lappend points en [at $wake 2u] 0 [at $wake 2.002u] $vdd [at $wake 100u] $vdd [at $wake 100.002u] 0
+        dict lappend points iref [at $wake 2u] 0 [at $wake 2.002u] 1u [at $wake 100u] 1u [at $wake 100.002u] 0
+    }
+    dict lappend points ph [at $ta 66u] 7 [at $ta 67u] 8 [at $ta 0.5m] 8 [at $ta 0.501m] 7
+    set stop [at $tb 100u]
+    set reads [list a [at $ta 60u] gain [at $ta 95u] b [at $tb 60u]]
+    lassign [deck "1 s hold at $temp C and $vdd V" $temp $points [list [expr {$vdd / 2}] [expr {$vdd / 2}]] \
+        $stop $reads 0 {} "1u $stop 0 1m"] text nodes
+    set values [simulate $name $text]
+    foreach {read time} $reads {
+        dict set result $read [read_nodes $values $read $nodes]
+    }
+    return $result
+}
+
+try {
+    prepare
+    set refe [setting SIGNOFF_REFE]
+    if {![string is double -strict $refe]} {
+        error "hold: SIGNOFF_REFE is '$refe'"
+    }
+
+    # loss per sleep
+    set hold [hold_run hold $corner_temp $corner_vdd]
+    set a [dict get $hold a]
+    set b [dict get $hold b]
+    set step [dict get $hold gain]
+    set coupling [held::gain [expr {[dict get $step shs] - [dict get $step xdut.xcore.outr]}] \
+        [expr {[dict get $a shs] - [dict get $a xdut.xcore.outr]}] [dict get $step psi] [dict get $a psi]]
+    set sensing [expr {1000 * ([dict get $b fgs] - [dict get $a fgs])}]
+    set reference [expr {1000 * ([dict get $b xdut.xcore.fgr] - [dict get $a xdut.xcore.fgr])}]
+    set common [expr {($sensing + $reference) / 2}]
+    set differential [expr {1000 * (([dict get $b shs] - [dict get $b xdut.xcore.outr]) \
+        - ([dict get $a shs] - [dict get $a xdut.xcore.outr])) / $coupling}]
+    measure::figure sensing_loss_mv $sensing
+    measure::figure reference_loss_mv $reference
+    measure::figure cm_loss_mv $common
+    measure::figure differential_loss_mv $differential
+    measure::figure coupling_vv $coupling
+    measure::figure t_cal_s [held::interval $share_mv $common]
+
+    # wakes with the loss of T_cal already on the gates, both signs
+    set calibration [calibrate calibration $corner_temp $corner_vdd]
+    set awake [dict get $calibration awake]
+    set held_common [expr {([dict get $awake fgs] + [dict get $awake xdut.xcore.fgr]) / 2}]
+    set gains {}
+    set tops {}
+    set bottoms {}
+    set pairs {}
+    set floors {}
+    foreach {sign loss} {plus 0.035 minus -0.035} {
+        set result [read_run loss_$sign $calibration $corner_temp $corner_vdd $loss 0 0]
+        lassign [dict get $result margins] sensing_bottom sensing_top reference_bottom reference_top
+        measure::figure loss_${sign}_moved_mv [expr {1000 * ([dict get $result common] - $held_common)}]
+        measure::figure loss_${sign}_top_margin_v [expr {min($sensing_top, $reference_top)}]
+        measure::figure loss_${sign}_bottom_margin_v [expr {min($sensing_bottom, $reference_bottom)}]
+        lappend gains {*}[dict get $result gains]
+        lappend tops $sensing_top $reference_top
+        lappend bottoms $sensing_bottom $reference_bottom
+        lappend pairs [dict get $result pair]
+        lappend floors [dict get $result floor]
+    }
+    measure::figure loss_gain_vv [held::worst_in_window $gains {*}$gain_window]
+    measure::figure loss_top_margin_v [held::least $tops]
+    measure::figure loss_bottom_margin_v [held::least $bottoms]
+    measure::figure loss_pair_margin_v [held::least $pairs]
+    measure::figure loss_gate_floor_v [held::least $floors]
+} on error {message} {
+    puts stderr $message
+    exit 1
+}
