@@ -276,7 +276,7 @@ proc held::device_ratio {parameters} {
     if {![info exists w] || ![info exists l] || $l <= 0} {
         error "held: no W and L in '$parameters'"
     }
-    return [expr {$w / $l}]
+    return [expr {double($w) / $l}]
 }
 
 # a spice number with its scale

@@ -26,11 +26,11 @@ proc hold_run {name temp vdd} {
 }
 
 try {
-    prepare
     set refe [setting SIGNOFF_REFE]
     if {![string is double -strict $refe]} {
         error "hold: SIGNOFF_REFE is '$refe'"
     }
+    prepare
 
     # loss per sleep
     set hold [hold_run hold $corner_temp $corner_vdd]

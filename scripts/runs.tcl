@@ -391,15 +391,15 @@ proc prepare {} {
     set process [setting SIGNOFF_PROCESS]
     set corner_temp [setting SIGNOFF_TEMP]
     set corner_vdd [setting SIGNOFF_VDD]
-    set osdi [file join $root build osdi phr_isfet.osdi]
-    if {![file readable $osdi]} {
-        error "runs: no compiled sensor model $osdi"
-    }
     set cells [read_text $netlist]
     foreach cell {phr_bias phr_opamp phr_resetgate phr_refcap phr_rarray} {
         if {![held::has_subckt $cells $cell]} {
             error "runs: $netlist lacks $cell, so the bench's cell list must name it"
         }
+    }
+    set osdi [file join $root build osdi phr_isfet.osdi]
+    if {![file readable $osdi]} {
+        error "runs: no compiled sensor model $osdi"
     }
 
     # the core is included until it is a listed, extracted cell
