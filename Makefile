@@ -35,3 +35,13 @@ clean:
 .PHONY: isfet
 isfet: build/osdi/phr_isfet.osdi
 	ngspice -b benches/isfet.sp
+
+# crossings outside CI: results, failures too, go to doc/crossings.rst
+CROSSINGS := signoff sim benches/crossings.toml gain rejection stability sleep -j 2 --out build/crossings
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build
+	@status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
+	tclsh scripts/crossings_doc.tcl benches/crossings.toml build/crossings/spec/values.csv build/crossings.log \
+		"$(CROSSINGS)" doc/crossings.rst || exit 1; exit $$status
