@@ -76,7 +76,7 @@ proc read_points {t0 sleep_vdd read_vdd} {
             [at $t0 490u] 10 [at $t0 490.5u] 4 [at $t0 520u] 4 [at $t0 520.5u] 7] \
         electrode [list [at $t0 0] $::refe [at $t0 400u] $::refe [at $t0 400.5u] $up [at $t0 460u] $up \
             [at $t0 460.5u] $down [at $t0 520u] $down [at $t0 520.5u] $::refe [at $t0 530u] $::refe \
-            [at $t0 540u] [expr {$::refe + 1.4}] [at $t0 550u] [expr {$::refe + 1.4}] \
+            [at $t0 540u] [expr {$::refe + 2.0}] [at $t0 550u] [expr {$::refe + 2.0}] \
             [at $t0 800u] [expr {$::refe - 1.6}]]
 }
 
@@ -276,7 +276,10 @@ proc judge {name values nodes calibration folder} {
                 lappend outs [lindex $row $out_column]
             }
         }
-        lappend windows [held::follower_window $gates $outs]
+        if {[catch {held::follower_window $gates $outs} window]} {
+            error "runs: $name, [expr {$gate_column == 1 ? "sensing" : "reference"}] follower: $window"
+        }
+        lappend windows $window
     }
     set margins {}
     foreach out {shs xdut.xcore.outr} window $windows {
@@ -352,17 +355,28 @@ proc read_run {name calibration temp vdd loss t0 calibration_points_too {charges
 proc gate_charges {name calibration read_temp} {
     global header cells
     if {[held::has_subckt $cells phr_follower]} {
-        set device [lindex [held::gate_devices $cells phr_follower G] 0]
+        set found [held::gate_devices $cells phr_follower G]
     } else {
-        set device [lindex [held::gate_devices $cells phr_core FGS] 0]
+        set found [held::gate_devices $cells phr_core FGS]
     }
-    lassign $device device_name type drain gate source bulk model parameters
+
+    # every pfet on the gate, so that an extracted M1 counts all its fingers
+    set body {}
+    foreach device $found {
+        lassign $device device_name type drain gate source bulk model parameters
+        if {$type eq "pfet"} {
+            lappend body "$device_name top g top top $model $parameters"
+        }
+    }
+    if {[llength $body] == 0} {
+        error "runs: no pfet on the held gate"
+    }
     set vdd [dict get $calibration vdd]
     set lines [list "phr_channel: gate charge of M1 in sleep" ".include $header" ".include $::netlist" ".temp [dict get $calibration temp]"]
-    lappend lines ".subckt held_gate d g s b" "$device_name d g s b $model $parameters" ".ends"
+    lappend lines ".subckt held_gate top g" {*}$body ".ends"
     set index 0
     foreach level [list [dict get $calibration asleep fgs] [dict get $calibration asleep xdut.xcore.fgr]] {
-        lappend lines "xgate$index top$index gate$index top$index top$index held_gate" "vtop$index top$index 0 $vdd" \
+        lappend lines "xgate$index top$index gate$index held_gate" "vtop$index top$index 0 $vdd" \
             "vgate$index gate$index 0 pwl(0 $vdd 10u [format %.9g $level])"
         incr index
     }
