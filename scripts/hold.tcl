@@ -4,18 +4,20 @@ source [file join [file dirname [info script]] runs.tcl]
 set share_mv 35
 
 # Calibration, wake a at 1 ms with a ph step for the coupling, 1 s of sleep with the clock
-# stopped, wake b. The step is held at 1 ms in sleep.
+# stopped, wake b, then 0.1 s more and wake c, which parts the loss of a wake from the loss
+# per second. The step is held at 1 ms in sleep.
 proc hold_run {name temp vdd} {
     set ta 1e-3
     set tb [expr {$ta + 1}]
+    set tc [expr {$tb + 0.1}]
     set points [calibration_points 0 $vdd]
-    foreach wake [list $ta $tb] {
+    foreach wake [list $ta $tb $tc] {
         dict lappend points en [at $wake 2u] 0 [at $wake 2.002u] $vdd [at $wake 100u] $vdd [at $wake 100.002u] 0
         dict lappend points iref [at $wake 2u] 0 [at $wake 2.002u] 1u [at $wake 100u] 1u [at $wake 100.002u] 0
     }
     dict lappend points ph [at $ta 66u] 7 [at $ta 67u] 8 [at $ta 0.5m] 8 [at $ta 0.501m] 7
-    set stop [at $tb 100u]
-    set reads [list a [at $ta 60u] gain [at $ta 95u] b [at $tb 60u]]
+    set stop [at $tc 100u]
+    set reads [list a [at $ta 60u] gain [at $ta 95u] b [at $tb 60u] c [at $tc 60u]]
     lassign [deck "1 s hold at $temp C and $vdd V" $temp $points [list [expr {$vdd / 2}] [expr {$vdd / 2}]] \
         $stop $reads 0 {} "1u $stop 0 1m"] text nodes
     set values [simulate $name $text]
@@ -42,6 +44,9 @@ try {
     set sensing [expr {1000 * ([dict get $b fgs] - [dict get $a fgs])}]
     set reference [expr {1000 * ([dict get $b xdut.xcore.fgr] - [dict get $a xdut.xcore.fgr])}]
     set common [expr {($sensing + $reference) / 2}]
+    set c [dict get $hold c]
+    set short [expr {1000 * ([dict get $c fgs] + [dict get $c xdut.xcore.fgr] - [dict get $b fgs] - [dict get $b xdut.xcore.fgr]) / 2}]
+    set per_second [expr {($common - $short) / 0.9}]
     set differential [expr {1000 * (([dict get $b shs] - [dict get $b xdut.xcore.outr]) \
         - ([dict get $a shs] - [dict get $a xdut.xcore.outr])) / $coupling}]
     measure::figure sensing_loss_mv $sensing
@@ -49,6 +54,8 @@ try {
     measure::figure cm_loss_mv $common
     measure::figure differential_loss_mv $differential
     measure::figure coupling_vv $coupling
+    measure::figure cm_loss_per_wake_mv [expr {$short - 0.1 * $per_second}]
+    measure::figure cm_loss_per_second_mv $per_second
     measure::figure t_cal_s [held::interval $share_mv $common]
 
     # wakes with the loss of T_cal already on the gates, both signs

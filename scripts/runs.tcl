@@ -48,7 +48,7 @@ proc write_text {path text} {
 
 # time t0 plus an offset, both with spice scales
 proc at {t0 offset} {
-    format %.9g [expr {[held::number $t0] + [held::number $offset]}]
+    format %.12g [expr {[held::number $t0] + [held::number $offset]}]
 }
 
 # pwl points of the calibration wake at t0

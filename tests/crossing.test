@@ -258,9 +258,9 @@ test replica-current {an nfet replica of W/L 2.5 is fed 250 nA from VDD, a pfet'
     list [lsearch -inline $lines ireplica_0*] [lsearch -inline $lines ireplica_1*]
 } -result {{ireplica_0 vdd replica_g0 2.5e-07} {ireplica_1 replica_g1 0 4e-07}}
 
-test at-offset {times add with their scales} -body {
-    list [at 1m 2.002u] [at 0 95u]
-} -result {0.001002002 9.5e-05}
+test at-offset {times add with their scales, 2 ns edges kept after 1 s} -body {
+    list [at 1m 2.002u] [at 0 95u] [at 1.001 2.002u]
+} -result {0.001002002 9.5e-05 1.001002002}
 
 test read-nodes-missing {a node whose read was not printed fails} -body {
     read_nodes [dict create r0_0 1.0] r0 {fgs shs}
