@@ -165,9 +165,9 @@ C {lab_pin.sym} 320 290 0 0 {name=l31 lab=CASP}
 C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
 T {self-cascode upper, wide} 340 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MNV
-W=0.5
+W=2
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,11 +182,11 @@ C {lab_pin.sym} 620 230 0 0 {name=l33 lab=CASV}
 C {lab_pin.sym} 580 260 0 0 {name=l34 lab=IREF}
 C {lab_pin.sym} 620 290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 260 0 0 {name=l36 lab=VSS}
-T {replica sink 0.1 ua, self-cascode lower} 640 310 0 0 0.2 0.2 {}
+T {replica sink 0.4 ua, self-cascode lower, fingers as mns} 640 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MCV
-W=2
+W=8
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -279,8 +279,8 @@ C {lab_pin.sym} 320 550 0 0 {name=l55 lab=IBA}
 C {lab_pin.sym} 320 520 0 0 {name=l56 lab=VDD}
 T {self-cascode upper} 340 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MREP
-W=5
-L=0.25
+W=5.8
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,7 +296,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l73 lab=MID}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VRST}
 C {lab_pin.sym} 20 810 0 0 {name=l75 lab=VRST}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=MID}
-T {follower m1 at its density (2.1 ua in 100 um), same l, well at source} 40 830 0 0 0.2 0.2 {}
+T {follower m1 at its density (0.4 ua in 5.8 um), same l, well at source} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MNI
 W=0.42
 L=1
@@ -373,124 +373,6 @@ C {lab_pin.sym} 1480 780 0 0 {name=l94 lab=EN}
 C {lab_pin.sym} 1520 810 0 0 {name=l95 lab=PGATE}
 C {lab_pin.sym} 1520 780 0 0 {name=l96 lab=VDD}
 T {sources off in sleep} 1540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MDT
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1070 0 0 {name=l201 lab=DTOP}
-C {lab_pin.sym} -20 1040 0 0 {name=l202 lab=SLEEP}
-C {lab_pin.sym} 20 1010 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 20 1040 0 0 {name=l204 lab=VDD}
-T {divider off in sleep} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1040 0 0 {name=RD1
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 300 1010 0 0 {name=l206 lab=DTOP}
-C {lab_pin.sym} 300 1070 0 0 {name=l207 lab=DV1}
-C {lab_pin.sym} 280 1040 0 0 {name=l208 lab=VSS}
-T {divider unit, 0.33 ua in 13 units at 1.8 v} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1040 0 0 {name=RD2
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 600 1010 0 0 {name=l210 lab=DV1}
-C {lab_pin.sym} 600 1070 0 0 {name=l211 lab=DV2}
-C {lab_pin.sym} 580 1040 0 0 {name=l212 lab=VSS}
-T {divider unit} 640 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1040 0 0 {name=RD3
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 900 1010 0 0 {name=l214 lab=DV2}
-C {lab_pin.sym} 900 1070 0 0 {name=l215 lab=MID}
-C {lab_pin.sym} 880 1040 0 0 {name=l216 lab=VSS}
-T {mid tap, 10 of 13 units below, about 0.77 vdd} 940 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1040 0 0 {name=RD4
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1200 1010 0 0 {name=l218 lab=MID}
-C {lab_pin.sym} 1200 1070 0 0 {name=l219 lab=DL1}
-C {lab_pin.sym} 1180 1040 0 0 {name=l220 lab=VSS}
-T {divider unit} 1240 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1040 0 0 {name=RD5
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1500 1010 0 0 {name=l222 lab=DL1}
-C {lab_pin.sym} 1500 1070 0 0 {name=l223 lab=DL2}
-C {lab_pin.sym} 1480 1040 0 0 {name=l224 lab=VSS}
-T {divider unit} 1540 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=RD6
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l226 lab=DL2}
-C {lab_pin.sym} 0 1330 0 0 {name=l227 lab=DL3}
-C {lab_pin.sym} -20 1300 0 0 {name=l228 lab=VSS}
-T {divider unit} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1300 0 0 {name=RD7
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 300 1270 0 0 {name=l230 lab=DL3}
-C {lab_pin.sym} 300 1330 0 0 {name=l231 lab=DL4}
-C {lab_pin.sym} 280 1300 0 0 {name=l232 lab=VSS}
-T {divider unit} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1300 0 0 {name=RD8
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 600 1270 0 0 {name=l234 lab=DL4}
-C {lab_pin.sym} 600 1330 0 0 {name=l235 lab=DL5}
-C {lab_pin.sym} 580 1300 0 0 {name=l236 lab=VSS}
-T {divider unit} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1300 0 0 {name=RD9
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 900 1270 0 0 {name=l238 lab=DL5}
-C {lab_pin.sym} 900 1330 0 0 {name=l239 lab=DL6}
-C {lab_pin.sym} 880 1300 0 0 {name=l240 lab=VSS}
-T {divider unit} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1300 0 0 {name=RD10
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1200 1270 0 0 {name=l242 lab=DL6}
-C {lab_pin.sym} 1200 1330 0 0 {name=l243 lab=DL7}
-C {lab_pin.sym} 1180 1300 0 0 {name=l244 lab=VSS}
-T {divider unit} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1300 0 0 {name=RD11
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1500 1270 0 0 {name=l246 lab=DL7}
-C {lab_pin.sym} 1500 1330 0 0 {name=l247 lab=DL8}
-C {lab_pin.sym} 1480 1300 0 0 {name=l248 lab=VSS}
-T {divider unit} 1540 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MDB
 W=1
 L=0.5
@@ -509,7 +391,82 @@ C {lab_pin.sym} 20 1530 0 0 {name=l249 lab=DBOT}
 C {lab_pin.sym} -20 1560 0 0 {name=l250 lab=EN}
 C {lab_pin.sym} 20 1590 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 20 1560 0 0 {name=l252 lab=VSS}
-T {divider off in sleep} 40 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPV
+W=2
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1010 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} -20 1040 0 0 {name=l301 lab=PGATE}
+C {lab_pin.sym} 20 1070 0 0 {name=l302 lab=PCASV}
+C {lab_pin.sym} 20 1040 0 0 {name=l303 lab=VDD}
+T {stack and replica source 1 ua, lower, as mpa} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1040 0 0 {name=MQV
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1010 0 0 {name=l304 lab=PCASV}
+C {lab_pin.sym} 280 1040 0 0 {name=l305 lab=PGATE}
+C {lab_pin.sym} 320 1070 0 0 {name=l306 lab=MID}
+C {lab_pin.sym} 320 1040 0 0 {name=l307 lab=VDD}
+T {self-cascode upper} 340 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MDU
+W=24
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1010 0 0 {name=l308 lab=MID}
+C {lab_pin.sym} 580 1040 0 0 {name=l309 lab=MID}
+C {lab_pin.sym} 620 1070 0 0 {name=l310 lab=DL}
+C {lab_pin.sym} 620 1040 0 0 {name=l311 lab=VSS}
+T {stack upper diode, 0.6 ua; the stack cancels half of the replica tempco} 640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MDL
+W=6
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1010 0 0 {name=l312 lab=DL}
+C {lab_pin.sym} 880 1040 0 0 {name=l313 lab=DL}
+C {lab_pin.sym} 920 1070 0 0 {name=l314 lab=DBOT}
+C {lab_pin.sym} 920 1040 0 0 {name=l315 lab=VSS}
+T {stack lower diode, 0.6 ua} 940 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MKS
 W=0.42
 L=1
@@ -605,21 +562,3 @@ C {lab_pin.sym} 1180 1820 0 0 {name=l270 lab=KN}
 C {lab_pin.sym} 1220 1850 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 1220 1820 0 0 {name=l272 lab=VSS}
 T {keeper nfet diode, under 5 na at ff, 70 c} 1240 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=RD12
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l400 lab=DL8}
-C {lab_pin.sym} 0 2110 0 0 {name=l401 lab=DL9}
-C {lab_pin.sym} -20 2080 0 0 {name=l402 lab=VSS}
-T {divider unit} 40 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 2080 0 0 {name=RD13
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 300 2050 0 0 {name=l410 lab=DL9}
-C {lab_pin.sym} 300 2110 0 0 {name=l411 lab=DBOT}
-C {lab_pin.sym} 280 2080 0 0 {name=l412 lab=VSS}
-T {divider unit} 340 2130 0 0 0.2 0.2 {}
