@@ -13,8 +13,8 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=IBS}
 C {opin.sym} -400 240 0 0 {name=p7 lab=IBR}
 C {opin.sym} -400 280 0 0 {name=p8 lab=IBA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNREF
-W=5
-L=4
+W=10
+L=8
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=CASREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {reference diode 1 ua, self-cascode lower} 40 50 0 0 0.2 0.2 {}
+T {reference diode 1 ua, self-cascode lower, long for flicker noise} 40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MCREF
 W=20
 L=1
@@ -51,8 +51,8 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 lab=CASREF}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {self-cascode upper, wide} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNS
-W=5
-L=4
+W=10
+L=8
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=CASS}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {sink 1 ua, self-cascode lower} 640 50 0 0 0.2 0.2 {}
+T {sink 1 ua, self-cascode lower, long: its flicker sets the sensing follower current} 640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MCS
 W=20
 L=1
@@ -89,8 +89,8 @@ C {lab_pin.sym} 920 30 0 0 {name=l15 lab=CASS}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 T {self-cascode upper, wide} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNR
-W=5
-L=4
+W=10
+L=8
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=CASR}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {sink 1 ua, self-cascode lower} 1240 50 0 0 0.2 0.2 {}
+T {sink 1 ua, self-cascode lower, long: its flicker sets the reference follower current} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MCR
 W=20
 L=1
@@ -127,8 +127,8 @@ C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=CASR}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
 T {self-cascode upper, wide} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNP
-W=5
-L=4
+W=10
+L=8
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l25 lab=CASP}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=IREF}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
-T {pfet branch 1 ua, self-cascode lower} 40 310 0 0 0.2 0.2 {}
+T {pfet branch 1 ua, self-cascode lower, long as the other sinks} 40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MCP
 W=20
 L=1
@@ -165,8 +165,8 @@ C {lab_pin.sym} 320 290 0 0 {name=l31 lab=CASP}
 C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
 T {self-cascode upper, wide} 340 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MNV
-W=2
-L=4
+W=4
+L=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
