@@ -49,7 +49,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {tail, 4 ua} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1
 W=10
 L=4
 nf=2
@@ -60,15 +60,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=STAGE1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {40 um2 for flicker noise} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2
+T {lvt for input range down to 0.7 v at ss; 40 um2 for flicker noise} 640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2
 W=10
 L=4
 nf=2
@@ -79,14 +79,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=MIRROR}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {40 um2 for flicker noise} 940 50 0 0 0.2 0.2 {}
+T {lvt for input range down to 0.7 v at ss; 40 um2 for flicker noise} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3
 W=48
 L=4
