@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_columns endpoint_inl settle_time unity_crossing phase_margin run_folder figure
+    namespace export read_columns endpoint_inl settle_time unity_crossing phase_margin saturation_margin run_folder figure
 }
 
 # numeric table, a fixed number of columns a row
@@ -149,6 +149,33 @@ proc measure::unity_crossing {frequencies reals imaginaries} {
 
 proc measure::phase_margin {frequencies reals imaginaries} {
     return [expr {180 + [lindex [unity_crossing $frequencies $reals $imaginaries] 1]}]
+}
+
+# least V_DS - V_DSAT of a list of {name vds vdsat}, as {margin name}; a pfet gives both negative
+proc measure::saturation_margin {devices} {
+    if {[llength $devices] == 0} {
+        error "measure: no devices for a saturation margin"
+    }
+    set worst {}
+    foreach device $devices {
+        if {[llength $device] != 3} {
+            error "measure: device '$device' needs a name, V_DS and V_DSAT"
+        }
+        lassign $device name vds vdsat
+        foreach value [list $vds $vdsat] {
+            if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+                error "measure: device $name gives '$value', not a number"
+            }
+        }
+        if {$vdsat == 0 || $vds * $vdsat < 0} {
+            error "measure: device $name has V_DS $vds and V_DSAT $vdsat of unlike sign"
+        }
+        set margin [expr {abs($vds) - abs($vdsat)}]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $name]
+        }
+    }
+    return $worst
 }
 
 # run folder: the first argument, else signoff's SIGNOFF_DIR

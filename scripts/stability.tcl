@@ -20,6 +20,10 @@ set sweep "dec 20 1 1g"
 set reported {vrst fgs fgr shs outr p n vout}
 set cell_names {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp}
 
+# op-amp input pair, judged at the common-mode extremes
+set pair {XM1 XM2}
+set extremes {cm_high cm_low}
+
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "stability: $name is not set"
@@ -41,6 +45,36 @@ proc write_text {path text} {
     set channel [open $path w]
     puts $channel $text
     close $channel
+}
+
+# flat ngspice names of the op-amp's pair devices, which the kit wraps in subcircuits
+proc pair_paths {cells} {
+    set paths {}
+    set inside 0
+    foreach line [loopgain::logical_lines $cells] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] phr_opamp]
+            continue
+        }
+        if {!$inside} continue
+        foreach device $::pair {
+            if {[string equal -nocase $first $device]} {
+                set model [lsearch -inline -regexp $words {^sky130_fd_pr__\w+$}]
+                if {$model eq ""} {
+                    error "stability: $device of phr_opamp names no kit device"
+                }
+                dict set paths $device "m.xamp.[string tolower $device].m[string tolower $model]"
+            }
+        }
+    }
+    foreach device $::pair {
+        if {![dict exists $paths $device]} {
+            error "stability: phr_opamp has no device $device"
+        }
+    }
+    return $paths
 }
 
 proc deck_lines {header netlist probe offsets analyses} {
@@ -101,6 +135,12 @@ rreference fgr reference_hold 1e12 noisy=0
         foreach node $::reported {
             lappend deck "let point_$node = v($node)"
             append report " $node \$&point_$node"
+        }
+        lappend deck "echo \"$report\""
+        set report "pair $case"
+        dict for {device path} $::pair_paths {
+            lappend deck "let pair_${device}_vds = @${path}\[vds\]" "let pair_${device}_vdsat = @${path}\[vdsat\]"
+            append report " $device \$&pair_${device}_vds \$&pair_${device}_vdsat"
         }
         lappend deck "echo \"$report\""
         if {$analyses} {
@@ -169,6 +209,8 @@ try {
     if {[llength $missing] > 0} {
         error "stability: $netlist lacks [join $missing {, }], so the bench's cell list must name them"
     }
+
+    set pair_paths [pair_paths $cells]
 
     # the shunt transistor's gate is cut from node x inside a copy of the follower
     set probe [file join $folder probe.spice]
@@ -248,6 +290,22 @@ try {
         }
         measure::figure ${group}_loop_db [lindex [loopgain::worst $gains] 0]
     }
+    # input pair of the op-amp at the common-mode extremes
+    set margins {}
+    foreach case $extremes {
+        if {![regexp -line "^pair $case (.*)$" $log -> fields] || [llength $fields] != 3 * [llength $pair]} {
+            error "stability: no pair operating point for case $case"
+        }
+        set devices {}
+        foreach {device vds vdsat} $fields {
+            lappend devices [list $device $vds $vdsat]
+        }
+        lassign [measure::saturation_margin $devices] margin device
+        lappend margins [list $margin $case]
+        measure::figure opamp_pair_${case}_margin_v $margin
+    }
+    measure::figure opamp_pair_margin_v [lindex [loopgain::worst $margins] 0]
+
     foreach group {opamp follower} {
         foreach entry [dict get $worst $group] {
             lassign $entry margin unity low name case

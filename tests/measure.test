@@ -166,6 +166,42 @@ test margin-below-one {a loop below one from the start fails} -body {
     measure::phase_margin {1 10 100} {0.5 0.4 0.3} {0 0 0}
 } -returnCodes error -match glob -result {*below one*}
 
+# saturation margin
+
+test saturation-hand {the pair's least V_DS - V_DSAT and its device} -body {
+    lassign [measure::saturation_margin {{m1 0.5 0.1} {m2 0.3 0.12}}] margin name
+    list [near $margin 0.18 1e-12] $name
+} -result {1 m2}
+
+test saturation-either-order {the smaller margin wins in both orders} -body {
+    lassign [measure::saturation_margin {{m2 0.3 0.12} {m1 0.5 0.1}}] margin name
+    list [near $margin 0.18 1e-12] $name
+} -result {1 m2}
+
+test saturation-pfet {a pfet's negative V_DS and V_DSAT give a positive margin} -body {
+    near [lindex [measure::saturation_margin {{mp -0.4 -0.15}}] 0] 0.25 1e-12
+} -result 1
+
+test saturation-triode {a device in triode gives a negative margin} -body {
+    near [lindex [measure::saturation_margin {{m1 0.05 0.1} {m2 0.3 0.1}}] 0] -0.05 1e-12
+} -result 1
+
+test saturation-unlike-sign {V_DS and V_DSAT of unlike sign fail} -body {
+    measure::saturation_margin {{m1 -0.05 0.1}}
+} -returnCodes error -match glob -result {*unlike sign*}
+
+test saturation-garbled {a value that is no number fails} -body {
+    measure::saturation_margin {{m1 0.3 no}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test saturation-short {a device without its V_DSAT fails} -body {
+    measure::saturation_margin {{m1 0.3}}
+} -returnCodes error -match glob -result {*needs a name*}
+
+test saturation-empty {no devices fail} -body {
+    measure::saturation_margin {}
+} -returnCodes error -match glob -result {*no devices*}
+
 # reading tables
 
 test read-missing {a missing file fails} -body {
