@@ -17,7 +17,7 @@ proc hold_run {name temp vdd} {
     }
     dict lappend points ph [at $ta 66u] 7 [at $ta 67u] 8 [at $ta 0.5m] 8 [at $ta 0.501m] 7
     set stop [at $tc 100u]
-    set reads [list a [at $ta 60u] gain [at $ta 95u] b [at $tb 60u] c [at $tc 60u]]
+    set reads [list a [at $ta 60u] gain [at $ta 95u] asleep [at $ta 0.5] b [at $tb 60u] c [at $tc 60u]]
     lassign [deck "1 s hold at $temp C and $vdd V" $temp $points [list [expr {$vdd / 2}] [expr {$vdd / 2}]] \
         $stop $reads 0 {} "1u $stop 0 1m"] text nodes
     set values [simulate $name $text]
@@ -54,6 +54,11 @@ try {
     measure::figure cm_loss_mv $common
     measure::figure differential_loss_mv $differential
     measure::figure coupling_vv $coupling
+
+    # V_DS of the off reset gates in sleep, which the keeper holds near zero
+    set asleep [dict get $hold asleep]
+    measure::figure sensing_switch_mv [expr {1000 * ([dict get $asleep fgs] - [dict get $asleep xdut.vrst])}]
+    measure::figure reference_switch_mv [expr {1000 * ([dict get $asleep xdut.xcore.fgr] - [dict get $asleep xdut.vrst])}]
     measure::figure cm_loss_per_wake_mv [expr {$short - 0.1 * $per_second}]
     measure::figure cm_loss_per_second_mv $per_second
     measure::figure t_cal_s [held::interval $share_mv $common]

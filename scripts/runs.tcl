@@ -165,7 +165,7 @@ proc deck {title temp points ic stop reads sweep floors {step ""}} {
     lappend lines "" "* threshold replicas of the op-amp input devices" {*}[replica_lines $devices]
     lappend lines "" ".ic v(fgs)=[format %.9g [lindex $ic 0]] v(xdut.xcore.fgr)=[format %.9g [lindex $ic 1]]"
 
-    set nodes {fgs xdut.xcore.fgr shs xdut.xcore.outr vout psi vdd refe}
+    set nodes {fgs xdut.xcore.fgr shs xdut.xcore.outr vout psi vdd refe xdut.vrst}
     set index 0
     foreach device $devices {
         lassign $device name type drain gate source bulk
