@@ -44,4 +44,4 @@ crossings: all
 	@mkdir -p build
 	@status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
 	tclsh scripts/crossings_doc.tcl benches/crossings.toml build/crossings/spec/values.csv build/crossings.log \
-		"$(CROSSINGS)" doc/crossings.rst || exit 1; exit $$status
+		"$(CROSSINGS)" doc/crossings.rst "$$(git describe --always --dirty)" || exit 1; exit $$status

@@ -79,8 +79,8 @@ test status-max-only {a lone maximum judges only the top} -body {
 } -result {met missed}
 
 test page-counts {one miss and one missing value are counted and the run is named} -body {
-    set page [crossings::page $config $values "row gain, missed on the schematic: 4.2 V/V" "make it"]
-    list [string match {*2 of 4 row and corner pairs*} $page] [string match {*``make it``*} $page] \
+    set page [crossings::page $config $values "row gain, missed on the schematic: 4.2 V/V" "make it" 1a2b3c4]
+    list [string match {*2 of 4 row and corner pairs*} $page] [string match {*``make it`` (make crossings) on revision 1a2b3c4*} $page] \
         [string match {*- row gain, missed*} $page] [regexp {supply_sleep\s+fast_hot_low\s+none\s+uA\s+at most 0.5\s+no value} $page]
 } -result {1 1 1 1}
 
