@@ -2,9 +2,15 @@ phr_isfet: surface potential against ph at 0, 37 and 70 C, and the plate couplin
 vrefe refe 0 pwl(0 0.9 10u 0.9 10.1u 0.91)
 vph ph 0 pwl(0 7 20u 7 20.1u 6)
 
-* one plate shielded by a grounded met4, one with the shield tied to its own gate
+* one plate over a grounded met1 shield, one whose shield follows its own gate
 nground refe fga 0 ph psi sensor
-ntied refe fgb fgb ph psib sensor
+ntied refe fgb shb ph psib sensor
+eshield shb 0 fgb 0 1
+
+* a third plate held at ground, its shield driven for the capacitance figures
+nheld refe fgc shc ph psic sensor
+vheld fgc 0 0
+vshield shc 0 dc 0 ac 1
 .model sensor phr_isfet
 
 .control
@@ -68,6 +74,21 @@ if largest < 1e98 and refe_step - refe_base > 9e-3 and refe_step - refe_base < 1
   echo "surface_coupling_shield_tied = $&surface_tied"
 else
   echo "refe_coupling_shield_ground = failed"
+  let failed = 1
+end
+
+* shield capacitance to the plate and in all, from the currents of a 1 MHz drive on the shield
+destroy all
+ac lin 1 1meg 1meg
+let plate_current = mag(i(vheld))
+let shield_current = mag(i(vshield))
+if length(plate_current) = 1 and plate_current > 0 and shield_current > plate_current
+  let c_plate = 1e15 * plate_current / (2 * pi * 1e6)
+  let c_shield = 1e15 * shield_current / (2 * pi * 1e6)
+  echo "shield_to_plate_ff = $&c_plate"
+  echo "shield_total_ff = $&c_shield"
+else
+  echo "shield_to_plate_ff = failed"
   let failed = 1
 end
 

@@ -4,7 +4,7 @@ phr_isfet bench model
 phr_isfet is the Verilog-A model of the pH-sensitive surface, its sensing stack and the met5 plate that forms the sensing floating gate.
 It is used by the benches only and is never drawn.
 The surface potential follows site-binding theory with silanol and amine sites on silicon nitride and a Gouy-Chapman-Stern double layer.
-The plate carries its shield and residual capacitance and the leakage of the floating gate.
+The plate carries its capacitance to the met1 shield below it, the shield's own capacitance to the substrate, the residual capacitance of the plate and the leakage of the floating gate.
 The model is compiled by OpenVAF (``make osdi`` builds ``build/osdi/phr_isfet.osdi``) and is continuous-time only.
 
 Terminals
@@ -15,7 +15,7 @@ Terminal Direction Description
 ======== ========= ================================================================================
 REFE     inout     reference electrode, the potential of the electrolyte bulk
 FG       inout     floating gate, the met5 sensing plate under the passivation
-SHLD     inout     met4 shield under the plate
+SHLD     inout     met1 shield under the plate, 8 um beyond its edge
 PH       input     a voltage equal to the pH of the solution, draws no current
 PSI      output    a voltage to ground equal to the surface potential psi0 relative to the bulk
 ======== ========= ================================================================================
@@ -29,7 +29,8 @@ Results
 ``make isfet`` compiles the model and runs ``benches/isfet.sp`` from the project root.
 The bench sweeps the pH from 4 to 10 at REFE = 0.9 V with the plate on its leakage path.
 It reports the chord sensitivity from pH 4 to 10, alpha as that sensitivity over 2.303 kT/q, psi0 at pH 7, and the largest deviation of psi0 from the line through pH 4 and 10.
-It then steps REFE by 10 mV and the pH by one unit at 37 C with the plate loaded only by the model, once with the shield grounded and once with the shield tied to the plate.
+It then steps REFE by 10 mV and the pH by one unit at 37 C with the plate loaded only by the model, once with the shield grounded and once with the shield driven by an ideal unity-gain copy of the plate voltage, as a perfect bootstrap.
+Last, an AC run at 1 MHz drives the shield of a plate held at ground and reports the shield's capacitance to the plate and in all.
 The figures below are those printed by ``make isfet``.
 
 =================================== ======== ======== ========
@@ -41,14 +42,21 @@ psi0 at pH 7, mV                    19.51    21.82    23.89
 nonlinearity over pH 4 to 10, mV    9.43     10.83    12.01
 =================================== ======== ======== ========
 
-=============================== ======== ================================================
-Coupling to FG at 37 C          Printed  Expected from the capacitances
-=============================== ======== ================================================
-REFE step, shield grounded      0.3004   200.05 / (200.05 + 464 + 2) = 0.3004
-REFE step, shield tied to FG    0.9901   200.05 / (200.05 + 2) = 0.9901
-surface step, shield grounded   0.3003   0.3004, less the plate's feedback on psi0
-surface step, shield tied to FG 0.9901   0.9901
-=============================== ======== ================================================
+================================== ======== ================================================
+Coupling to FG at 37 C             Printed  Expected from the capacitances
+================================== ======== ================================================
+REFE step, shield grounded         0.7234   200.05 / (200.05 + 74.5 + 2) = 0.7234
+REFE step, shield following FG     0.9901   200.05 / (200.05 + 2) = 0.9901
+surface step, shield grounded      0.7234   0.7234, less the plate's feedback on psi0
+surface step, shield following FG  0.9901   0.9901
+================================== ======== ================================================
+
+=================================== ======== ==========================
+Shield at 1 MHz                     Printed  Expected
+=================================== ======== ==========================
+capacitance to the plate, fF        74.5     c_shield
+capacitance in all, fF              327.5    c_shield + 253
+=================================== ======== ==========================
 
 The deck prints ``failed`` and exits with status 1 when a sweep returns the wrong number of points or a measurement is missing.
 
@@ -58,6 +66,7 @@ Structure
 The surface plane sits at V(REFE) + psi0.
 Between the surface plane and FG lie the 10 nm sensing dielectric and the passivation, modelled as one linear capacitance C_series of the two in series.
 FG has c_shield to SHLD and c_residual to ground, r_leak to REFE and i_leak flowing into it.
+SHLD has c_shield_substrate to ground, which loads the sensing follower.
 All capacitances are linear charges, so the charge on FG changes only through r_leak and i_leak.
 The double layer is quasi-static and holds no charge of its own in the netlist, so the only current that the electrolyte supplies is the charge of C_series, which returns through REFE.
 
@@ -67,7 +76,8 @@ Element                     Value        Between
 C_dielectric                42.50 pF     10 nm of Si3N4 (relative permittivity 7.5) over 80 x 80 um
 c_pass                      201 fF       passivation
 C_series                    200.05 fF    surface plane and FG
-c_shield                    464 fF       FG and SHLD
+c_shield                    74.5 fF      FG and SHLD
+c_shield_substrate          253 fF       SHLD and ground
 c_residual                  2 fF         FG and ground
 r_leak                      1e16 ohm     FG and REFE
 i_leak                      10 aA        into FG
@@ -149,7 +159,8 @@ area                 6.4e-9       m2        80 x 80 um plate, Wrege et al., sect
 epsilon_dielectric   7.5                    Si3N4, Savadjiev's thesis, table 3.1
 thickness_dielectric 10e-9        m         Savadjiev's thesis, table 3.1
 c_pass               201e-15      F         Wrege et al., section II.A, 201 fF over a 44 fF gate oxide
-c_shield             464e-15      F         met5 over met4, kit extraction coefficients (below)
+c_shield             74.5e-15     F         met5 over met1, kit extraction coefficients (below)
+c_shield_substrate   253e-15      F         met1 to substrate, kit extraction coefficients (below)
 c_residual           2e-15        F         architecture, the residual of the plate outside the shield
 r_leak               1e16         ohm       architecture, ISFET bench model
 i_leak               10e-18       A         architecture, ISFET bench model
@@ -163,23 +174,26 @@ Both densities are scaled by one factor, which keeps their ratio, so that the ch
 That is the sensitivity measured by Wrege et al., A CMOS Test Chip With Simple Post-Processing Steps for Dry Characterization of ISFET Arrays, section IV, on an n-ISFET whose sensing layer is the standard CMOS Si3N4 passivation.
 
 The sensing area follows from the passivation of 201 fF, which Wrege et al. report for an 80 x 80 um top-metal plate (section II.A).
-The shield capacitance uses the kit's Magic extraction coefficients for metal5 over metal4 in the typical extract style (sky130A.tech, style ngspice), 68.33 aF/um2 of area and 82.82 aF/um of fringe.
-Over 6400 um2 and 320 um of perimeter this gives 437.3 fF and 26.5 fF, 463.8 fF in all, which the model rounds to 464 fF.
+The shield is drawn on met1, far below the plate, so that little capacitance is bootstrapped.
+Its capacitances use the extraction coefficients of the kit's Magic technology for sky130A, extract section, style ngspice, nominal variant.
+The entries for metal5 over metal1 give 9.48 aF/um2 of area and 43.19 aF/um of fringe, which over the plate's 6400 um2 and 320 um of perimeter make 60.67 fF and 13.82 fF, 74.5 fF in all.
+The shield overhangs the plate by 8 um, Magic's fringe halo, so that the plate's fringe ends on the shield and not on the substrate.
+The shield is then 96 x 96 um, and the entries for metal1 to the substrate, 25.78 aF/um2 and 40.57 aF/um, give 237.6 fF and 15.6 fF, 253 fF in all.
 The same style gives 6.32 aF/um2 and 38.85 aF/um from metal5 to the substrate, 52.9 fF for an unshielded plate, which the shield removes.
 
 Hold
 ----
 
-With nothing driving FG the gate drifts at (i_leak + (V_REFE - V_FG) / r_leak) / C_total, where C_total is 666.05 fF with the shield grounded.
+With nothing driving FG the gate drifts at (i_leak + (V_REFE - V_FG) / r_leak) / C_total, where C_total is 276.55 fF with the shield grounded.
 A 1 s transient of the model alone at 37 C (REFE at 0.9 V, gmin 1e-18 S, abstol 1e-16 A, gear, maximum step 1 ms), which is not part of ``make isfet``, gave the drifts below.
 
 =============================== ============= ============= ==========
 Leakage                         FG at start   Drift in 1 s  Expected
 =============================== ============= ============= ==========
-r_leak = 1e30, i_leak = 0       0.9 V         0.00015 uV    0
-r_leak = 1e30, i_leak = 0       0.45 V        0.00015 uV    0
-defaults                        0.9 V         15.01 uV      15.01 uV
-defaults                        0.45 V        82.57 uV      82.58 uV
+r_leak = 1e30, i_leak = 0       0.9 V         0             0
+r_leak = 1e30, i_leak = 0       0.45 V        0             0
+defaults                        0.9 V         36.2 uV       36.16 uV
+defaults                        0.45 V        198.8 uV      198.9 uV
 =============================== ============= ============= ==========
 
 From 0.45 V the sensor's leakage is 10 aA plus 45 aA through r_leak, the 55 aA of the drift budget.
