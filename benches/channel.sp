@@ -28,7 +28,7 @@ vph ph 0 pwl(0 7 0.5 7 0.501 4 {ta+500u} 4 {ta+501u} 10)
 
 .control
 set num_threads=1
-save v(vout) v(psi) v(fgs) v(xdut.xcore.fgr) v(shs) v(xdut.xcore.outr) v(vdd)
+save v(vout) v(psi) v(fgs) v(xdut.xcore.fgr) v(shs) v(xdut.xcore.outr) v(vdd) v(xdut.vrst)
 tran 1u $&tend 0 1m
 
 let tread_cal = 95u
@@ -46,6 +46,13 @@ meas tran shs_a find v(shs) at=$&tread_a
 meas tran shs_b find v(shs) at=$&tread_b
 meas tran outr_a find v(xdut.xcore.outr) at=$&tread_a
 meas tran supply find v(vdd) at=$&tread_a
+meas tran vrst_awake find v(xdut.vrst) at=$&tread_cal
+
+* sleep levels of the gates and of vrst, still at ph 7
+let tsleep = 0.4
+meas tran fgs_sleep find v(fgs) at=$&tsleep
+meas tran fgr_sleep find v(xdut.xcore.fgr) at=$&tsleep
+meas tran vrst_sleep find v(xdut.vrst) at=$&tsleep
 meas tran fgs_min min v(fgs) from=32u
 meas tran fgr_min min v(xdut.xcore.fgr) from=32u
 
@@ -67,5 +74,10 @@ echo "gate_min_v = $&gate_min"
 echo "follower_out_high_v = $&out_high"
 echo "follower_out_low_v = $&out_low"
 echo "follower_top_margin_v = $&top_margin"
+echo "vrst_awake_v = $&vrst_awake"
+echo "vrst_sleep_v = $&vrst_sleep"
+let sleep_vds = 1000 * (abs(fgs_sleep - vrst_sleep) + abs(fgr_sleep - vrst_sleep) + abs(abs(fgs_sleep - vrst_sleep) - abs(fgr_sleep - vrst_sleep))) / 2
+echo "reset_vds_sleep_mv = $&sleep_vds"
+echo "gate_sleep_v = $&fgs_sleep"
 .endc
 .end
