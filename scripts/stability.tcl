@@ -225,7 +225,7 @@ try {
     # trim the offsets so that the gates land on their set points despite the switch leakage
     set points [dict create]
     set offsets $cases
-    for {set pass 1} {$pass <= 4} {incr pass} {
+    for {set pass 1} {$pass <= 10} {incr pass} {
         set log [simulate [deck_lines $header $netlist $probe $offsets 0]]
         set trimmed {}
         set settled 1
