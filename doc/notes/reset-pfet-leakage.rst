@@ -14,4 +14,4 @@ tt, 37 C, 1.8 V        42 fA    5.1 fA   0.2 fA   -0.1 fA
 ff, 70 C, 1.98 V       150 fA   28 fA    3.2 fA   0.1 fA
 ====================== ======== ======== ======== ========
 
-Awake it is harmless, since 240 fA over a 50 us wake moves a gate by 0.06 mV. In sleep the gates sit at 0.6 to 0.9 V, where it is 0.3 to 5 fA per gate at 1.98 V and cold, and both gates lose it alike only while they sit at the same level. It is not cancelled by the junction balance of the reset gate, which was tuned at ff and 70 C, and it sets the common-mode loss over the calibration interval at ss and high supply. A thick-oxide reset pfet or a lower gate drive in hold would remove most of it. Neither is in the design yet, and the hold bench must measure the loss at ss, 0 C and 1.98 V.
+Awake it is harmless, since 240 fA over a 50 us wake moves a gate by 0.06 mV. In sleep the gates sit at 0.6 to 0.9 V, where it is 0.3 to 5 fA per gate at 1.98 V and cold, and both gates lose it alike only while they sit at the same level. It is not cancelled by the junction balance of the reset gate, which was tuned at ff and 70 C, so at ss and high supply it may be the largest part of the common-mode loss over the calibration interval. A thick-oxide reset pfet or a lower gate drive in hold would remove most of it. Neither is in the design yet, and the hold bench must measure the loss at ss, 0 C and 1.98 V.
