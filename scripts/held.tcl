@@ -90,8 +90,9 @@ proc held::largest_magnitude {values} {
 }
 
 # Follower window from a sweep of its gate: the output span over which the incremental
-# gain stays at least floor, taken over gate steps of step volts. Returns {bottom top}.
-proc held::follower_window {gates outs {step 0.005} {floor 0.9}} {
+# gain stays at 0.98 or more (the follower window note's slope), taken over gate steps of
+# step volts. Returns {bottom top}.
+proc held::follower_window {gates outs {step 0.005} {floor 0.98}} {
     set count [llength $gates]
     if {$count < 3 || $count != [llength $outs]} {
         error "held: a window needs matching gate and output lists"

@@ -115,6 +115,21 @@ test window-rising {the same follower swept up gives the same window} -body {
     near_list [held::follower_window $gates $outs] {0.8 1.5} 0.006
 } -result 1
 
+test window-soft-knee {a slope of 0.95 above 1.2 V ends the window there} -body {
+    set gates {}
+    set outs {}
+    for {set k 0} {$k <= 1700} {incr k} {
+        set gate [expr {1.2 - 0.001 * $k}]
+        lappend gates $gate
+        set out [expr {0.7 + $gate}]
+        if {$out > 1.2} {
+            set out [expr {1.2 + 0.95 * ($out - 1.2)}]
+        }
+        lappend outs [expr {max(0.8, $out)}]
+    }
+    near_list [held::follower_window $gates $outs] {0.8 1.2} 0.006
+} -result 1
+
 test window-half-gain {a follower of gain 0.5 never follows} -body {
     lassign [clipped_sweep 2.0 -0.5 0.001 0.5] gates outs
     held::follower_window $gates $outs

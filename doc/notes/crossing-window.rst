@@ -1,7 +1,7 @@
 Follower window across a temperature and supply crossing
 ========================================================
 
-The crossing bench calibrates at one end of 0 to 70 C and 1.62 to 1.98 V and reads at the other, with the surface at pH 4 and 10 and the electrode 50 mV above and below its calibration level. Each follower's window is taken in the read run itself, from a slow sweep of the electrode, as the output span over which the follower's incremental gain stays at 0.9 or more.
+The crossing bench calibrates at one end of 0 to 70 C and 1.62 to 1.98 V and reads at the other, with the surface at pH 4 and 10 and the electrode 50 mV above and below its calibration level. Each follower's window is taken in the read run itself, from a slow sweep of the electrode, as the output span over which the follower's incremental gain stays at 0.98 or more.
 
 On the first cut (M1 of 100/0.25 um and a met4 shield, about 680 fF bootstrapped on each gate, VRST a fraction of VDD) no corner held the crossing. After a calibration at 70 C and 1.98 V, a read at 0 C and 1.62 V put both follower outputs above their windows (top margin -0.08 V at tt, ss and ff) and the channel gain fell to 0.07 to 0.09 V/V. After a calibration at 0 C and a read at 70 C both outputs fell below their windows (bottom margin -0.065 V) and the held gates went to -0.10 to -0.13 V, so the reset nfet's drain junction came near forward bias (crossing bench, signoff sim at tt, ss and ff, on the branch before the held-gate change).
 
