@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 .model sensor phr_isfet r_leak=1e30 i_leak=0
 
 * Noiseless 1e14 ohm paths from each gate to its reset level, for .op and .noise only. The off
-* reset gates leak a few aA to fA, which on 1e16 ohm or more holds the gates 0.3 V off their
+* reset gates leak a few aA to fA, which on 1e16 ohm or more holds the gates far off their
 * reset level. The path's pole with the gate, below 0.01 Hz, lies a decade under the band.
 rholds fgs xdut.vrst 1e14 noisy=0
 rholdr xdut.xcore.fgr xdut.vrst 1e14 noisy=0
