@@ -542,7 +542,7 @@ C {lab_pin.sym} 920 1790 0 0 {name=l265 lab=VRST}
 C {lab_pin.sym} 880 1820 0 0 {name=l266 lab=VRST}
 C {lab_pin.sym} 920 1850 0 0 {name=l267 lab=KN}
 C {lab_pin.sym} 920 1820 0 0 {name=l268 lab=VSS}
-T {keeper nfet diode, sets 0.7 to 0.85 v in sleep} 940 1870 0 0 0.2 0.2 {}
+T {keeper nfet diode, holds vrst near the gates' sleep level, 0.58 to 0.86 v} 940 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MKN2
 W=0.42
 L=2
