@@ -4,18 +4,185 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=IREF}
-C {opin.sym} -400 160 0 0 {name=p5 lab=VRST}
-C {opin.sym} -400 200 0 0 {name=p6 lab=IBS}
-C {opin.sym} -400 240 0 0 {name=p7 lab=IBR}
-C {opin.sym} -400 280 0 0 {name=p8 lab=IBA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNREF
-W=10
-L=8
-nf=5
+N -940 -720 -800 -720 {lab=VDD}
+N -800 -720 320 -720 {lab=VDD}
+N 320 -720 500 -720 {lab=VDD}
+N 500 -720 1020 -720 {lab=VDD}
+N 1020 -720 1260 -720 {lab=VDD}
+N 1260 -720 1540 -720 {lab=VDD}
+N -940 300 -800 300 {lab=VSS}
+N -800 300 -520 300 {lab=VSS}
+N -520 300 -320 300 {lab=VSS}
+N -320 300 20 300 {lab=VSS}
+N 20 300 260 300 {lab=VSS}
+N 260 300 500 300 {lab=VSS}
+N 500 300 800 300 {lab=VSS}
+N 800 300 1020 300 {lab=VSS}
+N 1020 300 1640 300 {lab=VSS}
+N -800 -150 -800 -720 {lab=VDD}
+N 320 -510 320 -720 {lab=VDD}
+N 500 -650 500 -720 {lab=VDD}
+N 1020 -650 1020 -720 {lab=VDD}
+N 1260 -650 1260 -720 {lab=VDD}
+N 1540 -630 1540 -720 {lab=VDD}
+N -800 70 -800 300 {lab=VSS}
+N -520 130 -520 300 {lab=VSS}
+N -320 130 -320 300 {lab=VSS}
+N 20 130 20 300 {lab=VSS}
+N 260 130 260 300 {lab=VSS}
+N 500 130 500 300 {lab=VSS}
+N 1020 130 1020 300 {lab=VSS}
+N 800 210 800 300 {lab=VSS}
+N 1640 70 1640 300 {lab=VSS}
+N -940 -40 -860 -40 {lab=EN}
+N -840 -120 -860 -120 {lab=EN}
+N -860 -120 -860 -40 {lab=EN}
+N -860 -40 -860 40 {lab=EN}
+N -860 40 -840 40 {lab=EN}
+N -800 -90 -800 -40 {lab=SLEEP}
+N -800 -40 -800 10 {lab=SLEEP}
+N -800 -40 -680 -40 {lab=SLEEP}
+N -680 -40 -680 100 {lab=SLEEP}
+N -680 100 -560 100 {lab=SLEEP}
+N -600 -160 -520 -160 {lab=IREF}
+N -520 -160 -320 -160 {lab=IREF}
+N -320 -160 -260 -160 {lab=IREF}
+N -520 70 -520 -160 {lab=IREF}
+N -320 -90 -320 -160 {lab=IREF}
+N -260 -160 -260 -60 {lab=IREF}
+N -260 -60 -260 20 {lab=IREF}
+N -260 20 -260 100 {lab=IREF}
+N -260 100 -280 100 {lab=IREF}
+N -280 -60 -260 -60 {lab=IREF}
+N -320 -30 -320 70 {lab=CASREF}
+N 20 -30 20 70 {lab=CASS}
+N -20 -60 -40 -60 {lab=IREF}
+N -40 -60 -40 20 {lab=IREF}
+N -40 20 -40 100 {lab=IREF}
+N -40 100 -20 100 {lab=IREF}
+N 260 -30 260 70 {lab=CASR}
+N 220 -60 200 -60 {lab=IREF}
+N 200 -60 200 20 {lab=IREF}
+N 200 20 200 100 {lab=IREF}
+N 200 100 220 100 {lab=IREF}
+N 500 -30 500 70 {lab=CASP}
+N 460 -60 440 -60 {lab=IREF}
+N 440 -60 440 20 {lab=IREF}
+N 440 20 440 100 {lab=IREF}
+N 440 100 460 100 {lab=IREF}
+N 1020 -30 1020 70 {lab=CASV}
+N 980 -60 960 -60 {lab=IREF}
+N 960 -60 960 20 {lab=IREF}
+N 960 20 960 100 {lab=IREF}
+N 960 100 980 100 {lab=IREF}
+N -260 20 -40 20 {lab=IREF}
+N -40 20 200 20 {lab=IREF}
+N 200 20 440 20 {lab=IREF}
+N 440 20 960 20 {lab=IREF}
+N 20 -90 20 -200 {lab=IBS}
+N 20 -200 100 -200 {lab=IBS}
+N 260 -90 260 -200 {lab=IBR}
+N 260 -200 340 -200 {lab=IBR}
+N 500 -90 500 -360 {lab=PGATE}
+N 500 -360 500 -400 {lab=PGATE}
+N 500 -400 500 -450 {lab=PGATE}
+N 500 -400 560 -400 {lab=PGATE}
+N 560 -400 560 -480 {lab=PGATE}
+N 560 -480 560 -550 {lab=PGATE}
+N 560 -550 560 -620 {lab=PGATE}
+N 560 -620 540 -620 {lab=PGATE}
+N 540 -480 560 -480 {lab=PGATE}
+N 320 -450 320 -360 {lab=PGATE}
+N 320 -360 500 -360 {lab=PGATE}
+N 500 -590 500 -510 {lab=PCASP}
+N 1020 -590 1020 -510 {lab=PCASV}
+N 980 -620 960 -620 {lab=PGATE}
+N 960 -620 960 -550 {lab=PGATE}
+N 960 -550 960 -480 {lab=PGATE}
+N 960 -480 980 -480 {lab=PGATE}
+N 1260 -590 1260 -510 {lab=PCASA}
+N 1220 -620 1200 -620 {lab=PGATE}
+N 1200 -620 1200 -550 {lab=PGATE}
+N 1200 -550 1200 -480 {lab=PGATE}
+N 1200 -480 1220 -480 {lab=PGATE}
+N 560 -550 960 -550 {lab=PGATE}
+N 960 -550 1200 -550 {lab=PGATE}
+N 1260 -450 1260 -400 {lab=IBA}
+N 1260 -400 1340 -400 {lab=IBA}
+N 1020 -450 1020 -400 {lab=MID}
+N 1020 -400 1020 -380 {lab=MID}
+N 1020 -380 1020 -350 {lab=MID}
+N 1020 -320 1050 -320 {lab=MID}
+N 1050 -320 1050 -380 {lab=MID}
+N 1050 -380 1020 -380 {lab=MID}
+N 1020 -400 800 -400 {lab=MID}
+N 800 -400 800 -320 {lab=MID}
+N 800 -320 800 -290 {lab=MID}
+N 760 -260 740 -260 {lab=MID}
+N 740 -260 740 -320 {lab=MID}
+N 740 -320 800 -320 {lab=MID}
+N 800 -230 800 -160 {lab=DL}
+N 800 -160 800 -130 {lab=DL}
+N 760 -100 740 -100 {lab=DL}
+N 740 -100 740 -160 {lab=DL}
+N 740 -160 800 -160 {lab=DL}
+N 800 -70 800 150 {lab=DBOT}
+N 1020 -290 1020 -260 {lab=VRST}
+N 1020 -260 1020 -200 {lab=VRST}
+N 1020 -200 1020 -90 {lab=VRST}
+N 980 -320 960 -320 {lab=VRST}
+N 960 -320 960 -260 {lab=VRST}
+N 960 -260 1020 -260 {lab=VRST}
+N 1020 -200 1540 -200 {lab=VRST}
+N 1540 -200 1640 -200 {lab=VRST}
+N 1640 -200 1760 -200 {lab=VRST}
+N 1540 -570 1540 -510 {lab=KS}
+N 1540 -510 1540 -490 {lab=KS}
+N 1540 -460 1570 -460 {lab=KS}
+N 1570 -460 1570 -510 {lab=KS}
+N 1570 -510 1540 -510 {lab=KS}
+N 1540 -430 1540 -410 {lab=KP}
+N 1540 -410 1540 -370 {lab=KP}
+N 1540 -370 1540 -350 {lab=KP}
+N 1500 -460 1480 -460 {lab=KP}
+N 1480 -460 1480 -410 {lab=KP}
+N 1480 -410 1540 -410 {lab=KP}
+N 1540 -320 1570 -320 {lab=KP}
+N 1570 -320 1570 -370 {lab=KP}
+N 1570 -370 1540 -370 {lab=KP}
+N 1540 -290 1540 -260 {lab=VRST}
+N 1540 -260 1540 -200 {lab=VRST}
+N 1500 -320 1480 -320 {lab=VRST}
+N 1480 -320 1480 -260 {lab=VRST}
+N 1480 -260 1540 -260 {lab=VRST}
+N 1640 -150 1640 -170 {lab=VRST}
+N 1640 -170 1640 -200 {lab=VRST}
+N 1600 -120 1580 -120 {lab=VRST}
+N 1580 -120 1580 -170 {lab=VRST}
+N 1580 -170 1640 -170 {lab=VRST}
+N 1640 -90 1640 -20 {lab=KN}
+N 1640 -20 1640 10 {lab=KN}
+N 1600 40 1580 40 {lab=KN}
+N 1580 40 1580 -20 {lab=KN}
+N 1580 -20 1640 -20 {lab=KN}
+C {sky130_fd_pr/pfet_01v8.sym} -820 -120 0 0 {name=MPI
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -820 40 0 0 {name=MNI
+W=0.42
+L=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,12 +193,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=CASREF}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {reference diode 1 ua, self-cascode lower, long for flicker noise} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MCREF
+C {sky130_fd_pr/nfet_01v8.sym} -540 100 0 0 {name=MSN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -60 0 1 {name=MCREF
 W=20
 L=1
 nf=5
@@ -45,12 +221,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=IREF}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IREF}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=CASREF}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {self-cascode upper, wide} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNS
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 1 {name=MNREF
 W=10
 L=8
 nf=5
@@ -64,12 +235,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=CASS}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=IREF}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {sink 1 ua, self-cascode lower, long: its flicker sets the sensing follower current} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MCS
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MCS
 W=20
 L=1
 nf=5
@@ -83,12 +249,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=IBS}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=IREF}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=CASS}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {self-cascode upper, wide} 940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNS
 W=10
 L=8
 nf=5
@@ -102,12 +263,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=CASR}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IREF}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {sink 1 ua, self-cascode lower, long: its flicker sets the reference follower current} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MCR
+C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MCR
 W=20
 L=1
 nf=5
@@ -121,12 +277,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=IBR}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=IREF}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=CASR}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {self-cascode upper, wide} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNP
+C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=MNR
 W=10
 L=8
 nf=5
@@ -140,12 +291,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=CASP}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=IREF}
-C {lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
-T {pfet branch 1 ua, self-cascode lower, long as the other sinks} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MCP
+C {sky130_fd_pr/nfet_01v8.sym} 480 -60 0 0 {name=MCP
 W=20
 L=1
 nf=5
@@ -159,12 +305,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 230 0 0 {name=l29 lab=PGATE}
-C {lab_pin.sym} 280 260 0 0 {name=l30 lab=IREF}
-C {lab_pin.sym} 320 290 0 0 {name=l31 lab=CASP}
-C {lab_pin.sym} 320 260 0 0 {name=l32 lab=VSS}
-T {self-cascode upper, wide} 340 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MNV
+C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=MNP
+W=10
+L=8
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=MCV
+W=8
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MNV
 W=4
 L=8
 nf=2
@@ -178,15 +347,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 230 0 0 {name=l33 lab=CASV}
-C {lab_pin.sym} 580 260 0 0 {name=l34 lab=IREF}
-C {lab_pin.sym} 620 290 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 620 260 0 0 {name=l36 lab=VSS}
-T {replica sink 0.4 ua, self-cascode lower, fingers as mns} 640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MCV
-W=8
-L=1
-nf=2
+C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MSP
+W=0.42
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,15 +358,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 230 0 0 {name=l37 lab=VRST}
-C {lab_pin.sym} 880 260 0 0 {name=l38 lab=IREF}
-C {lab_pin.sym} 920 290 0 0 {name=l39 lab=CASV}
-C {lab_pin.sym} 920 260 0 0 {name=l40 lab=VSS}
-T {self-cascode upper, wide} 940 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 260 0 0 {name=MPP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -620 0 1 {name=MPP
 W=2
 L=2
 nf=2
@@ -216,12 +375,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 230 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1180 260 0 0 {name=l42 lab=PGATE}
-C {lab_pin.sym} 1220 290 0 0 {name=l43 lab=PCASP}
-C {lab_pin.sym} 1220 260 0 0 {name=l44 lab=VDD}
-T {pfet diode 1 ua, lower} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 260 0 0 {name=MQP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -480 0 1 {name=MQP
 W=8
 L=0.5
 nf=2
@@ -235,12 +389,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=PCASP}
-C {lab_pin.sym} 1480 260 0 0 {name=l46 lab=PGATE}
-C {lab_pin.sym} 1520 290 0 0 {name=l47 lab=PGATE}
-C {lab_pin.sym} 1520 260 0 0 {name=l48 lab=VDD}
-T {self-cascode upper} 1540 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -620 0 0 {name=MPV
 W=2
 L=2
 nf=2
@@ -254,12 +403,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 490 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=PGATE}
-C {lab_pin.sym} 20 550 0 0 {name=l51 lab=PCASA}
-C {lab_pin.sym} 20 520 0 0 {name=l52 lab=VDD}
-T {source 1 ua, lower} 40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 520 0 0 {name=MQA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -480 0 0 {name=MQV
 W=8
 L=0.5
 nf=2
@@ -273,12 +417,35 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 490 0 0 {name=l53 lab=PCASA}
-C {lab_pin.sym} 280 520 0 0 {name=l54 lab=PGATE}
-C {lab_pin.sym} 320 550 0 0 {name=l55 lab=IBA}
-C {lab_pin.sym} 320 520 0 0 {name=l56 lab=VDD}
-T {self-cascode upper} 340 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MREP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -620 0 0 {name=MPA
+W=2
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -480 0 0 {name=MQA
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -320 0 0 {name=MREP
 W=5.8
 L=0.18
 nf=1
@@ -292,144 +459,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 0 0 {name=l73 lab=MID}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=VRST}
-C {lab_pin.sym} 20 810 0 0 {name=l75 lab=VRST}
-C {lab_pin.sym} 20 780 0 0 {name=l76 lab=MID}
-T {follower m1 at its density (0.4 ua in 5.8 um), same l, well at source} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MNI
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 750 0 0 {name=l81 lab=SLEEP}
-C {lab_pin.sym} 580 780 0 0 {name=l82 lab=EN}
-C {lab_pin.sym} 620 810 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 620 780 0 0 {name=l84 lab=VSS}
-T {enable inverter, long for leakage} 640 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=MPI
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 750 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 880 780 0 0 {name=l86 lab=EN}
-C {lab_pin.sym} 920 810 0 0 {name=l87 lab=SLEEP}
-C {lab_pin.sym} 920 780 0 0 {name=l88 lab=VDD}
-T {enable inverter, long for leakage} 940 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MSN
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 750 0 0 {name=l89 lab=IREF}
-C {lab_pin.sym} 1180 780 0 0 {name=l90 lab=SLEEP}
-C {lab_pin.sym} 1220 810 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1220 780 0 0 {name=l92 lab=VSS}
-T {sinks off in sleep} 1240 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 780 0 0 {name=MSP
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 750 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 1480 780 0 0 {name=l94 lab=EN}
-C {lab_pin.sym} 1520 810 0 0 {name=l95 lab=PGATE}
-C {lab_pin.sym} 1520 780 0 0 {name=l96 lab=VDD}
-T {sources off in sleep} 1540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MDB
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1530 0 0 {name=l249 lab=DBOT}
-C {lab_pin.sym} -20 1560 0 0 {name=l250 lab=EN}
-C {lab_pin.sym} 20 1590 0 0 {name=l251 lab=VSS}
-C {lab_pin.sym} 20 1560 0 0 {name=l252 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPV
-W=2
-L=2
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1010 0 0 {name=l300 lab=VDD}
-C {lab_pin.sym} -20 1040 0 0 {name=l301 lab=PGATE}
-C {lab_pin.sym} 20 1070 0 0 {name=l302 lab=PCASV}
-C {lab_pin.sym} 20 1040 0 0 {name=l303 lab=VDD}
-T {stack and replica source 1 ua, lower, as mpa} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1040 0 0 {name=MQV
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1010 0 0 {name=l304 lab=PCASV}
-C {lab_pin.sym} 280 1040 0 0 {name=l305 lab=PGATE}
-C {lab_pin.sym} 320 1070 0 0 {name=l306 lab=MID}
-C {lab_pin.sym} 320 1040 0 0 {name=l307 lab=VDD}
-T {self-cascode upper} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MDU
+C {sky130_fd_pr/nfet_01v8.sym} 780 -260 0 0 {name=MDU
 W=24
 L=1
 nf=1
@@ -443,12 +473,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1010 0 0 {name=l308 lab=MID}
-C {lab_pin.sym} 580 1040 0 0 {name=l309 lab=MID}
-C {lab_pin.sym} 620 1070 0 0 {name=l310 lab=DL}
-C {lab_pin.sym} 620 1040 0 0 {name=l311 lab=VSS}
-T {stack upper diode, 0.6 ua; the stack cancels half of the replica tempco} 640 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MDL
+C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MDL
 W=6
 L=4
 nf=1
@@ -462,12 +487,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 1010 0 0 {name=l312 lab=DL}
-C {lab_pin.sym} 880 1040 0 0 {name=l313 lab=DL}
-C {lab_pin.sym} 920 1070 0 0 {name=l314 lab=DBOT}
-C {lab_pin.sym} 920 1040 0 0 {name=l315 lab=VSS}
-T {stack lower diode, 0.6 ua} 940 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MKS
+C {sky130_fd_pr/nfet_01v8.sym} 780 180 0 0 {name=MDB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -600 0 0 {name=MKS
 W=0.42
 L=1
 nf=1
@@ -481,12 +515,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1850 0 0 {name=l253 lab=KS}
-C {lab_pin.sym} -20 1820 0 0 {name=l254 lab=EN}
-C {lab_pin.sym} 20 1790 0 0 {name=l255 lab=VDD}
-C {lab_pin.sym} 20 1820 0 0 {name=l256 lab=VDD}
-T {keeper on in sleep only, off awake so it never loads the replica} 40 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1820 0 0 {name=MKP1
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -460 0 0 {name=MKP1
 W=4
 L=0.5
 nf=1
@@ -500,12 +529,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1850 0 0 {name=l257 lab=KP}
-C {lab_pin.sym} 280 1820 0 0 {name=l258 lab=KP}
-C {lab_pin.sym} 320 1790 0 0 {name=l259 lab=KS}
-C {lab_pin.sym} 320 1820 0 0 {name=l260 lab=KS}
-T {keeper pfet diode, subthreshold} 340 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MKP2
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -320 0 0 {name=MKP2
 W=4
 L=0.5
 nf=1
@@ -519,12 +543,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1850 0 0 {name=l261 lab=VRST}
-C {lab_pin.sym} 580 1820 0 0 {name=l262 lab=VRST}
-C {lab_pin.sym} 620 1790 0 0 {name=l263 lab=KP}
-C {lab_pin.sym} 620 1820 0 0 {name=l264 lab=KP}
-T {keeper pfet diode, subthreshold} 640 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=MKN1
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -120 0 0 {name=MKN1
 W=0.42
 L=2
 nf=1
@@ -538,12 +557,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 1790 0 0 {name=l265 lab=VRST}
-C {lab_pin.sym} 880 1820 0 0 {name=l266 lab=VRST}
-C {lab_pin.sym} 920 1850 0 0 {name=l267 lab=KN}
-C {lab_pin.sym} 920 1820 0 0 {name=l268 lab=VSS}
-T {keeper nfet diode, holds vrst near the gates' sleep level, 0.58 to 0.86 v} 940 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MKN2
+C {sky130_fd_pr/nfet_01v8.sym} 1620 40 0 0 {name=MKN2
 W=0.42
 L=2
 nf=1
@@ -557,8 +571,88 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1790 0 0 {name=l269 lab=KN}
-C {lab_pin.sym} 1180 1820 0 0 {name=l270 lab=KN}
-C {lab_pin.sym} 1220 1850 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 1220 1820 0 0 {name=l272 lab=VSS}
-T {keeper nfet diode, under 5 na at ff, 70 c} 1240 1870 0 0 0.2 0.2 {}
+C {iopin.sym} -940 -720 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -940 300 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -940 -40 0 0 {name=p3 lab=EN}
+C {ipin.sym} -600 -160 0 0 {name=p4 lab=IREF}
+C {opin.sym} 1760 -200 0 0 {name=p5 lab=VRST}
+C {opin.sym} 100 -200 0 0 {name=p6 lab=IBS}
+C {opin.sym} 340 -200 0 0 {name=p7 lab=IBR}
+C {opin.sym} 1340 -400 0 0 {name=p8 lab=IBA}
+C {lab_pin.sym} -800 40 2 0 {name=l1 lab=VSS}
+C {lab_pin.sym} -520 100 2 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 20 -60 2 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 100 2 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 260 -60 2 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 260 100 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 500 -60 2 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 500 100 2 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 1020 -60 2 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 1020 100 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 800 -260 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 800 -100 2 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 800 180 2 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 1640 -120 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1640 40 2 0 {name=l15 lab=VSS}
+C {lab_pin.sym} -320 -60 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} -320 100 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} -800 -120 2 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 320 -480 2 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 1020 -620 2 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 1020 -480 2 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1260 -620 2 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 1260 -480 2 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1540 -600 2 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 500 -620 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 500 -480 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 280 -480 0 0 {name=l27 lab=EN}
+C {lab_pin.sym} 760 180 0 0 {name=l28 lab=EN}
+C {lab_pin.sym} 1500 -600 0 0 {name=l29 lab=EN}
+T {enable inverter,
+long for leakage} -780 90 0 0 0.2 0.2 {}
+T {sinks off
+in sleep} -560 150 0 0 0.2 0.2 {}
+T {reference 1 ua,
+long for flicker noise} -400 150 0 0 0.2 0.2 {}
+T {mcref, mcs, mcr, mcp, mcv:
+self-cascode upper, wide} -160 -130 0 0 0.2 0.2 {}
+T {sink 1 ua, long:
+its flicker sets the
+sensing follower
+current} 0 150 0 0 0.2 0.2 {}
+T {sink 1 ua, long:
+its flicker sets the
+reference follower
+current} 240 150 0 0 0.2 0.2 {}
+T {pfet branch 1 ua,
+long as the
+other sinks} 480 150 0 0 0.2 0.2 {}
+T {replica sink 0.4 ua,
+fingers as mns} 1000 150 0 0 0.2 0.2 {}
+T {sources off
+in sleep} 260 -430 0 0 0.2 0.2 {}
+T {pfet diode 1 ua,
+lower} 560 -690 0 0 0.2 0.2 {}
+T {mqp, mqv, mqa:
+self-cascode upper} 580 -530 0 0 0.2 0.2 {}
+T {stack and replica
+source 1 ua, as mpa} 1040 -690 0 0 0.2 0.2 {}
+T {source 1 ua} 1280 -690 0 0 0.2 0.2 {}
+T {follower m1 at its density
+(0.4 ua in 5.8 um), same l,
+well at source} 1120 -340 0 0 0.2 0.2 {}
+T {stack upper diode, 0.6 ua;
+the stack cancels half
+of the replica tempco} 570 -320 0 0 0.2 0.2 {}
+T {stack lower diode,
+0.6 ua} 600 -150 0 0 0.2 0.2 {}
+T {keeper on in sleep only,
+off awake so it never
+loads the replica} 1660 -630 0 0 0.2 0.2 {}
+T {keeper pfet diodes,
+subthreshold} 1660 -400 0 0 0.2 0.2 {}
+T {keeper nfet diode, holds
+vrst near the gates' sleep
+level, 0.58 to 0.86 v} 1760 -140 0 0 0.2 0.2 {}
+T {keeper nfet diode,
+under 5 na at ff, 70 c} 1760 30 0 0 0.2 0.2 {}
