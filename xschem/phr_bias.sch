@@ -115,7 +115,8 @@ N 1020 -380 1020 -350 {lab=MID}
 N 1020 -320 1050 -320 {lab=MID}
 N 1050 -320 1050 -380 {lab=MID}
 N 1050 -380 1020 -380 {lab=MID}
-N 1020 -400 800 -400 {lab=MID}
+N 1020 -400 900 -400 {lab=MID}
+N 900 -400 800 -400 {lab=MID}
 N 800 -400 800 -320 {lab=MID}
 N 800 -320 800 -290 {lab=MID}
 N 760 -260 740 -260 {lab=MID}
@@ -579,35 +580,36 @@ C {opin.sym} 1760 -200 0 0 {name=p5 lab=VRST}
 C {opin.sym} 100 -200 0 0 {name=p6 lab=IBS}
 C {opin.sym} 340 -200 0 0 {name=p7 lab=IBR}
 C {opin.sym} 1340 -400 0 0 {name=p8 lab=IBA}
-C {lab_pin.sym} -800 40 2 0 {name=l1 lab=VSS}
-C {lab_pin.sym} -520 100 2 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 -60 2 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 100 2 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 260 -60 2 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 260 100 2 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 500 -60 2 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 500 100 2 0 {name=l8 lab=VSS}
-C {lab_pin.sym} 1020 -60 2 0 {name=l9 lab=VSS}
-C {lab_pin.sym} 1020 100 2 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 800 -260 2 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 800 -100 2 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 800 180 2 0 {name=l13 lab=VSS}
-C {lab_pin.sym} 1640 -120 2 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 1640 40 2 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -320 -60 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} -320 100 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} -800 -120 2 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 320 -480 2 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 1020 -620 2 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 1020 -480 2 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1260 -620 2 0 {name=l22 lab=VDD}
-C {lab_pin.sym} 1260 -480 2 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 1540 -600 2 0 {name=l24 lab=VDD}
-C {lab_pin.sym} 500 -620 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 500 -480 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 280 -480 0 0 {name=l27 lab=EN}
-C {lab_pin.sym} 760 180 0 0 {name=l28 lab=EN}
-C {lab_pin.sym} 1500 -600 0 0 {name=l29 lab=EN}
+C {lab_wire.sym} 900 -400 0 0 {name=l1 lab=MID}
+C {lab_pin.sym} -800 40 2 0 {name=l2 lab=VSS}
+C {lab_pin.sym} -520 100 2 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -60 2 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 20 100 2 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 260 -60 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 260 100 2 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 500 -60 2 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 500 100 2 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 1020 -60 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 1020 100 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 800 -260 2 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 800 -100 2 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 800 180 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1640 -120 2 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 1640 40 2 0 {name=l16 lab=VSS}
+C {lab_pin.sym} -320 -60 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} -320 100 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} -800 -120 2 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 320 -480 2 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 1020 -620 2 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1020 -480 2 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 1260 -620 2 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1260 -480 2 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 1540 -600 2 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 500 -620 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 500 -480 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 280 -480 0 0 {name=l28 lab=EN}
+C {lab_pin.sym} 760 180 0 0 {name=l29 lab=EN}
+C {lab_pin.sym} 1500 -600 0 0 {name=l30 lab=EN}
 T {enable inverter,
 long for leakage} -780 90 0 0 0.2 0.2 {}
 T {sinks off
