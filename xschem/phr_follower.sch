@@ -4,16 +4,125 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=G}
-C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=29
-L=0.18
-nf=4
+N -1000 -700 -880 -700 {lab=VDD}
+N -880 -700 -560 -700 {lab=VDD}
+N -560 -700 -360 -700 {lab=VDD}
+N -360 -700 -200 -700 {lab=VDD}
+N -200 -700 0 -700 {lab=VDD}
+N 0 -700 360 -700 {lab=VDD}
+N 360 -700 640 -700 {lab=VDD}
+N -1000 340 -880 340 {lab=VSS}
+N -880 340 -700 340 {lab=VSS}
+N -700 340 -560 340 {lab=VSS}
+N -560 340 -320 340 {lab=VSS}
+N -320 340 -120 340 {lab=VSS}
+N -120 340 0 340 {lab=VSS}
+N 0 340 240 340 {lab=VSS}
+N 240 340 480 340 {lab=VSS}
+N 480 340 720 340 {lab=VSS}
+N -880 -130 -880 -700 {lab=VDD}
+N -560 -630 -560 -700 {lab=VDD}
+N -360 -630 -360 -700 {lab=VDD}
+N -200 -630 -200 -700 {lab=VDD}
+N 0 -630 0 -700 {lab=VDD}
+N 360 -630 360 -700 {lab=VDD}
+N 640 -630 640 -700 {lab=VDD}
+N -880 90 -880 340 {lab=VSS}
+N -700 270 -700 340 {lab=VSS}
+N -560 270 -560 340 {lab=VSS}
+N -320 70 -320 340 {lab=VSS}
+N 0 270 0 340 {lab=VSS}
+N 240 270 240 340 {lab=VSS}
+N 480 270 480 340 {lab=VSS}
+N -120 70 -120 340 {lab=VSS}
+N 720 -410 720 340 {lab=VSS}
+N -1000 -20 -940 -20 {lab=EN}
+N -920 -100 -940 -100 {lab=EN}
+N -940 -100 -940 -20 {lab=EN}
+N -940 -20 -940 60 {lab=EN}
+N -940 60 -920 60 {lab=EN}
+N -880 -70 -880 -20 {lab=ENB}
+N -880 -20 -880 30 {lab=ENB}
+N -880 -20 -800 -20 {lab=ENB}
+N -800 -20 -800 40 {lab=ENB}
+N -800 40 -800 240 {lab=ENB}
+N -800 240 -740 240 {lab=ENB}
+N -800 40 -360 40 {lab=ENB}
+N -520 -600 -440 -600 {lab=IB}
+N -440 -600 -400 -600 {lab=IB}
+N -360 -570 -360 -540 {lab=IB}
+N -360 -540 -440 -540 {lab=IB}
+N -440 -540 -440 -600 {lab=IB}
+N -360 -540 -300 -540 {lab=IB}
+N -300 -540 -200 -540 {lab=IB}
+N -200 -540 -60 -540 {lab=IB}
+N -60 -540 -60 -600 {lab=IB}
+N -60 -600 -40 -600 {lab=IB}
+N -200 -570 -200 -540 {lab=IB}
+N -300 -540 -300 -480 {lab=IB}
+N -560 -570 -560 -200 {lab=NB}
+N -560 -200 -560 100 {lab=NB}
+N -560 100 -560 180 {lab=NB}
+N -560 180 -560 210 {lab=NB}
+N -700 210 -700 100 {lab=NB}
+N -700 100 -560 100 {lab=NB}
+N -560 180 -500 180 {lab=NB}
+N -500 180 -60 180 {lab=NB}
+N -60 180 180 180 {lab=NB}
+N 180 180 420 180 {lab=NB}
+N -520 240 -500 240 {lab=NB}
+N -500 240 -500 180 {lab=NB}
+N -40 240 -60 240 {lab=NB}
+N -60 240 -60 180 {lab=NB}
+N 200 240 180 240 {lab=NB}
+N 180 240 180 180 {lab=NB}
+N 440 240 420 240 {lab=NB}
+N 420 240 420 180 {lab=NB}
+N 0 -570 0 -500 {lab=OUT}
+N 0 -500 0 -480 {lab=OUT}
+N 0 -480 0 -430 {lab=OUT}
+N 0 -500 240 -500 {lab=OUT}
+N 240 -500 480 -500 {lab=OUT}
+N 480 -500 640 -500 {lab=OUT}
+N 640 -500 720 -500 {lab=OUT}
+N 720 -500 820 -500 {lab=OUT}
+N 0 -480 -120 -480 {lab=OUT}
+N -300 -400 -220 -400 {lab=G}
+N -220 -400 -120 -400 {lab=G}
+N -120 -400 -40 -400 {lab=G}
+N -120 -420 -120 -400 {lab=G}
+N -220 -370 -220 -400 {lab=G}
+N 0 -370 0 -340 {lab=D1}
+N 0 -340 0 -310 {lab=D1}
+N 0 -250 0 -190 {lab=Y}
+N 0 -130 0 -80 {lab=X}
+N 0 -80 0 -40 {lab=X}
+N 0 -40 0 60 {lab=X}
+N 0 60 0 210 {lab=X}
+N 0 -80 -120 -80 {lab=X}
+N -120 -80 -320 -80 {lab=X}
+N -320 -80 -320 10 {lab=X}
+N -120 10 -120 -80 {lab=X}
+N 0 -40 440 -40 {lab=X}
+N 240 -450 240 -500 {lab=OUT}
+N 240 -390 240 -360 {lab=LS}
+N 240 -360 240 -320 {lab=LS}
+N 240 -320 240 -280 {lab=LS}
+N 240 -280 240 210 {lab=LS}
+N 200 -420 180 -420 {lab=LS}
+N 180 -420 180 -360 {lab=LS}
+N 180 -360 240 -360 {lab=LS}
+N 240 -280 40 -280 {lab=LS}
+N 360 -570 360 -320 {lab=LS}
+N 360 -320 240 -320 {lab=LS}
+N 480 -70 480 -500 {lab=OUT}
+N 480 -10 480 210 {lab=SH}
+N 640 -570 640 -500 {lab=OUT}
+N 720 -470 720 -500 {lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=M16
+W=1
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,15 +133,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
-C {lab_pin.sym} 20 0 2 0 {name=l2 lab=OUT}
-C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=OUT}
-C {lab_pin.sym} 20 30 2 0 {name=l4 lab=D1}
-T {44 ff gate, short for low vsg at the gate floor} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M2
-W=20
+C {sky130_fd_pr/nfet_01v8.sym} -900 60 0 0 {name=M17
+W=1
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,36 +144,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 300 0 0 0 {name=l5 lab=LS}
-C {lab_pin.sym} 340 0 2 0 {name=l6 lab=OUT}
-C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
-C {lab_pin.sym} 340 30 2 0 {name=l8 lab=Y}
-T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} -540 -600 0 1 {name=M7
 W=8
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 620 0 0 0 {name=l9 lab=X}
-C {lab_pin.sym} 660 0 2 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
-C {lab_pin.sym} 660 30 2 0 {name=l12 lab=SH}
-T {shunt, wide for low gate drive at the window bottom} 580 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
-W=12
-L=0.25
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,12 +161,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 0 0 0 {name=l13 lab=LS}
-C {lab_pin.sym} 980 0 2 0 {name=l14 lab=OUT}
-C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=OUT}
-C {lab_pin.sym} 980 30 2 0 {name=l16 lab=LS}
-T {level shift for cascode, wide for a small m1 vsd} 900 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} -380 -600 0 0 {name=M5
 W=16
 L=16
 nf=1
@@ -100,12 +175,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=IB}
-C {lab_pin.sym} 1300 0 2 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 1300 30 2 0 {name=l20 lab=IB}
-T {diode for 1 ua input} 1220 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} -180 -600 0 1 {name=M12
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -720 240 0 0 {name=M14
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -540 240 0 1 {name=M8
+W=8
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -600 0 0 {name=M6
 W=16
 L=4
 nf=1
@@ -119,15 +231,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 200 0 0 {name=l21 lab=IB}
-C {lab_pin.sym} 20 200 2 0 {name=l22 lab=VDD}
-C {lab_pin.sym} 20 170 2 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 20 230 2 0 {name=l24 lab=OUT}
-T {top source, short: its noise goes to the shunt, and a small gate lets ib settle fast} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M7
-W=8
-L=16
-nf=1
+C {sky130_fd_pr/pfet_01v8.sym} -20 -400 0 0 {name=M1
+W=29
+L=0.18
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -138,14 +245,23 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 300 200 0 0 {name=l25 lab=IB}
-C {lab_pin.sym} 340 200 2 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 340 170 2 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 340 230 2 0 {name=l28 lab=NB}
-T {feeds nfet mirror} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8
-W=8
-L=16
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -280 0 1 {name=M2
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -160 0 0 {name=M19
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,12 +273,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 200 0 0 {name=l29 lab=NB}
-C {lab_pin.sym} 660 200 2 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 660 170 2 0 {name=l31 lab=NB}
-C {lab_pin.sym} 660 230 2 0 {name=l32 lab=VSS}
-T {nfet mirror diode} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=M9
 W=32
 L=16
 nf=1
@@ -176,12 +287,56 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 200 0 0 {name=l33 lab=NB}
-C {lab_pin.sym} 980 200 2 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 980 170 2 0 {name=l35 lab=X}
-C {lab_pin.sym} 980 230 2 0 {name=l36 lab=VSS}
-T {m1 drain current} 900 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} -340 40 0 0 {name=M15
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 40 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {capa.sym} -120 -450 2 0 {name=C1
+m=1
+value=10f}
+C {capa.sym} -220 -340 0 0 {name=C2
+m=1
+value=0.5f}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -420 0 0 {name=M4
+W=12
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -600 0 0 {name=M13
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 220 240 0 0 {name=M10
 W=8
 L=16
 nf=1
@@ -195,13 +350,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 200 0 0 {name=l37 lab=NB}
-C {lab_pin.sym} 1300 200 2 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1300 170 2 0 {name=l39 lab=LS}
-C {lab_pin.sym} 1300 230 2 0 {name=l40 lab=VSS}
-T {level shift current} 1220 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M11
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -40 0 0 {name=M3
+W=8
 L=0.5
 nf=1
 mult=1
@@ -211,110 +361,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -20 400 0 0 {name=l41 lab=EN}
-C {lab_pin.sym} 20 400 2 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 20 370 2 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 20 430 2 0 {name=l44 lab=OUT}
-T {parks output at vdd} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=M12
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 300 400 0 0 {name=l45 lab=EN}
-C {lab_pin.sym} 340 400 2 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 340 370 2 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 340 430 2 0 {name=l48 lab=IB}
-T {pfet mirror off} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 400 0 0 {name=M13
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 400 0 0 {name=l49 lab=EN}
-C {lab_pin.sym} 660 400 2 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 660 370 2 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 660 430 2 0 {name=l52 lab=LS}
-T {cascode off} 580 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=M14
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 940 400 0 0 {name=l53 lab=ENB}
-C {lab_pin.sym} 980 400 2 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 980 370 2 0 {name=l55 lab=NB}
-C {lab_pin.sym} 980 430 2 0 {name=l56 lab=VSS}
-T {nfet mirror off} 900 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M15
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 400 0 0 {name=l161 lab=ENB}
-C {lab_pin.sym} 1300 400 2 0 {name=l162 lab=VSS}
-C {lab_pin.sym} 1300 370 2 0 {name=l163 lab=X}
-C {lab_pin.sym} 1300 430 2 0 {name=l164 lab=VSS}
-T {shunt off} 1220 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=M19
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1000 0 0 {name=l165 lab=EN}
-C {lab_pin.sym} 1300 1000 2 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 1300 970 2 0 {name=l167 lab=Y}
-C {lab_pin.sym} 1300 1030 2 0 {name=l168 lab=X}
-T {opens cascode path in sleep} 1220 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=M18
+C {sky130_fd_pr/nfet_01v8.sym} 460 240 0 0 {name=M18
 W=12
 L=0.5
 nf=1
@@ -328,13 +378,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 800 0 0 {name=l145 lab=NB}
-C {lab_pin.sym} 1300 800 2 0 {name=l146 lab=VSS}
-C {lab_pin.sym} 1300 770 2 0 {name=l147 lab=SH}
-C {lab_pin.sym} 1300 830 2 0 {name=l148 lab=VSS}
-T {shunt foot, off until bias is up; narrow so the wake slews without undershoot, sinks 2.8 ua extra at ss} 1220 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 620 -600 0 0 {name=M11
+W=2
 L=0.5
 nf=1
 mult=1
@@ -347,49 +392,78 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 600 0 0 {name=l61 lab=EN}
-C {lab_pin.sym} 20 600 2 0 {name=l62 lab=VDD}
-C {lab_pin.sym} 20 570 2 0 {name=l63 lab=VDD}
-C {lab_pin.sym} 20 630 2 0 {name=l64 lab=ENB}
-T {enable inverter} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M17
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 300 600 0 0 {name=l65 lab=EN}
-C {lab_pin.sym} 340 600 2 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 340 570 2 0 {name=l67 lab=ENB}
-C {lab_pin.sym} 340 630 2 0 {name=l68 lab=VSS}
-T {enable inverter} 260 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 640 570 0 0 {name=l69 lab=X}
-C {lab_pin.sym} 640 630 0 0 {name=l70 lab=VSS}
-T {loop phase margin 60 deg} 580 645 0 0 0.2 0.2 {}
-C {capa.sym} 960 600 0 0 {name=C1
-m=1
-value=10f}
-C {lab_pin.sym} 960 570 0 0 {name=l71 lab=G}
-C {lab_pin.sym} 960 630 0 0 {name=l72 lab=OUT}
-T {estimated wire load, shielded gate route} 900 645 0 0 0.2 0.2 {}
-C {capa.sym} 1280 600 0 0 {name=C2
-m=1
-value=0.5f}
-C {lab_pin.sym} 1280 570 0 0 {name=l73 lab=G}
-C {lab_pin.sym} 1280 630 0 0 {name=l74 lab=VSS}
-T {estimated wire load, gate route} 1220 645 0 0 0.2 0.2 {}
-C {capa.sym} 1600 600 0 0 {name=C4
+C {capa.sym} 720 -440 0 0 {name=C4
 m=1
 value=20f}
-C {lab_pin.sym} 1600 570 0 0 {name=l200 lab=OUT}
-C {lab_pin.sym} 1600 630 0 0 {name=l201 lab=VSS}
-T {estimated wire load, output route to array and shield feed} 1540 645 0 0 0.2 0.2 {}
+C {iopin.sym} -1000 -700 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -1000 340 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -1000 -20 0 0 {name=p3 lab=EN}
+C {ipin.sym} -300 -400 0 0 {name=p4 lab=G}
+C {opin.sym} 820 -500 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -300 -480 0 0 {name=p6 lab=IB}
+C {lab_pin.sym} -220 -310 3 0 {name=l1 lab=VSS}
+C {lab_wire.sym} 0 60 0 1 {name=l2 lab=X}
+C {lab_wire.sym} 0 -340 0 0 {name=l3 lab=D1}
+C {lab_wire.sym} -560 -200 0 0 {name=l4 lab=NB}
+C {lab_pin.sym} -880 60 2 0 {name=l5 lab=VSS}
+C {lab_pin.sym} -700 240 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} -320 40 2 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 0 240 2 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 240 240 2 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 480 240 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 480 -40 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 0 -160 2 0 {name=l12 lab=VSS}
+C {lab_pin.sym} -560 240 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} -880 -100 2 0 {name=l14 lab=VDD}
+C {lab_pin.sym} -360 -600 2 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 0 -600 2 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 640 -600 2 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 360 -600 2 0 {name=l18 lab=VDD}
+C {lab_pin.sym} -560 -600 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} -200 -600 0 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 0 -400 2 0 {name=l21 lab=OUT}
+C {lab_pin.sym} 240 -420 2 0 {name=l22 lab=OUT}
+C {lab_pin.sym} 0 -280 0 0 {name=l23 lab=OUT}
+C {lab_pin.sym} -160 -600 2 0 {name=l24 lab=EN}
+C {lab_pin.sym} 320 -600 0 0 {name=l25 lab=EN}
+C {lab_pin.sym} 600 -600 0 0 {name=l26 lab=EN}
+C {lab_pin.sym} -40 -160 0 0 {name=l27 lab=EN}
+T {enable inverter} -860 110 0 0 0.2 0.2 {}
+T {feeds nfet
+mirror} -660 -560 0 0 0.2 0.2 {}
+T {diode for
+1 ua input} -340 -680 0 0 0.2 0.2 {}
+T {pfet mirror off} -190 -680 0 0 0.2 0.2 {}
+T {nfet mirror off} -760 290 0 0 0.2 0.2 {}
+T {nfet mirror diode} -640 300 0 0 0.2 0.2 {}
+T {top source, short: its noise goes to the shunt,
+and a small gate lets ib settle fast} 30 -690 0 0 0.2 0.2 {}
+T {44 ff gate, short for
+low vsg at the gate floor} 30 -360 0 0 0.2 0.2 {}
+T {cascode holds m1 vsd} 50 -260 0 0 0.2 0.2 {}
+T {opens cascode path
+in sleep} 30 -130 0 0 0.2 0.2 {}
+T {m1 drain current} 20 300 0 0 0.2 0.2 {}
+T {shunt off} -380 90 0 0 0.2 0.2 {}
+T {loop phase
+margin 60 deg} -100 80 0 0 0.2 0.2 {}
+T {estimated wire load,
+shielded gate route} -290 -455 0 0 0.2 0.2 {}
+T {estimated wire load,
+gate route} -360 -320 0 0 0.2 0.2 {}
+T {level shift for cascode,
+wide for a small m1 vsd} 260 -380 0 0 0.2 0.2 {}
+T {cascode off} 380 -560 0 0 0.2 0.2 {}
+T {level shift current} 260 300 0 0 0.2 0.2 {}
+T {shunt, wide for low gate drive
+at the window bottom} 500 -10 0 0 0.2 0.2 {}
+T {shunt foot, off until
+bias is up; narrow so
+the wake slews without
+undershoot, sinks 2.8 ua
+extra at ss} 500 115 0 0 0.2 0.2 {}
+T {parks output
+at vdd} 660 -560 0 0 0.2 0.2 {}
+T {estimated wire load,
+output route to array
+and shield feed} 740 -420 0 0 0.2 0.2 {}
