@@ -10,17 +10,30 @@ source [file join [file dirname [info script]] runs.tcl]
 # a read at 1.62 V is worst there as well, and a calibration at 1.62 V holds the lowest
 # level. Both cold-to-hot pairings run: 1.62 V to 1.98 V, and 1.62 V to 1.62 V as the
 # worst.
-set cases {
-    hot_cold      70 1.98  0 1.62  0      hot_cold
-    cold_hot       0 1.62 70 1.98  0      cold_hot
-    cold_hot_low   0 1.62 70 1.62  0      cold_hot_low
+#
+# The temperature change between calibration and read is the first argument (70 K, the
+# whole range, when none is given). A narrower change is placed against the end where its
+# read binds: the hot-to-cold read at 0 C, where V_SG is largest, and the cold-to-hot read
+# at 70 C, where it is least.
+set change [expr {$argc > 0 ? [lindex $argv 0] : 70}]
+if {![string is integer -strict $change] || $change < 10 || $change > 70} {
+    puts stderr "crossing: temperature change '$change' is not a whole number of kelvin from 10 to 70"
+    exit 1
 }
+set cold 0
+set hot 70
+set warm [expr {$cold + $change}]
+set cool [expr {$hot - $change}]
+
+set cases [list \
+    hot_cold      $warm 1.98 $cold 1.62 0 hot_cold \
+    cold_hot      $cool 1.62 $hot  1.98 0 cold_hot \
+    cold_hot_low  $cool 1.62 $hot  1.62 0 cold_hot_low]
 
 # the common-mode loss over T_cal (its share of the window, awake) on the side where it hurts
-set loss_cases {
-    hot_cold_loss     70 1.98  0 1.62  0.035  hot_cold
-    cold_hot_loss      0 1.62 70 1.62 -0.035  cold_hot_low
-}
+set loss_cases [list \
+    hot_cold_loss $warm 1.98 $cold 1.62  0.035 hot_cold \
+    cold_hot_loss $cool 1.62 $hot  1.62 -0.035 cold_hot_low]
 
 try {
     prepare
@@ -108,6 +121,7 @@ try {
     measure::figure shift_mv [held::largest_magnitude $shifts]
     measure::figure m1_charge_mv [held::largest_magnitude $charges]
     measure::figure m1_charge_differential_mv [held::largest_magnitude $differentials]
+    measure::figure temperature_change_k $change
     measure::figure m1_charge_residual_mv [expr {$unbootstrapped_spread * abs([held::largest_magnitude $charges])}]
 } on error {message} {
     puts stderr $message
