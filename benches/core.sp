@@ -3,9 +3,9 @@ vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * the core alone: bench currents for the followers, a stiff reset level,
-* the op-amp output held at mid-supply, the sensor on FGS and its shield on SHS
-xdut vdd 0 en fg_rst vrst ibs ibr refe fgs shs p n vout phr_core
-nsensor refe fgs shs ph psi sensor
+* the op-amp output held at mid-supply, the sensor on FGS and its shield on SHD
+xdut vdd 0 en fg_rst vrst ibs ibr refe fgs shs shd p n vout phr_core
+nsensor refe fgs shd ph psi sensor
 ibs ibs 0 pwl(0 0 2u 0 2.002u 1u)
 ibr ibr 0 pwl(0 0 2u 0 2.002u 1u)
 vreset vrst 0 {vrst}

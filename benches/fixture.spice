@@ -1,7 +1,7 @@
 * sensor, electrode, reference current and adc load around phr_channel
-xdut vdd 0 iref en fg_rst fgs shs refe vout phr_channel
+xdut vdd 0 iref en fg_rst fgs shs shd refe vout phr_channel
 
-nsensor refe fgs shs ph psi sensor
+nsensor refe fgs shd ph psi sensor
 
 * sequencer outputs through their drive resistance
 ren en_drive en 1k

@@ -90,16 +90,16 @@ proc deck_lines {header netlist probe offsets analyses} {
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 en iref vrst ibs ibr iba phr_bias
-xfs vdd 0 en fgs shs ibs sensing_x sensing_gate phr_follower_probe
+xfs vdd 0 en fgs shs ibs shd sensing_x sensing_gate phr_follower_probe
 xrs vdd 0 fg_rst vrst fgs phr_resetgate
-xfr vdd 0 en fgr outr ibr reference_x reference_gate phr_follower_probe
+xfr vdd 0 en fgr outr ibr dr reference_x reference_gate phr_follower_probe
 xrr vdd 0 fg_rst vrst fgr phr_resetgate
-xcr refe fgr outr 0 phr_refcap
+xcr refe fgr dr 0 phr_refcap
 xra vdd 0 en shs outr p n vout phr_rarray
 xamp vdd 0 en iba p n drive phr_opamp
 
 * bench loads
-nsensor refe fgs shs ph psi sensor
+nsensor refe fgs shd ph psi sensor
 ren en_drive en 1k
 rrst rst_drive fg_rst 1k
 relectrode electrode refe 10k

@@ -487,7 +487,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 20 1820 0 0 {name=l256 lab=VDD}
 T {keeper on in sleep only, off awake so it never loads the replica} 40 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1820 0 0 {name=MKP1
-W=4
+W=16
 L=0.5
 nf=1
 mult=1
@@ -504,9 +504,9 @@ C {lab_pin.sym} 320 1850 0 0 {name=l257 lab=KP}
 C {lab_pin.sym} 280 1820 0 0 {name=l258 lab=KP}
 C {lab_pin.sym} 320 1790 0 0 {name=l259 lab=KS}
 C {lab_pin.sym} 320 1820 0 0 {name=l260 lab=KS}
-T {keeper pfet diode, subthreshold} 340 1870 0 0 0.2 0.2 {}
+T {keeper pfet diode, subthreshold, wide to lift vrst to the gates' sleep level} 340 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MKP2
-W=4
+W=16
 L=0.5
 nf=1
 mult=1
@@ -523,10 +523,10 @@ C {lab_pin.sym} 620 1850 0 0 {name=l261 lab=VRST}
 C {lab_pin.sym} 580 1820 0 0 {name=l262 lab=VRST}
 C {lab_pin.sym} 620 1790 0 0 {name=l263 lab=KP}
 C {lab_pin.sym} 620 1820 0 0 {name=l264 lab=KP}
-T {keeper pfet diode, subthreshold} 640 1870 0 0 0.2 0.2 {}
+T {keeper pfet diode, subthreshold, wide as mkp1} 640 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=MKN1
 W=0.42
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -542,10 +542,10 @@ C {lab_pin.sym} 920 1790 0 0 {name=l265 lab=VRST}
 C {lab_pin.sym} 880 1820 0 0 {name=l266 lab=VRST}
 C {lab_pin.sym} 920 1850 0 0 {name=l267 lab=KN}
 C {lab_pin.sym} 920 1820 0 0 {name=l268 lab=VSS}
-T {keeper nfet diode, holds vrst near the gates' sleep level, 0.58 to 0.86 v} 940 1870 0 0 0.2 0.2 {}
+T {keeper nfet diode, long; holds vrst near the gates' sleep level, 0.63 to 0.96 v} 940 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MKN2
 W=0.42
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -561,4 +561,4 @@ C {lab_pin.sym} 1220 1790 0 0 {name=l269 lab=KN}
 C {lab_pin.sym} 1180 1820 0 0 {name=l270 lab=KN}
 C {lab_pin.sym} 1220 1850 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 1220 1820 0 0 {name=l272 lab=VSS}
-T {keeper nfet diode, under 5 na at ff, 70 c} 1240 1870 0 0 0.2 0.2 {}
+T {keeper nfet diode, long; under 5 na at ff, 70 c} 1240 1870 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=G}
 C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
+C {opin.sym} -400 240 0 0 {name=p7 lab=SHD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 W=29
 L=0.18
@@ -49,7 +50,7 @@ C {lab_pin.sym} 340 -30 2 0 {name=l7 lab=D1}
 C {lab_pin.sym} 340 30 2 0 {name=l8 lab=Y}
 T {cascode holds m1 vsd} 260 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3
-W=8
+W=32
 L=0.5
 nf=1
 mult=1
@@ -68,7 +69,7 @@ C {lab_pin.sym} 660 -30 2 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 660 30 2 0 {name=l12 lab=SH}
 T {shunt, wide for low gate drive at the window bottom} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
-W=12
+W=24
 L=0.25
 nf=1
 mult=1
@@ -85,7 +86,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l13 lab=LS}
 C {lab_pin.sym} 980 0 2 0 {name=l14 lab=OUT}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 lab=OUT}
 C {lab_pin.sym} 980 30 2 0 {name=l16 lab=LS}
-T {level shift for cascode, wide for a small m1 vsd} 900 45 0 0 0.2 0.2 {}
+T {level shift for cascode, wide for a small m1 vsd at the window bottom} 900 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5
 W=16
 L=16
@@ -106,7 +107,7 @@ C {lab_pin.sym} 1300 -30 2 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1300 30 2 0 {name=l20 lab=IB}
 T {diode for 1 ua input} 1220 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6
-W=16
+W=24
 L=4
 nf=1
 mult=1
@@ -123,7 +124,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l21 lab=IB}
 C {lab_pin.sym} 20 200 2 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 20 170 2 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 230 2 0 {name=l24 lab=OUT}
-T {top source, short: its noise goes to the shunt, and a small gate lets ib settle fast} -60 245 0 0 0.2 0.2 {}
+T {top source 6 ua, so the shunt keeps current at the window top; short: its noise goes to the shunt, and a small gate lets ib settle fast} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M7
 W=8
 L=16
@@ -393,3 +394,60 @@ value=20f}
 C {lab_pin.sym} 1600 570 0 0 {name=l200 lab=OUT}
 C {lab_pin.sym} 1600 630 0 0 {name=l201 lab=VSS}
 T {estimated wire load, output route to array and shield feed} 1540 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20
+W=7.25
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1200 0 0 {name=l300 lab=SHD}
+C {lab_pin.sym} 20 1200 2 0 {name=l301 lab=OUT}
+C {lab_pin.sym} 20 1170 2 0 {name=l302 lab=OUT}
+C {lab_pin.sym} 20 1230 2 0 {name=l303 lab=SHD}
+T {shield drive, m1 at its density (0.5 ua in 7.25 um): shd is out less m1 vsg} -60 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=M21
+W=8
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 300 1200 0 0 {name=l304 lab=NB}
+C {lab_pin.sym} 340 1200 2 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 340 1170 2 0 {name=l306 lab=SHD}
+C {lab_pin.sym} 340 1230 2 0 {name=l307 lab=VSS}
+T {shield drive sink 0.5 ua, as m10} 260 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=M22
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1200 0 0 {name=l308 lab=EN}
+C {lab_pin.sym} 660 1200 2 0 {name=l309 lab=VDD}
+C {lab_pin.sym} 660 1170 2 0 {name=l310 lab=VDD}
+C {lab_pin.sym} 660 1230 2 0 {name=l311 lab=SHD}
+T {parks shield drive at vdd} 580 1245 0 0 0.2 0.2 {}

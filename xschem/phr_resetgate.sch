@@ -34,7 +34,7 @@ C {ipin.sym} -300 -180 0 0 {name=p4 lab=VRST}
 C {iopin.sym} 420 0 0 0 {name=p5 lab=FG}
 C {sky130_fd_pr/nfet_01v8.sym} -160 -100 0 0 {name=M3
 W=0.42
-L=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ spiceprefix=X
 C {lab_pin.sym} -140 -100 2 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -160 40 0 0 {name=M4
 W=0.42
-L=0.5
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,7 +63,9 @@ spiceprefix=X
 }
 T {pull-up to vrst, not vdd, so the off pfet's
 gate sits near its drain and shows no gidl;
-long, it draws from vrst during reset} -100 -300 0 0 0.2 0.2 {}
+long, it draws from vrst during reset; m4 longer
+still, so in sleep rstb sits near vrst and the
+pfet stays off with the gates above vrst} -100 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 3 1 {name=M2
 W=0.42
 L=8
