@@ -487,7 +487,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 20 1820 0 0 {name=l256 lab=VDD}
 T {keeper on in sleep only, off awake so it never loads the replica} 40 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1820 0 0 {name=MKP1
-W=16
+W=32
 L=0.5
 nf=1
 mult=1
@@ -506,7 +506,7 @@ C {lab_pin.sym} 320 1790 0 0 {name=l259 lab=KS}
 C {lab_pin.sym} 320 1820 0 0 {name=l260 lab=KS}
 T {keeper pfet diode, subthreshold, wide to lift vrst to the gates' sleep level} 340 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=MKP2
-W=16
+W=32
 L=0.5
 nf=1
 mult=1
@@ -542,7 +542,7 @@ C {lab_pin.sym} 920 1790 0 0 {name=l265 lab=VRST}
 C {lab_pin.sym} 880 1820 0 0 {name=l266 lab=VRST}
 C {lab_pin.sym} 920 1850 0 0 {name=l267 lab=KN}
 C {lab_pin.sym} 920 1820 0 0 {name=l268 lab=VSS}
-T {keeper nfet diode, long; holds vrst near the gates' sleep level, 0.63 to 0.96 v} 940 1870 0 0 0.2 0.2 {}
+T {keeper nfet diode, long; holds vrst near the gates' sleep level, 0.65 to 0.98 v} 940 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MKN2
 W=0.42
 L=8
