@@ -20,7 +20,7 @@ PH       input     a voltage equal to the pH of the solution, draws no current
 PSI      output    a voltage to ground equal to the surface potential psi0 relative to the bulk
 ======== ========= ================================================================================
 
-In ngspice the model is an OSDI device, instantiated as ``nsensor refe fgs shs ph psi sensor`` with ``.model sensor phr_isfet``.
+In ngspice the model is an OSDI device, instantiated as ``nsensor refe fgs shd ph psi sensor``, its shield driven from the sensing follower's shield drive SHD, with ``.model sensor phr_isfet``.
 PSI is driven by the model as an ideal voltage, so a load on it does not change psi0.
 
 Results

@@ -17,3 +17,5 @@ ff, 70 C, 1.62 V             0.554   0.533          0.83 to 1.49     0.30 to 0.9
 ============================ ======= ============== ================ ================
 
 At ss, 0 C and 1.62 V the usable gate window is therefore 0.20 to 0.70 V, the output 1.00 to 1.50 V, and a calibration leaves the output at 1.28 V. The op-amp's input range reaches 0.70 V there, which through the array corresponds to a follower output of 0.67 V, so it does not narrow the window. Above the calibration point the window holds the pH 4 end at 70 C (0.13 V), the reference electrode (0.05 V) and the hold share (0.035 V) with 0.005 V to spare. Below it the gate floor leaves 0.28 V, of which the pH 10 end and the electrode take 0.18 V and the wake dip 0.05 V.
+
+The table is for those sizes. For the temperature crossing the shunt is now 32 um wide, the level shifter 24 um and the top source M6 24 um, and the follower drives the shield through a replica of M1 (crossing attempts note).

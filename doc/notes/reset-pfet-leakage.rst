@@ -32,3 +32,5 @@ ff, 70 C, 1.98 V             0.77               -0.64
 ============================ ================== ==================
 
 At 37 C and above the remaining loss is the junction balance and the reset devices' own leakage, about 0.1 fA per gate, which is of the order of the sensor's own leakage.
+
+With the gate-level shield drive the gates sleep up to 0.13 V above the keeper at ss, and the inverter is now M3 of 0.42/4 um against M4 of 0.42/8 um, so that RSTB sleeps closer to VRST and the pfet stays off (hold leakage note).

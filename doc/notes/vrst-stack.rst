@@ -7,4 +7,4 @@ Half-tracking was chosen because the window at 1.62 V is set by absolute edges. 
 
 The first version of the stack was starved. The pfet source gave 0.59 uA, the replica's sink took 0.58 uA, and the stack got the 10 nA between them, so VRST came out at 0.28 V at tt (sleep bench at tt, signoff sim). The source is now a copy of the op-amp's 1 uA source and the sink 0.4 uA with the same finger width as the other sinks, so the stack's 0.6 uA no longer depends on the difference of two near currents.
 
-In sleep the source, the sink and the stack are switched off and MID floats, and the passive keeper holds VRST at 0.72, 0.58 and 0.86 V at tt, ss and ff. The held gates sleep 16 to 23 mV above it at pH 7 (channel bench at tt, ss and ff, reset_vds_sleep_mv), so the off reset channel sees almost no V_DS.
+In sleep the source, the sink and the stack are switched off and MID floats, and the passive keeper holds VRST near the gates' sleep level. With the gate-level shield drive the gates sleep higher than before, and the keeper's pfet diodes are 32/0.5 um and its nfet diodes 0.42/8 um. It holds VRST at 0.82, 0.65 and 0.98 V at tt, ss and ff, and the held gates sleep 62 mV and 129 mV above it at tt and ss and 7 mV below it at ff, at pH 7 (channel bench at tt, ss and ff, vrst_sleep_v and reset_vds_sleep_mv).
