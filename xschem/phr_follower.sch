@@ -412,7 +412,9 @@ C {lab_pin.sym} -20 1200 0 0 {name=l300 lab=SHD}
 C {lab_pin.sym} 20 1200 2 0 {name=l301 lab=OUT}
 C {lab_pin.sym} 20 1170 2 0 {name=l302 lab=OUT}
 C {lab_pin.sym} 20 1230 2 0 {name=l303 lab=SHD}
-T {shield drive, m1 at its density (0.5 ua in 7.25 um): shd is out less m1 vsg} -60 1245 0 0 0.2 0.2 {}
+T {replica of m1 at its density,
+0.5 ua in 7.25 um: shd sits
+one vsg below out} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=M21
 W=8
 L=16
