@@ -517,7 +517,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -460 0 0 {name=MKP1
-W=4
+W=32
 L=0.5
 nf=1
 mult=1
@@ -531,7 +531,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -320 0 0 {name=MKP2
-W=4
+W=32
 L=0.5
 nf=1
 mult=1
@@ -546,7 +546,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -120 0 0 {name=MKN1
 W=0.42
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -560,7 +560,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 40 0 0 {name=MKN2
 W=0.42
-L=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -651,10 +651,11 @@ T {stack lower diode,
 T {keeper on in sleep only,
 off awake so it never
 loads the replica} 1660 -630 0 0 0.2 0.2 {}
-T {keeper pfet diodes,
-subthreshold} 1660 -400 0 0 0.2 0.2 {}
-T {keeper nfet diode, holds
+T {keeper pfet diodes, subthreshold,
+wide to lift vrst to the
+gates' sleep level} 1660 -400 0 0 0.2 0.2 {}
+T {keeper nfet diode, long, holds
 vrst near the gates' sleep
-level, 0.58 to 0.86 v} 1760 -140 0 0 0.2 0.2 {}
-T {keeper nfet diode,
+level, 0.65 to 0.98 v} 1760 -140 0 0 0.2 0.2 {}
+T {keeper nfet diode, long,
 under 5 na at ff, 70 c} 1760 30 0 0 0.2 0.2 {}

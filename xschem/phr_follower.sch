@@ -119,6 +119,30 @@ N 480 -70 480 -500 {lab=OUT}
 N 480 -10 480 210 {lab=SH}
 N 640 -570 640 -500 {lab=OUT}
 N 720 -470 720 -500 {lab=OUT}
+N 820 -500 990 -500 {lab=OUT}
+N 960 -500 960 -450 {lab=OUT}
+N 960 -420 990 -420 {lab=OUT}
+N 990 -500 990 -420 {lab=OUT}
+N 920 -420 900 -420 {lab=SHD}
+N 900 -420 900 -360 {lab=SHD}
+N 900 -360 960 -360 {lab=SHD}
+N 960 -390 960 -360 {lab=SHD}
+N 960 -360 960 -300 {lab=SHD}
+N 960 -300 960 210 {lab=SHD}
+N 960 -300 1060 -300 {lab=SHD}
+N 1060 -300 1150 -300 {lab=SHD}
+N 1060 -570 1060 -300 {lab=SHD}
+N 640 -700 1090 -700 {lab=VDD}
+N 1060 -630 1060 -700 {lab=VDD}
+N 1060 -600 1090 -600 {lab=VDD}
+N 1090 -600 1090 -700 {lab=VDD}
+N 720 340 990 340 {lab=VSS}
+N 960 270 960 340 {lab=VSS}
+N 960 240 990 240 {lab=VSS}
+N 990 240 990 340 {lab=VSS}
+N 420 180 900 180 {lab=NB}
+N 900 180 900 240 {lab=NB}
+N 900 240 920 240 {lab=NB}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=M16
 W=1
 L=0.5
@@ -218,7 +242,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -20 -600 0 0 {name=M6
-W=16
+W=24
 L=4
 nf=1
 mult=1
@@ -309,7 +333,7 @@ C {capa.sym} -220 -340 0 0 {name=C2
 m=1
 value=0.5f}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -420 0 0 {name=M4
-W=12
+W=24
 L=0.25
 nf=1
 mult=1
@@ -351,7 +375,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -40 0 0 {name=M3
-W=8
+W=32
 L=0.5
 nf=1
 mult=1
@@ -436,7 +460,8 @@ T {diode for
 T {pfet mirror off} -190 -680 0 0 0.2 0.2 {}
 T {nfet mirror off} -760 290 0 0 0.2 0.2 {}
 T {nfet mirror diode} -640 300 0 0 0.2 0.2 {}
-T {top source, short: its noise goes to the shunt,
+T {top source 6 ua, so the shunt keeps current at the
+window top; short: its noise goes to the shunt,
 and a small gate lets ib settle fast} 30 -690 0 0 0.2 0.2 {}
 T {44 ff gate, short for
 low vsg at the gate floor} 30 -360 0 0 0.2 0.2 {}
@@ -451,8 +476,8 @@ T {estimated wire load,
 shielded gate route} -290 -455 0 0 0.2 0.2 {}
 T {estimated wire load,
 gate route} -360 -320 0 0 0.2 0.2 {}
-T {level shift for cascode,
-wide for a small m1 vsd} 260 -380 0 0 0.2 0.2 {}
+T {level shift for cascode, wide for
+a small m1 vsd at the window bottom} 260 -380 0 0 0.2 0.2 {}
 T {cascode off} 380 -560 0 0 0.2 0.2 {}
 T {level shift current} 260 300 0 0 0.2 0.2 {}
 T {shunt, wide for low gate drive
@@ -467,3 +492,54 @@ at vdd} 660 -560 0 0 0.2 0.2 {}
 T {estimated wire load,
 output route to array
 and shield feed} 740 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -420 0 0 {name=M20
+W=7.25
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 940 240 0 0 {name=M21
+W=8
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -600 0 0 {name=M22
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -600 0 0 {name=l20 lab=EN}
+C {opin.sym} 1150 -300 0 0 {name=p7 lab=SHD}
+T {replica of m1 at its density,
+0.5 ua in 7.25 um: shd sits
+one vsg below out} 1075 -480 0 0 0.2 0.2 {}
+T {shield drive sink
+0.5 ua, as m10} 1010 230 0 0 0.2 0.2 {}
+T {parks shield
+drive at vdd} 1110 -640 0 0 0.2 0.2 {}
