@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of phr_channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The plan was fixed, and each fault is kept below with the case that broke it, its severity, the fix and the run that covers it. A second reading of the plan and the specification found four more cases, which follow in their own table. Every run named here is a bench of signoff/phr_channel.toml unless it says otherwise.
+The plan of phr_channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The plan was fixed, and each fault is kept below with the case that broke it, its severity, the fix and the run that covers it. A second reading of the plan and the specification found four more cases, and a review of the first cut and of the change to the held gates found eleven more faults. Each follows in its own table. Every run named here is a bench of signoff/phr_channel.toml unless it says otherwise.
 
 Faults found in the plan
 ------------------------
@@ -101,6 +101,88 @@ Faults found in the plan
      - sequencer bench (not built yet)
      - no, waits for the sequencer
 
+Faults found in the first cut and in the held-gate change
+---------------------------------------------------------
+
+The first cut was read as netlists and runs, and the change to the held gates was reviewed before it was built. The figures come from single benches of signoff/phr_channel.toml run with signoff sim at tt, ss and ff on the schematics, unless a cell says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Run exists
+   * - DR-15
+     - serious
+     - Each held gate carried about 680 fF bootstrapped to its follower output, so a calibration at 70 C and a read at 0 C raised both followers by about 0.65 V, out of the window at 1.62 V.
+     - M1 has the specification's 44 fF gate (29/0.18 um), the sensing plate's shield is met1 (74.5 fF to the plate) and the reference dummy a MIM capacitor of the same value. The bootstrap factor fell from 3.8 to 1.54. The crossing still missed by about 55 mV at each end, so the shield and dummy are now driven at gate level (M20 to M22 in each follower) and the follower window is wider (M3 32 um, M4 24 um, M6 24 um). The full 0 to 70 C crossing holds with 21 mV at the top at ss and 38 mV at the bottom at ff (three recorded attempts, see the crossing-attempts note).
+     - crossing bench (own rows), both directions, tt, ss and ff
+     - yes
+   * - DR-16
+     - serious
+     - VRST was 10/13 of VDD less a replica V_SG, so a calibration at 1.98 V left the followers 0.28 V higher than one at 1.62 V.
+     - VRST is two nfet diodes less a replica of M1 at its current density, referred to VSS. It moves less than 4 mV between 1.62 and 1.98 V (block run of the bias).
+     - crossing bench with pH 4 and 10 and the electrode 50 mV up and down, supply_step row
+     - yes
+   * - DR-17
+     - serious
+     - Noise of V_SG reached the surface 4.4 times over, and the bias branches' flicker noise dominated the noise row.
+     - C_total / C_pass is now about 1.58. The bias sinks are 10/8 um. The noise bench prints 40.3, 37.6 and 42.3 uV at tt, ss and ff on the schematics. The first cut's 173 uV came from gates that sat at VDD/2 because the bench set no gmin (noise-operating-point note).
+     - noise bench (stretch row)
+     - yes
+   * - DR-18
+     - serious
+     - No interval between buffer calibrations was set, and ordinary wakes never reset the gates.
+     - T_cal is the interval that keeps the awake common-mode loss within 35 mV at ff and 70 C. The hold bench prints 59.8 to 78.4 s, and 48.7 to 60.6 s at ff and 37 C. The loss is the residual of the reset gate's two drain junctions, about 0.1 fA per gate, which no size change removes (hold-leakage-sources note). The interval serves a bench, not an implant, and a reset switch of another kind is the next step.
+     - hold bench (own rows)
+     - yes, figure stated
+   * - DR-19
+     - serious
+     - The op-amp's 0.9 V input floor put the follower's floor at 0.92 V at 1.62 V and left a window of 0.27 V.
+     - The input pair is nfet_01v8_lvt. Its range reaches 0.70 V at ss, 0 C and 1.62 V, below the follower's own floor. The pair's V_DS margin is a row of its own (0.23 V or more).
+     - stability bench (opamp_pair_margin), crossing bench (crossing_pair_margin)
+     - yes
+   * - DR-20
+     - serious
+     - ngspice holds one temperature a run and carries node voltages between runs, so a crossing bench can recalibrate or drop the term under test.
+     - The second run starts in sleep from the first run's sleep gate voltages and puts back the change of M1's gate charge with temperature, with the residual bounded at 1.9 mV. A control pair at one temperature matches one continuous run within 0.2 mV. The change of V_S - V_R across the crossing is printed (4.5 mV at ss, -5.5 mV at ff) and left to the error budget.
+     - crossing bench (crossing_control, crossing_shift)
+     - yes
+   * - DR-21
+     - serious
+     - A VSS-referred VRST near 0.45 V weakens the off reset nfet, and its channel could leak the whole hold budget.
+     - In sleep the keeper holds VRST near the gates' sleep level, 0.82, 0.65 and 0.98 V at tt, ss and ff, so the off reset channel sees a few tens of millivolts. The off reset pfet's gate is pulled up to VRST, not VDD, which removed a gate-induced drain leakage of up to 45 fA (reset-pfet-leakage note).
+     - hold bench (switch V_DS printed), drift bench
+     - yes
+   * - DR-22
+     - serious
+     - The sensor's own leakage lands on FGS alone and does not fall with temperature.
+     - The hold bench runs with the electrode at 0.6 and 1.2 V, at 37 and 70 C. The differential loss is 0.25 mV per 1 s sleep at the surface or less, against the 1 mV of the drift row.
+     - hold bench (hold_differential_loss)
+     - yes
+   * - DR-23
+     - serious
+     - A 44 fF M1 is below the noise optimum, so the noise row may miss.
+     - Kept. M1 makes about half of the output noise power, and the noise row is met through the bias branch (noise-contributions note).
+     - noise bench (stretch row)
+     - yes
+   * - DR-24
+     - minor
+     - The held gate can fall to 0 to 0.1 V after a cold calibration and a hot read, and dipped to 0.04 V during a wake at ss.
+     - A gate floor of 0.2 V is a row of the channel bench, and the crossing bench prints its own. The least gate voltage awake is 0.36 V at ss in the channel bench and 0.26 V in the crossing.
+     - channel bench (gate_floor), crossing bench (crossing_gate_floor)
+     - yes
+   * - DR-25
+     - minor
+     - A met1 shield needs an 8 um overhang, and its 250 fF to the substrate loads SHS.
+     - The sensor model carries the 8 um overhang's 253 fF from the shield to the substrate, and the reference drive carries an equal MIM load. The follower loop is judged with both, 74.4 deg or more.
+     - stability bench (follower_pm), rejection bench
+     - yes
+
 Cases from the second reading
 -----------------------------
 
@@ -117,14 +199,14 @@ Each case was run in the shortest simulation that could show it. The figures com
      - Status
    * - 1
      - Ordinary wakes never reset the gates, so common-mode leakage adds up over many sleeps until the followers leave their window.
-     - It holds. Awake, the loss acts on the unbootstrapped part of the gate alone, 3.8 times more than in sleep. The first reset gate lost 31 mV of awake common mode per 1 s sleep at ff and 70 C. The drain junctions of the reset gate are now balanced and the loss is 0.54 mV per 1 s sleep (drift bench at ff, 70 C, gate voltages read at both wakes). No limit for the time between buffer calibrations is set, and no bench starts a wake with that charge already lost.
-     - signoff/pending (hold_accumulation)
-     - still open
+     - It holds. The hold bench measures the loss per 1 s sleep at every corner, at 37 and 70 C and with the electrode at 0.6 and 1.2 V, and sets T_cal from it (59.8 s at ff and 70 C). Wakes whose gates start with the loss of T_cal in them, in both signs, keep their gain and margins at ss and ff (DR-18).
+     - hold bench and rows
+     - closed, T_cal stated
    * - 2
      - A calibration at high supply and temperature leaves no headroom at low supply and cold.
-     - It holds, and is worse than the case states. V_SG of M1 does not depend on the supply, but it moves from 0.604 V at 70 C to 0.775 V at 0 C (tt, a DC run of the follower alone with its gate at 0.45 V), and the bootstrap multiplies the change by 3.8 on the follower output (a copy of the wake bench with the reference current raised after calibration). A calibration at 70 C and a wake at 0 C would put both outputs about 0.65 V higher. The fix changes the plan (a V_SG held against temperature, or a bounded temperature range between calibrations) and waits for review.
-     - signoff/pending (cross_calibration)
-     - still open
+     - It held for the first cut (both outputs about 0.65 V higher). After the held-gate change and the gate-level drive of the shield and dummy, the crossing bench calibrates at one end of 0 to 70 C and 1.62 to 1.98 V and reads at the other, both ways, and every crossing row is met at tt, ss and ff (DR-15, DR-20).
+     - crossing bench and rows
+     - fixed
    * - 3
      - A supply change after calibration reads as a pH change.
      - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. In the whole run VOUT alone moves by the equivalent of 47 mV at the surface at every corner, and VOUT - VDD/2 by -0.10 to 0.21 mV. The project's own row holds that shift within 2 mV.
