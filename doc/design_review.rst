@@ -19,19 +19,19 @@ Faults found in the plan
    * - DR-1
      - serious
      - With a long-channel follower device (V_T about 1.05 V) the follower output at ss, 0 C and 1.62 V leaves no room above it for pH 4 with a reference step.
-     - M1 is pfet_01v8 at L = 0.25 um and W = 100 um, so V_SG is 0.68 V at 2 uA (tt, 37 C). VRST follows V_SG of M1 through a replica in phr_bias. REFE is held within 50 mV of its calibration value.
+     - M1 is pfet_01v8 at L = 0.18 um and W = 29 um (the specification's 44 fF gate), so V_SG is 0.80 V at ss, 0 C and 0.67 V at tt. VRST follows V_SG of M1 over process through a replica in phr_bias (DR-16). REFE is held within 50 mV of its calibration value.
      - channel bench at ss prints the gate and follower-output margins (follower_top_margin_v); run once outside CI with ``signoff sim signoff/phr_channel.toml channel --corner ss``
      - yes
    * - DR-2
      - serious
      - A pfet mirror over an nfet input pair leaves the pair out of saturation above about 1.0 V of input common mode at ss, 0 C.
-     - The op-amp mirror is pfet_01v8_lvt. A block run of the op-amp outside the configuration gave a V_DS margin of the pair of 0.18 V or more from 0.9 to 1.5 V of common mode at tt, ss and ff, the least at ss and 1.5 V.
-     - stability bench at both common-mode extremes (phase margin only, the pair's margin is not printed yet), gain bench
-     - partly
+     - The op-amp mirror is pfet_01v8_lvt and the input pair nfet_01v8_lvt (DR-19). The stability bench prints the pair's V_DS margin at both common-mode extremes, 0.23 V or more.
+     - stability bench at both common-mode extremes (opamp_pair_margin row), gain bench
+     - yes
    * - DR-3
      - serious
      - The 80 x 80 um sensing plate has 53 fF to substrate that nothing bootstraps, which cuts the coupling to 0.76 and the rejection to 12 dB.
-     - The ISFET bench model carries the plate with 464 fF to a met4 shield and 2 fF to VSS. SHS drives the shield from the sensing follower, and FGR carries an equal 464 fF dummy driven by the reference follower, with 2 fF to VSS beside it.
+     - The ISFET bench model carries the plate with 74.5 fF to a met1 shield, 253 fF from the shield to the substrate and 2 fF to VSS (DR-15, DR-25). SHD drives the shield at the sensing gate's level, and FGR carries an equal MIM dummy and substrate load driven the same way by the reference follower.
      - gain and rejection benches
      - yes
    * - DR-4
@@ -61,7 +61,7 @@ Faults found in the plan
    * - DR-8
      - serious
      - A 5.4 um2 follower device makes 25 to 28 uV of flicker noise per gate, and the channel total exceeds 50 uV.
-     - M1 is 25 um2, the mirror devices that set its current are 16 um long, and the op-amp input devices are 40 um2 each. The bench prints 75 uV at tt and 173 uV at ss, dominated by flicker noise of the bias branches that feed each follower and of the follower's own mirror.
+     - M1 keeps the specification's 44 fF gate (5.2 um2, DR-23). The mirror devices that set its current are 16 um long, the bias sinks 10/8 um, and the op-amp input devices 40 um2 each. The bench prints 40.3, 37.6 and 42.3 uV at tt, ss and ff, about half of it M1's own flicker noise.
      - noise bench (stretch row)
      - yes
    * - DR-9
