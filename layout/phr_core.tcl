@@ -401,9 +401,9 @@ proc resetgate {side} {
     set g [expr {$side eq "s" ? "FGS" : "FGR"}]
     set n [string toupper $side]
     return [list \
-        [list rm3_$side p {0.42 0.5 1} [list RSTB_$n FG_RST VDD VDD]] \
+        [list rm3_$side n {0.42 8 1} [list VRST VRST RSTB_$n VSS]] \
         [list rm4_$side n {0.42 0.5 1} [list RSTB_$n FG_RST VSS VSS]] \
-        [list rm2_$side p {0.42 2 1} [list $g RSTB_$n VRST VDD] 0.04] \
+        [list rm2_$side p {0.42 8 1} [list $g RSTB_$n VRST VDD] 0.04] \
         [list rm1_$side n {0.42 2 1} [list $g FG_RST VRST VSS]]]
 }
 
