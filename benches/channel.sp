@@ -1,6 +1,5 @@
 phr_channel function: calibration at ph 7, 1 s sleep, wakes at ph 4 and ph 10
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

@@ -1,6 +1,5 @@
 phr_channel drift: 1 s hold between two wakes at ph 7, with an ideal-capacitor control
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

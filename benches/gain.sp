@@ -1,6 +1,5 @@
 phr_channel gain: reset at ph 7, then surface steps to ph 4 and ph 10 in one wake
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

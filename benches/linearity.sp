@@ -1,6 +1,5 @@
 phr_channel linearity: 13 surface levels over 228 mV in one wake
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

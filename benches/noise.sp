@@ -1,6 +1,5 @@
 phr_channel noise: output noise referred to the surface, 0.1 Hz to 1 kHz, awake after reset
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 

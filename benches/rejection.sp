@@ -1,6 +1,5 @@
 phr_channel rejection: reference electrode step of 50 mV, then a surface step of one ph
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

@@ -1,6 +1,5 @@
 phr_channel sleep: idle current 5 to 10 ms after a calibration wake, clock stopped
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet

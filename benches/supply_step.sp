@@ -1,6 +1,5 @@
 phr_channel supply step: calibration at 1.98 V, ordinary wake at 1.62 V, both at ph 7
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 .model sensor phr_isfet
 

@@ -1,6 +1,5 @@
 phr_channel wake: ordinary wake at ph 10 after a calibration and 1 ms of sleep
 .include $ROOT/spice/phr_channel.spice
-.include $ROOT/spice/phr_core.spice
 .include $ROOT/benches/fixture.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
