@@ -628,9 +628,9 @@ foreach {gate out} {FGS SHS FGR OUTR} {
     }
 }
 
-# ports
+# ports, then the reference side's inner nets, which benches probe by name
 set ports {VDD VSS EN FG_RST VRST IBS IBR REFE FGS SHS P N VOUT}
-foreach net $ports {
+foreach net [concat $ports FGR OUTR] {
     foreach channel $channels extent $extents {
         set t [lsearch -inline -index 0 [lindex $channel 0] $net]
         if {$t eq ""} continue
@@ -639,7 +639,7 @@ foreach net $ports {
         rect m2 [expr {$a - 0.3}] [expr {$y - $half}] [expr {$a + 0.3}] [expr {$y + $half}]
         box values [u [expr {$a - 0.3}]] [u [expr {$y - $half}]] [u [expr {$a + 0.3}]] [u [expr {$y + $half}]]
         label $net c metal2
-        port make
+        if {$net in $ports} { port make }
         break
     }
 }
