@@ -103,10 +103,10 @@ proc bounds {list} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-proc place {def x y} {
+proc place {def x y {flip 0}} {
     if {!$::drawing} return
     box values [u $x] [u $y] [u $x] [u $y]
-    getcell $def child 0 0
+    if {$flip} { getcell $def h child 0 0 } else { getcell $def child 0 0 }
 }
 
 # a device: name kind params nets (mos: D G S B; mim: top bottom; gap: width)
@@ -136,7 +136,7 @@ proc measure {device} {
 }
 
 # anchors in device coordinates: {net side layer x y}
-proc anchors {device rects mirror} {
+proc anchors {device rects} {
     lassign $device name kind params nets drain_grow
     set found {}
     if {$kind eq "mim"} {
@@ -148,7 +148,6 @@ proc anchors {device rects mirror} {
     } else {
         lassign $params w l nf
         lassign $nets dnet gnet snet bnet
-        if {$mirror} { lassign [list $snet $dnet] dnet snet }
         set finger [expr {$w / double($nf)}]
         set stripes [lsort -real -index 0 [lmap r [rects_of $rects {pdiffc ndiffc}] {
             lassign $r a b c d; list [expr {($a + $c) / 2.0}] $b $d }]]
@@ -161,7 +160,7 @@ proc anchors {device rects mirror} {
         if {$drain_grow ne ""} {
             set diff [expr {$kind in {p plvt} ? "pdiff" : "ndiff"}]
             lassign [bounds [rects_of $rects $diff]] da db dc dd
-            set d_index [expr {$mirror ? 0 : [llength $stripes] - 1}]
+            set d_index [expr {[llength $stripes] - 1}]
             if {[lindex $stripes $d_index 0] > 0} {
                 rect_later $diff [expr {$dc - 0.01}] [expr {-$finger / 2.0}] [expr {$dc + $drain_grow}] [expr {$finger / 2.0}]
             } else {
@@ -228,7 +227,19 @@ proc build_row {devices x0 edge direction} {
         }
         lassign $gen def rects
         set later {}
-        set found [anchors $device $rects $mirror]
+        set found [anchors $device $rects]
+
+        # a mirrored device is the flipped image of its twin; capacitors keep their plates' side
+        set flip [expr {$mirror && $kind ne "mim"}]
+        if {$flip} {
+            set found [lmap a $found {
+                lassign $a net side layer ax ay
+                list $net [expr {$side eq "left" ? "right" : "left"}] $layer [expr {-$ax}] $ay
+            }]
+            set later [lmap r $later { lassign $r layer a b c d; list $layer [expr {-$c}] $b [expr {-$a}] $d }]
+            lassign $box bx1 by1 bx2 by2
+            set box [list [expr {-$bx2}] $by1 [expr {-$bx1}] $by2]
+        }
         set left {}; set right {}
         foreach a $found {
             lassign $a net side
@@ -244,7 +255,7 @@ proc build_row {devices x0 edge direction} {
         if {$direction eq "down"} { set oy [expr {$edge - $by1}] } else { set oy [expr {$edge - $by2}] }
         set ox [expr {round($ox * 200.0) / 200.0}]
         set oy [expr {round($oy * 200.0) / 200.0}]
-        place $def $ox $oy
+        place $def $ox $oy $flip
         set ::origin($name) $ox
         if {$direction eq "down"} {
             set far [expr {max($far, $oy + $by2)}]
