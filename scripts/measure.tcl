@@ -1,7 +1,31 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_columns endpoint_inl settle_time unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns endpoint_inl settle_time unity_crossing phase_margin saturation_margin run_folder figure
+}
+
+# environment setting that a bench must have
+proc measure::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "measure: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc measure::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
 }
 
 # numeric table, a fixed number of columns a row

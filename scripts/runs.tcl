@@ -23,28 +23,7 @@ set sweep_to 800e-6
 set read_stop 810u
 set calibration_stop 1m
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "runs: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "runs: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
+namespace import measure::setting measure::read_text measure::write_text
 
 # time t0 plus an offset, both with spice scales
 proc at {t0 offset} {

@@ -24,28 +24,7 @@ set cell_names {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_op
 set pair {XM1 XM2}
 set extremes {cm_high cm_low}
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "stability: $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "stability: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
+namespace import measure::setting measure::read_text measure::write_text
 
 # flat ngspice names of the op-amp's pair devices, which the kit wraps in subcircuits
 proc pair_paths {cells} {

@@ -19,6 +19,38 @@ proc run_script {script folder} {
     exec tclsh [file join $::here .. scripts $script] $folder
 }
 
+# bench settings and text files
+
+test setting-present {a setting is read from the environment} -setup {
+    set env(PHR_TEST_SETTING) 1.62
+} -body {
+    measure::setting PHR_TEST_SETTING
+} -cleanup {
+    unset env(PHR_TEST_SETTING)
+} -result 1.62
+
+test setting-missing {a missing setting fails} -body {
+    measure::setting PHR_TEST_NOT_SET
+} -returnCodes error -result {measure: PHR_TEST_NOT_SET is not set}
+
+test setting-empty {an empty setting fails} -setup {
+    set env(PHR_TEST_SETTING) ""
+} -body {
+    measure::setting PHR_TEST_SETTING
+} -cleanup {
+    unset env(PHR_TEST_SETTING)
+} -returnCodes error -result {measure: PHR_TEST_SETTING is not set}
+
+test text-round-trip {written text reads back with its newline} -body {
+    set path [file join $scratch round.txt]
+    measure::write_text $path "vout 0.9"
+    measure::read_text $path
+} -result "vout 0.9\n"
+
+test text-missing {a missing file fails} -body {
+    measure::read_text [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {measure: no file *absent.txt}
+
 # endpoint nonlinearity
 
 test inl-straight {a straight line has no nonlinearity} -body {
