@@ -45,6 +45,8 @@ test text-round-trip {written text reads back with its newline} -body {
     set path [file join $scratch round.txt]
     measure::write_text $path "vout 0.9"
     measure::read_text $path
+} -cleanup {
+    file delete $path
 } -result "vout 0.9\n"
 
 test text-missing {a missing file fails} -body {
