@@ -382,28 +382,32 @@ proc follower {side} {
     set s [expr {$side eq "s"}]
     set g [expr {$s ? "FGS" : "FGR"}]
     set o [expr {$s ? "SHS" : "OUTR"}]
+    set d [expr {$s ? "SHD" : "DR"}]
     set ib [expr {$s ? "IBS" : "IBR"}]
     set n [string toupper $side]
     set top [list \
         [list m7_$side p {8 16 1} [list NB_$n $ib VDD VDD]] \
         [list m5_$side p {16 16 1} [list $ib $ib VDD VDD]] \
-        [list m6_$side p {16 4 1} [list $o $ib VDD VDD]] \
+        [list m6_$side p {24 4 2} [list $o $ib VDD VDD]] \
         [list m11_$side p {2 0.5 1} [list $o EN VDD VDD]] \
+        [list m22_$side p {2 0.5 1} [list $d EN VDD VDD]] \
         [list m12_$side p {1 0.5 1} [list $ib EN VDD VDD]] \
         [list m13_$side p {1 0.5 1} [list LS_$n EN VDD VDD]] \
         [list m16_$side p {1 0.5 1} [list ENB_$n EN VDD VDD]] \
-        [list m4_$side p {12 0.25 1} [list LS_$n LS_$n $o $o]] \
+        [list m4_$side p {24 0.25 2} [list LS_$n LS_$n $o $o]] \
+        [list m20_$side p {7.25 0.18 1} [list $d $d $o $o]] \
         [list m2_$side plvt {20 0.5 2} [list Y_$n LS_$n D1_$n $o]]]
     set bottom [list \
         [list m18_$side n {12 0.5 1} [list SH_$n NB_$n VSS VSS]] \
         [list m9_$side n {32 16 2} [list X_$n NB_$n VSS VSS]] \
         [list m8_$side n {8 16 1} [list NB_$n NB_$n VSS VSS]] \
         [list m10_$side n {8 16 1} [list LS_$n NB_$n VSS VSS]] \
+        [list m21_$side n {8 16 1} [list $d NB_$n VSS VSS]] \
         [list m14_$side n {1 0.5 1} [list NB_$n ENB_$n VSS VSS]] \
         [list m15_$side n {1 0.5 1} [list X_$n ENB_$n VSS VSS]] \
         [list m17_$side n {1 0.5 1} [list ENB_$n EN VSS VSS]] \
         [list m19_$side n {2 0.5 1} [list Y_$n EN X_$n VSS]] \
-        [list m3_$side nlvt {8 0.5 1} [list $o X_$n SH_$n VSS]] \
+        [list m3_$side nlvt {32 0.5 2} [list $o X_$n SH_$n VSS]] \
         [list c3_$side mim {16 16} [list X_$n VSS]]]
     return [list $top $bottom]
 }
@@ -412,8 +416,8 @@ proc resetgate {side} {
     set g [expr {$side eq "s" ? "FGS" : "FGR"}]
     set n [string toupper $side]
     return [list \
-        [list rm3_$side n {0.42 8 1} [list VRST VRST RSTB_$n VSS]] \
-        [list rm4_$side n {0.42 0.5 1} [list RSTB_$n FG_RST VSS VSS]] \
+        [list rm3_$side n {0.42 4 1} [list VRST VRST RSTB_$n VSS]] \
+        [list rm4_$side n {0.42 8 1} [list RSTB_$n FG_RST VSS VSS]] \
         [list rm2_$side p {0.42 8 1} [list $g RSTB_$n VRST VDD] 0.04] \
         [list rm1_$side n {0.42 2 1} [list $g FG_RST VRST VSS]]]
 }
@@ -434,9 +438,9 @@ set quad [list \
     [list [list m1_rb p [list $half_w $m1_l $half_nf] {D1_R FGR OUTR OUTR}] 1] \
     [list [list m1_sb p [list $half_w $m1_l $half_nf] {D1_S FGS SHS SHS}] 1]]
 set refcap [list \
-    [list [list c2 mim [list $dummy_w $dummy_w] {FGR OUTR}] 1] \
+    [list [list c2 mim [list $dummy_w $dummy_w] {FGR DR}] 1] \
     [list [list c1 mim [list $refcap_w $refcap_w] {FGR REFE}] 1] \
-    [list [list c4 mim [list $load_w $load_w] {OUTR VSS}] 1]]
+    [list [list c4 mim [list $load_w $load_w] {DR VSS}] 1]]
 set refcap_width 0.0
 foreach entry $refcap {
     lassign [measure [lindex $entry 0]] gen box
@@ -534,7 +538,7 @@ set array_switches [tagged [list \
 # top row, stubs down into the upper channel
 set top_edge 0.0
 lassign [build_row $top_row 0.0 $top_edge down] top_slots top_end
-set up_order {SHS FGS +SHS +OUTR FGR OUTR VDD VSS EN FG_RST VRST}
+set up_order {SHD FGS +SHD +DR FGR DR SHS OUTR VDD VSS EN FG_RST VRST}
 set channel_up [build_channel $top_slots $top_edge down $up_order]
 set up_bottom [expr {[lindex $channel_up 0 end 1] - 0.6}]
 
@@ -581,7 +585,7 @@ foreach net $all_nets {
         incr index
     }
     if {[llength $ys] < 2} continue
-    if {[regexp {_S$|^SHS$|^FGS$|^IBS$} $net]} {
+    if {[regexp {_S$|^SHS$|^SHD$|^FGS$|^IBS$} $net]} {
         set x $left_x; set left_x [expr {$left_x - $track_pitch}]
     } else {
         set x $right_x; set right_x [expr {$right_x + $track_pitch}]
@@ -620,8 +624,8 @@ foreach channel $channels extent $extents {
     }
 }
 
-# gate shields: a second output track beside each gate track and met1 beneath
-foreach {gate out} {FGS SHS FGR OUTR} {
+# gate shields: a second track of the shield drive beside each gate track and met1 beneath
+foreach {gate out} {FGS SHD FGR DR} {
     set tracks [lindex $channel_up 0]
     set extent [lindex $extents 0]
     set gy [lindex [lsearch -inline -index 0 $tracks $gate] 1]
@@ -640,7 +644,7 @@ foreach {gate out} {FGS SHS FGR OUTR} {
 }
 
 # ports, then the reference side's inner nets, which benches probe by name
-set ports {VDD VSS EN FG_RST VRST IBS IBR REFE FGS SHS P N VOUT}
+set ports {VDD VSS EN FG_RST VRST IBS IBR REFE FGS SHS SHD P N VOUT}
 foreach net [concat $ports FGR OUTR] {
     foreach channel $channels extent $extents {
         set t [lsearch -inline -index 0 [lindex $channel 0] $net]
