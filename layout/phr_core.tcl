@@ -538,7 +538,7 @@ set array_switches [tagged [list \
 # top row, stubs down into the upper channel
 set top_edge 0.0
 lassign [build_row $top_row 0.0 $top_edge down] top_slots top_end
-set up_order {SHD FGS +SHD +DR FGR DR SHS OUTR VDD VSS EN FG_RST VRST}
+set up_order {SHS FGS +SHS +OUTR FGR OUTR SHD DR VDD VSS EN FG_RST VRST}
 set channel_up [build_channel $top_slots $top_edge down $up_order]
 set up_bottom [expr {[lindex $channel_up 0 end 1] - 0.6}]
 
@@ -624,8 +624,8 @@ foreach channel $channels extent $extents {
     }
 }
 
-# gate shields: a second track of the shield drive beside each gate track and met1 beneath
-foreach {gate out} {FGS SHD FGR DR} {
+# gate shields: a second output track beside each gate track, tied at its ends
+foreach {gate out} {FGS SHS FGR OUTR} {
     set tracks [lindex $channel_up 0]
     set extent [lindex $extents 0]
     set gy [lindex [lsearch -inline -index 0 $tracks $gate] 1]
@@ -636,8 +636,8 @@ foreach {gate out} {FGS SHD FGR DR} {
     lassign [dict get $extent $out] oa ob
     rect m2 [expr {min($a, $oa - 0.3)}] [expr {$oy - $half}] [expr {max($b, $ob + 0.3)}] [expr {$oy + $half}]
     rect m2 $a [expr {$sy - $half}] $b [expr {$sy + $half}]
-    rect m1 $a [expr {min($oy, $sy) - $half}] $b [expr {max($oy, $sy) + $half}]
     foreach x [list [expr {$a + 0.3}] [expr {$b - 0.3}]] {
+        rect m1 [expr {$x - $half}] [expr {min($oy, $sy) - $half}] [expr {$x + $half}] [expr {max($oy, $sy) + $half}]
         via1 $x $oy
         via1 $x $sy
     }
