@@ -18,4 +18,4 @@ schematics (estimate)                 10 fF           0.310 V         29.5 mV   
 
 The plate added about 10 fF of capacitance that steps in sleep and took only 1.2 fF off the substrate, so it was removed. The two tracks beside each gate track now stay on the follower output and are tied by met1 straps beyond the ends of the gate track. Empty tracks between the gate and its shield tracks brought the coupling to the schematic's estimate but put 1.4 fF more on the substrate, which lowered the crossing gain at ss from 3.728 to 3.696 V/V, and they were not kept.
 
-T_cal at ff and 70 C stays near 30 s on every layout against 70 s on the schematics. With the empty tracks, the sensing gate slept 16.8 mV below VRST against 21.2 mV on the schematics, and its loss in 1 s of sleep was still 1.19 mV against 0.55 mV, so the gates' sleep level alone does not explain it. The cause was not found. The reset devices on the gates extract with the schematic's drain perimeters (1.42 um for the nfet, 1.50 um for the pfet).
+T_cal at ff and 70 C stays near 30 s on every layout against 70 s on the schematics. With the empty tracks, the sensing gate slept 16.8 mV below VRST against 21.2 mV on the schematics, and its loss in 1 s of sleep was still 1.19 mV against 0.55 mV, so the gates' sleep level does not explain it. The cause is the reset pfet's drain perimeter. It extracts at 1.500 um, and the schematic gives it 1.5024 um to cancel the nfet drain's junction current at 70 C. The pfet's current follows its perimeter, so the drawn drain carries 0.16 % less of the 71 fA, and the residual on each gate is about twice the schematic's. A drain drawn 5 nm longer (1.510 um, ``signoff sim signoff/phr_channel.toml hold --corner ff -j 2``) reversed the loss at 70 C to a gain of 2.2 mV in 1 s and gave a T_cal of 17.2 s. On the 5 nm grid the perimeter moves in steps of 10 nm, so 1.500 um is kept. The residual's sensitivity is the one that the note on the sources of the held gates' loss gives.
