@@ -1,17 +1,8 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval crossings {
     namespace export limits values status corners
-}
-
-proc crossings::read_file {path} {
-    if {![file readable $path]} {
-        error "crossings: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # {name {min max unit about}} of every [[spec]] and the corners of a configuration
@@ -185,8 +176,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv config values log command output revision
     try {
-        set page [crossings::page [crossings::read_file $config] [crossings::read_file $values] \
-            [crossings::read_file $log] $command $revision]
+        set page [crossings::page [measure::read_text $config] [measure::read_text $values] \
+            [measure::read_text $log] $command $revision]
         set channel [open $output w]
         puts $channel $page
         close $channel
