@@ -104,7 +104,7 @@ Faults found in the plan
 Faults found in the first cut and in the held-gate change
 ---------------------------------------------------------
 
-The first cut was read as netlists and runs, and the change to the held gates was reviewed before it was built. The figures come from single benches of signoff/phr_channel.toml run with signoff sim at tt, ss and ff on the schematics, unless a cell says otherwise.
+The first cut was read as netlists and runs, and the change to the held gates was reviewed before it was built. The figures come from the whole CI run of signoff/phr_channel.toml at tt, ss and ff, with the core extracted from its layout, unless a cell says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-15
      - serious
      - Each held gate carried about 680 fF bootstrapped to its follower output, so a calibration at 70 C and a read at 0 C raised both followers by about 0.65 V, out of the window at 1.62 V.
-     - M1 has the specification's 44 fF gate (29/0.18 um), the sensing plate's shield is met1 (74.5 fF to the plate) and the reference dummy a MIM capacitor of the same value. The bootstrap factor fell from 3.8 to 1.54. The crossing still missed by about 55 mV at each end, so the shield and dummy are now driven at gate level (M20 to M22 in each follower) and the follower window is wider (M3 32 um, M4 24 um, M6 24 um). The full 0 to 70 C crossing holds with 21 mV at the top at ss and 38 mV at the bottom at ff (three recorded attempts, see the crossing-attempts note).
+     - M1 has the specification's 44 fF gate (29/0.18 um), the sensing plate's shield is met1 (74.5 fF to the plate) and the reference dummy a MIM capacitor of the same value. The bootstrap factor fell from 3.8 to 1.54. The crossing still missed by about 55 mV at each end, so the shield and dummy are now driven at gate level (M20 to M22 in each follower) and the follower window is wider (M3 32 um, M4 24 um, M6 24 um). The full 0 to 70 C crossing holds with 27 mV at the top at ss and 31 mV at the bottom at ff (three recorded attempts, see the crossing-attempts note).
      - crossing bench (own rows), both directions, tt, ss and ff
      - yes
    * - DR-16
@@ -131,25 +131,25 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-17
      - serious
      - Noise of V_SG reached the surface 4.4 times over, and the bias branches' flicker noise dominated the noise row.
-     - C_total / C_pass is now about 1.58. The bias sinks are 10/8 um. The noise bench prints 40.3, 37.6 and 42.3 uV at tt, ss and ff on the schematics. The first cut's 173 uV came from gates that sat at VDD/2 because the bench set no gmin (noise-operating-point note).
+     - C_total / C_pass is now about 1.58. The bias sinks are 10/8 um. The noise bench prints 39.2 to 44.2 uV over the corners. The first cut's 173 uV came from gates that sat at VDD/2 because the bench set no gmin (noise-operating-point note).
      - noise bench (stretch row)
      - yes
    * - DR-18
      - serious
      - No interval between buffer calibrations was set, and ordinary wakes never reset the gates.
-     - T_cal is the interval that keeps the awake common-mode loss within 35 mV at ff and 70 C. The hold bench prints 59.8 to 78.4 s, and 48.7 to 60.6 s at ff and 37 C. The loss is the residual of the reset gate's two drain junctions, about 0.1 fA per gate, which no size change removes (hold-leakage-sources note). The interval serves a bench, not an implant, and a reset switch of another kind is the next step.
+     - T_cal is the interval that keeps the awake common-mode loss within 35 mV at ff and 70 C. The hold bench prints 29.1 s, and 57 to 108 s at 37 C (59.8 s at ff and 70 C on the schematics). The loss is the residual of the reset gate's two drain junctions, about 0.1 fA per gate on the schematics, which no size change removes (hold-leakage-sources note), and the drawn drain's perimeter, 0.16 % short on the 5 nm grid, doubles it (layout-junction-balance note). The interval serves a bench, not an implant, and a reset switch of another kind is the next step.
      - hold bench (own rows)
      - yes, figure stated
    * - DR-19
      - serious
      - The op-amp's 0.9 V input floor put the follower's floor at 0.92 V at 1.62 V and left a window of 0.27 V.
-     - The input pair is nfet_01v8_lvt. Its range reaches 0.70 V at ss, 0 C and 1.62 V, below the follower's own floor. The pair's V_DS margin is a row of its own (0.23 V or more).
+     - The input pair is nfet_01v8_lvt. Its range reaches 0.70 V at ss, 0 C and 1.62 V, below the follower's own floor. The pair's V_DS margin is a row of its own (0.231 V or more).
      - stability bench (opamp_pair_margin), crossing bench (crossing_pair_margin)
      - yes
    * - DR-20
      - serious
      - ngspice holds one temperature a run and carries node voltages between runs, so a crossing bench can recalibrate or drop the term under test.
-     - The second run starts in sleep from the first run's sleep gate voltages and puts back the change of M1's gate charge with temperature, with the residual bounded at 1.9 mV. A control pair at one temperature matches one continuous run within 0.2 mV. The change of V_S - V_R across the crossing is printed (4.5 mV at ss, -5.5 mV at ff) and left to the error budget.
+     - The second run starts in sleep from the first run's sleep gate voltages and puts back the change of M1's gate charge with temperature, with the residual bounded at 1.9 mV. A control pair at one temperature matches one continuous run within 0.29 mV. The change of V_S - V_R across the crossing is printed (up to 6.0 mV at ff) and left to the error budget.
      - crossing bench (crossing_control, crossing_shift)
      - yes
    * - DR-21
@@ -161,7 +161,7 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-22
      - serious
      - The sensor's own leakage lands on FGS alone and does not fall with temperature.
-     - The hold bench runs with the electrode at 0.6 and 1.2 V, at 37 and 70 C. The differential loss is 0.25 mV per 1 s sleep at the surface or less, against the 1 mV of the drift row.
+     - The hold bench runs with the electrode at 0.6 and 1.2 V, at 37 and 70 C. The differential loss is 0.27 mV per 1 s sleep at the surface or less, against the 1 mV of the drift row.
      - hold bench (hold_differential_loss)
      - yes
    * - DR-23
@@ -173,13 +173,13 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-24
      - minor
      - The held gate can fall to 0 to 0.1 V after a cold calibration and a hot read, and dipped to 0.04 V during a wake at ss.
-     - A gate floor of 0.2 V is a row of the channel bench, and the crossing bench prints its own. The least gate voltage awake is 0.36 V at ss in the channel bench and 0.26 V in the crossing.
+     - A gate floor of 0.2 V is a row of the channel bench, and the crossing bench prints its own. The least gate voltage awake is 0.361 V at ss in the channel bench and 0.262 V in the crossing.
      - channel bench (gate_floor), crossing bench (crossing_gate_floor)
      - yes
    * - DR-25
      - minor
      - A met1 shield needs an 8 um overhang, and its 250 fF to the substrate loads SHS.
-     - The sensor model carries the 8 um overhang's 253 fF from the shield to the substrate, and the reference drive carries an equal MIM load. The follower loop is judged with both, 74.4 deg or more.
+     - The sensor model carries the 8 um overhang's 253 fF from the shield to the substrate, and the reference drive carries an equal MIM load. The follower loop is judged with both on the schematic, 74.4 deg or more.
      - stability bench (follower_pm), rejection bench
      - yes
 
@@ -199,7 +199,7 @@ Each case was run in the shortest simulation that could show it. The figures com
      - Status
    * - 1
      - Ordinary wakes never reset the gates, so common-mode leakage adds up over many sleeps until the followers leave their window.
-     - It holds. The hold bench measures the loss per 1 s sleep at every corner, at 37 and 70 C and with the electrode at 0.6 and 1.2 V, and sets T_cal from it (59.8 s at ff and 70 C). Wakes whose gates start with the loss of T_cal in them, in both signs, keep their gain and margins at ss and ff (DR-18).
+     - It holds. The hold bench measures the loss per 1 s sleep at every corner, at 37 and 70 C and with the electrode at 0.6 and 1.2 V, and sets T_cal from it (29.1 s at ff and 70 C). Wakes whose gates start with the loss of T_cal in them, in both signs, keep their gain and margins at ss and ff (DR-18).
      - hold bench and rows
      - closed, T_cal stated
    * - 2

@@ -1,30 +1,31 @@
 # phr_channel
 
-phr_channel is a differential floating-gate pH readout channel in SKY130 for a duty-cycled implantable pH monitor. The sensing floating gate (FGS) is the met5 plate under the passivation of the pH-sensitive surface, and a reference floating gate (FGR) is coupled to the same reference electrode through a cap_mim_m3_1 capacitor of the passivation's value. On a calibration wake in a pH 7 buffer both gates are reset to VRST and then left floating, so every later wake reads the change of surface potential since calibration. Each gate drives a pfet_01v8 source follower held at constant drain current and drain-source voltage with its well at its source, so the whole gate capacitance is bootstrapped. The sensing follower also drives the met4 shield under the plate (SHS), and FGR carries an equal bootstrapped dummy. A two-stage Miller op-amp in a res_high_po difference amplifier of gain 4 subtracts the two followers, so the reference-electrode and bulk potential cancel. Everything analog except the VRST keeper is off between samples.
+phr_channel is a differential floating-gate pH readout channel in SKY130 for a duty-cycled implantable pH monitor. The sensing floating gate (FGS) is the met5 plate under the passivation of the pH-sensitive surface, and a reference floating gate (FGR) is coupled to the same reference electrode through a cap_mim_m3_1 capacitor of the passivation's value. On a calibration wake in a pH 7 buffer both gates are reset to VRST and then left floating, so every later wake reads the change of surface potential since calibration. Each gate drives a pfet_01v8 source follower held at constant drain current and drain-source voltage with its well at its source, so the gate capacitance of M1 is bootstrapped. The sensing plate's met1 shield is driven at the gate's own level (SHD, the follower output less the V_SG of a replica of M1), and FGR carries an equal dummy and load driven the same way, so both gates see the same structure and a change of V_SG after calibration reaches the held level only through M1's own 44 fF. A two-stage Miller op-amp in a res_high_po difference amplifier of gain 4 subtracts the two followers, so the reference-electrode and bulk potential cancel. Everything analog except the VRST keeper is off between samples.
 
 ```
-REFE ─┬─ electrolyte ─ surface ─ passivation 201f ─ FGS ─┬─ follower S ─┬─ SHS (shield, 464f to FGS)
-      │                                                  │              └─ R array ─ op-amp ─ VOUT
-      └─ cap_mim_m3_1 200f ──────────────────────── FGR ─┼─ follower R ─┬─ dummy 465f to FGR   (gain 4)
+REFE ─┬─ electrolyte ─ surface ─ passivation 201f ─ FGS ─┬─ follower S ─┬─ SHS ─ R array ─ op-amp ─ VOUT (gain 4)
+      │                       met1 shield 74.5f to FGS ──┼──────────────┴─ SHD (gate level)
+      └─ cap_mim_m3_1 200f ─────────────────────── FGR ─┼─ follower R ─┬─ OUTR ─ R array
+                              dummy 74.4f to FGR ───────┼──────────────┴─ DR (gate level)
                                VRST (kept in sleep) ── reset gates (FG_RST)
-IREF ─ phr_bias (cascoded mirror, VRST replica, EN) ─ bias currents
+IREF ─ phr_bias (cascoded mirror, VRST from VSS, EN) ─ bias currents
 ```
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| phr_follower | xschem/phr_follower.sch | pfet_01v8 follower M1 (100/0.25 um), cascode holding its V_SD, nfet shunt loop, output parked at VDD in sleep |
-| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 um devices with its own inverter, VRST to the gate |
-| phr_refcap | xschem/phr_refcap.sch | cap_mim_m3_1 from REFE to FGR, 464 fF dummy from FGR to the reference follower output |
+| phr_follower | xschem/phr_follower.sch | pfet_01v8 follower M1 (29/0.18 um, 44 fF gate), cascode holding its V_SD, nfet shunt loop, gate-level shield drive (replica of M1 at its density), output and shield drive parked at VDD in sleep |
+| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices, its pfet's gate pulled up to VRST in hold, VRST to the gate |
+| phr_refcap | xschem/phr_refcap.sch | cap_mim_m3_1 from REFE to FGR, a 74.4 fF dummy from FGR to DR and a 253 fF load on DR, equal to the sensing plate's shield |
 | phr_rarray | xschem/phr_rarray.sch | res_high_po_0p69 units of L = 435 um, gain 4, Thevenin legs to VDD and VSS, power-down switches |
-| phr_bias | xschem/phr_bias.sch | cascoded mirror from IREF, VRST replica and its sleep keeper, EN power-down |
-| phr_opamp | xschem/phr_opamp.sch | two-stage Miller op-amp, nfet input pair under a pfet_01v8_lvt mirror |
-| phr_core | spice/phr_core.spice | followers, reset gates, reference capacitor and array (the block to be drawn) |
+| phr_bias | xschem/phr_bias.sch | cascoded mirror from IREF, VRST as two nfet diodes less a replica of M1 (referred to VSS), sleep keeper, EN power-down |
+| phr_opamp | xschem/phr_opamp.sch | two-stage Miller op-amp, nfet_01v8_lvt input pair under a pfet_01v8_lvt mirror |
+| phr_core | spice/phr_core.spice, layout/phr_core.tcl | followers, reset gates, reference capacitor and array, drawn in Magic (doc/core_layout.rst) |
 | phr_channel | spice/phr_channel.spice | core, bias and op-amp |
-| phr_isfet | model/phr_isfet.va | bench model of the sensor (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
+| phr_isfet | model/phr_isfet.va | bench model of the sensor with its plate and met1 shield (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
 
-No block is self-biased. The mirror is driven from IREF, VRST is set awake by a switched divider and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench, which breaks them in place.
+No block is self-biased. The mirror is driven from IREF, VRST is set awake by a diode stack and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench, which breaks them in place.
 
 ## Ports
 
@@ -35,54 +36,81 @@ No block is self-biased. The mirror is driven from IREF, VRST is set awake by a 
 | EN | in | analog enable, 1.8 V logic |
 | FG_RST | in | floating-gate reset, active high, only while EN is high and only after the followers have settled |
 | FGS | inout | sensing floating gate |
-| SHS | out | shield drive for the sensing plate and the FGS route |
+| SHS | out | sensing follower output |
+| SHD | out | shield drive for the sensing plate and the FGS route, at the level of the sensing gate |
 | REFE | in | reference electrode, 0.6 to 1.2 V, held within 50 mV of its calibration value |
 | VOUT | out | VDD/2 + 4 (V_S - V_R), drives the 2 pF ADC sampling capacitor |
 
-VOUT is referred to VDD/2, and the calibration stores the surface potential, not the supply. The system must therefore measure VDD on every wake and read VOUT - VDD/2, or use an ADC whose reference is VDD. A fall of the supply from 1.98 to 1.62 V between calibration and wake moves VOUT by the equivalent of 47 mV at the surface, and VOUT - VDD/2 by 0.05 mV (supply_step bench of the whole run, tt).
+## Operation
+
+VOUT is referred to VDD/2, and the calibration stores the surface potential, not the supply. The system must therefore measure VDD on every wake and read VOUT - VDD/2, or use an ADC whose reference is VDD. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V, where VOUT alone moves by the equivalent of 47 mV at the surface.
+
+Calibration and read may lie at opposite ends of 0 to 70 C and of 1.62 to 1.98 V. The crossing bench calibrates at one end and reads at the other, both ways, with the surface at pH 4 and 10 and the electrode 50 mV above and below its calibration level, so the allowed temperature change between calibration and read is the whole range of 70 K.
+
+The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below. Both are tens of seconds, which suits a bench but not an implant, and a reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
 
 The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is not built yet, and the benches drive EN and FG_RST as it will, through 1 kohm with 2 ns edges. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls.
 
+## Layout
+
+![phr_core](doc/phr_core.png)
+
+phr_core is drawn by layout/phr_core.tcl from the kit's device generators in Magic. The two M1 devices are split into halves placed common-centroid, the reference side is the flipped image of the sensing side about the core's axis, and the resistor array interleaves the sensing and reference units with a dummy at each end. signoff/phr_core.toml judges it on its own (DRC, LVS and the follower pair's gain on the extracted core), and signoff/phr_channel.toml simulates the extracted core in every bench.
+
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/phr_channel.toml` (build/signoff/phr_channel/spec/table.md) on the schematics, with junction areas and estimated wire loads, at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The verdict of that run is SIGNOFF OPEN, and every open item is in signoff/pending.
+Every figure below is from the whole CI run (.ci/run from a clean clone with an empty HOME, which runs `signoff run` on signoff/phr_channel.toml and signoff/phr_core.toml) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The core is the extracted layout in every bench, and the bias and the op-amp are schematics with junction areas and estimated wire loads. The stability bench breaks the follower loops in the follower's schematic. The verdict of phr_channel is SIGNOFF OPEN, with every open item in signoff/pending, and that of phr_core is SIGNOFF PASS. The whole run took 3 minutes on 8 cores.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.884 V/V | tt | met |
-| function, whole-channel gain | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.879) | met |
-| gain, surface to output | 3.496 to 4.104 V/V | 3.884 V/V | tt (least 3.879) | met |
-| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 59.0 dB | tt, 70 C, 1.98 V, sample 19 | met |
-| rejection, ss and ff, 20 samples | at least 30 dB | 48.4 dB | ff, sample 19 | met |
-| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.078 % | ss | met |
+| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.723 V/V | tt | met |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.702 V/V | ff | met |
+| gain, surface to output | 3.496 to 4.104 V/V | 3.702 V/V | ff | met |
+| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 54.9 dB | tt, 0 C, 1.98 V, sample 14 | met |
+| rejection, ss and ff, 20 samples | at least 30 dB | 43.2 dB | ss, sample 14 | met |
+| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.038 % | ff | met |
 | wake, later of READY and 0.5 % settling | at most 50 us | 42 us (READY) | every corner | met |
-| supply_active | at most 60 uA | 25.1 uA | tt | met |
-| supply_sleep, clock stopped | at most 0.5 uA | 0.0058 uA | ff | met |
-| opamp_pm, gain-4 loop, four common-mode and output cases | at least 45 deg | 68.5 deg | ff | met |
-| follower_pm, worse follower, four cases | at least 45 deg | 53.1 deg | ff | met |
-| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -8.9 to 9.3 mV | tt | measured |
-| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.010 mV (least -0.083 mV) | ss, 70 C | met |
-| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 173 uV rms (75 uV at tt) | ss | missed |
-| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.21 mV | ff | met |
+| supply_active | at most 60 uA | 30.3 uA | tt | met |
+| supply_sleep, clock stopped | at most 0.5 uA | 0.0062 uA | ff | met |
+| opamp_pm, gain-4 loop | at least 45 deg | 68.1 deg | ff | met |
+| follower_pm, worse follower | at least 45 deg | 74.4 deg | ff | met |
+| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -9.6 to 9.9 mV | tt | measured |
+| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.097 mV | ff | met |
+| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 44.2 uV rms | ff | met |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.65 mV | ff | met |
+| opamp_pair_margin, input pair V_DS - V_DSAT (own row) | at least 0 V | 0.231 V | ss | met |
+| gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.361 V | ss | met |
+| crossing_gain, calibration and read at opposite ends of 0 to 70 C and 1.62 to 1.98 V (own row) | 3.496 to 4.104 V/V | 3.688 V/V | ff | met |
+| crossing_top_margin, crossing_bottom_margin (own rows) | at least 0 V | 27 mV top, 31 mV bottom | ss, ff | met |
+| crossing_pair_margin, crossing_gate_floor (own rows) | at least 0 V | 0.162 V, 0.262 V | ss | met |
+| crossing_control, split runs against one run (own row) | at most 1 mV | 0.29 mV | ss | met |
+| crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.8 to 6.0 mV | ff | measured |
+| hold_differential_loss, per 1 s sleep at the surface (stretch) | at most 1 mV | 0.27 mV | ff, 70 C, REFE 1.2 V | met |
+| hold_t_cal, T_cal at ff and 70 C (stretch) | none | 29.1 s | ff, REFE 0.6 V | measured |
+| hold_interval_37, interval at 37 C (stretch) | none | 57 to 108 s | tt, ss, ff | measured |
+| hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 63 mV at the bottom | ff | met |
+| phr_core follower_gain, gates to SHS - OUTR (core's own row) | 0.99 to 1.0 V/V | 0.9959 V/V | ff | met |
+| phr_core area | none | 60,903 um2 | | measured |
 | model_gain | at most 2 % | none | | pending, channel model not built |
 | seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
 
-The noise misses its stretch limit. Flicker noise of the bias branch that feeds each follower and of the follower's own mirror dominates (the device contributions of the noise bench at 1 Hz, tt, run in ngspice with the kit's combined library), and the row gates nothing. The whole CI run (.ci/run, from a clean clone with an empty HOME) took 37 s on 8 cores.
+The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The crossings outside CI are recorded in doc/crossings.rst.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
+The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits on the extracted core and holds each figure to the specification. `signoff run signoff/phr_core.toml` checks the drawn core's DRC and LVS and its own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
 
 ## Use
 
-The tools are ngspice 45, xschem 3.4.7, OpenVAF, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off.
+The tools are ngspice 45, xschem 3.4.7, OpenVAF, Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/.
 
-Run the whole channel at typical (netlists from the schematics, the compiled sensor model, then the channel bench):
+Build the netlists, the sensor model and the drawn core, then run the whole channel at typical:
 
+    make all
     make channel
 
 Pass the tests of the measurement scripts:
 
     make test
 
-`make isfet` runs the sensor model's own bench. Design notes are in doc/notes/, and the design review in doc/design_review.rst.
+`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. Design notes are in doc/notes/, and the design review in doc/design_review.rst.
