@@ -37,7 +37,7 @@ Faults found in the plan
    * - DR-4
      - serious
      - With VRST off in sleep the reset nfet sees V_GS = 0 and the gate is lost within 10 ms at ff, 70 C.
-     - VRST is held through sleep by a keeper of a few nA. The reset switch is a transmission gate of L = 2 um devices, whose off nfet sees V_GS of -VRST or less.
+     - VRST is held through sleep by a keeper of a few nA. The reset switch is a transmission gate of an L = 2 um nfet and an L = 8 um pfet, whose off nfet sees V_GS of -VRST or less (DR-21).
      - channel bench (1 s sleep with the clock stopped between the calibration and the ordinary wakes, every corner), drift bench
      - yes
    * - DR-5
@@ -61,7 +61,7 @@ Faults found in the plan
    * - DR-8
      - serious
      - A 5.4 um2 follower device makes 25 to 28 uV of flicker noise per gate, and the channel total exceeds 50 uV.
-     - M1 keeps the specification's 44 fF gate (5.2 um2, DR-23). The mirror devices that set its current are 16 um long, the bias sinks 10/8 um, and the op-amp input devices 40 um2 each. The bench prints 40.3, 37.6 and 42.3 uV at tt, ss and ff, about half of it M1's own flicker noise.
+     - M1 keeps the specification's 44 fF gate (5.2 um2, DR-23). The mirror devices that set its current are 16 um long, the bias sinks 10/8 um, and the op-amp input devices 40 um2 each. The bench prints 39.2 to 44.2 uV over the corners in the whole CI run, about half of it M1's own flicker noise.
      - noise bench (stretch row)
      - yes
    * - DR-9
