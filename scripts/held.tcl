@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] loopgain.tcl]
 
 namespace eval held {
     namespace export printed value gain worst_in_window least largest_magnitude follower_window \
@@ -202,15 +203,7 @@ proc held::subckt_lines {text cell} {
     set body {}
     set inside 0
     set found 0
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string match +* [string trimleft $line]] && [llength $joined] > 0} {
-            lset joined end "[lindex $joined end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    foreach line $joined {
+    foreach line [loopgain::logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
