@@ -4,14 +4,16 @@ export PDK ?= sky130A
 
 LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray phr_bias phr_opamp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-OSDI := build/osdi/phr_isfet.osdi
+OSDI := build/osdi/phr_isfet.osdi build/osdi/phr_channel_model.osdi
+RTL := rtl/phr_seq.sv
+COSIM := build/seq/phr_seq_cosim.vvp
 
 CORE_LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists osdi test channel clean layout render
+.PHONY: all netlists osdi cosim test channel clean layout render
 
-all: netlists osdi build/netlist/phr_core.spice layout
+all: netlists osdi cosim build/netlist/phr_core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -43,6 +45,12 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/phr_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $^
 
 test:
 	@for t in tests/*.test; do tclsh $$t || exit 1; done
