@@ -74,3 +74,11 @@ crossings: all
 	@status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
 	tclsh scripts/crossings_doc.tcl benches/crossings.toml build/crossings/spec/values.csv build/crossings.log \
 		"$(CROSSINGS)" doc/crossings.rst "$$(git describe --always --dirty)" || exit 1; exit $$status
+
+# datasheet curves from one run of the linearity, wake and noise benches (needs rsvg-convert)
+PLOTS := signoff sim signoff/phr_channel.toml linearity wake noise --corner tt -j 2 --out build/plots
+
+.PHONY: plots
+plots: all
+	$(PLOTS)
+	PLOT_RUN="$(PLOTS) at $$(git describe --always --dirty)" tclsh scripts/datasheet_plots.tcl build/plots/spec tt doc

@@ -27,6 +27,11 @@ ac dec 1 10 10
 let output_per_surface = mag(v(vout)) / mag(v(psi))
 set output_per_surface = $&output_per_surface
 noise v(vout) vph dec 20 0.1 1k
+
+* spectrum at the surface, for the datasheet
+setplot noise1
+let surface_density = onoise_spectrum / $output_per_surface
+wrdata noise_spectrum.txt surface_density
 setplot noise2
 
 * the gain is flat over the band, so the output noise is referred through its 10 hz value
