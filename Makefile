@@ -82,3 +82,9 @@ PLOTS := signoff sim signoff/phr_channel.toml linearity wake noise --corner tt -
 plots: all
 	$(PLOTS)
 	PLOT_RUN="$(PLOTS) at $$(git describe --always --dirty)" tclsh scripts/datasheet_plots.tcl build/plots/spec tt doc
+
+# error budget from the values of the last whole run of signoff/phr_channel.toml
+.PHONY: budget
+budget:
+	tclsh scripts/error_budget.tcl build/signoff/phr_channel/spec/values.csv \
+		"signoff run signoff/phr_channel.toml at $$(git describe --always --dirty)" doc/error_budget.rst
