@@ -83,8 +83,11 @@ plots: all
 	$(PLOTS)
 	PLOT_RUN="$(PLOTS) at $$(git describe --always --dirty)" tclsh scripts/datasheet_plots.tcl build/plots/spec tt doc
 
-# error budget from the values of the last whole run of signoff/phr_channel.toml
-.PHONY: budget
-budget:
-	tclsh scripts/error_budget.tcl build/signoff/phr_channel/spec/values.csv \
-		"signoff run signoff/phr_channel.toml at $$(git describe --always --dirty)" doc/error_budget.rst
+# error budget and results page from the last whole run of each configuration
+RUN = signoff run on signoff/phr_channel.toml and signoff/phr_core.toml at $$(git describe --always --dirty)
+
+.PHONY: reports
+reports:
+	tclsh scripts/error_budget.tcl build/signoff/phr_channel/spec/values.csv "$(RUN)" doc/error_budget.rst
+	tclsh scripts/results_doc.tcl "$(RUN)" doc/results.rst \
+		phr_channel build/signoff/phr_channel/spec/table.md phr_core build/signoff/phr_core/spec/table.md
