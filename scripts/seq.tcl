@@ -285,13 +285,7 @@ try {
 
     # FG_RST high while EN is low, longer than the bridges' edges
     proc reset_without_enable {case from to} {
-        set reset_high [sequence::high_intervals {*}$::fg_rst $::middle]
-        set enable_low {}
-        foreach interval [sequence::high_intervals [lindex $::en 0] [lmap value [lindex $::en 1] {expr {$::vdd - $value}}] $::middle] {
-            lappend enable_low $interval
-        }
-        set window [list [list $from $to]]
-        lassign [sequence::longest [sequence::overlap [sequence::overlap $reset_high $enable_low] $window]] length start
+        lassign [sequence::high_while_low $::fg_rst $::en $::middle $from $to] length start
         if {$length > 0.001} {
             miss $case fg_rst_only_while_en "FG_RST high for [format %.3f $length] us with EN low from [format %.3f $start] us"
         }
@@ -299,23 +293,18 @@ try {
 
     # READY after the output is within 0.5 % of its final value
     proc ready_settled {case enable ready final_time} {
-        set times {}
-        set values {}
-        foreach time [lindex $::vout 0] value [lindex $::vout 1] {
-            if {$time >= $enable && $time <= $final_time} {
-                lappend times $time
-                lappend values $value
-            }
+        set margin [sequence::ready_margin {*}$::vout $enable $ready $final_time 0.005]
+        if {$::least_margin eq "" || $margin < [lindex $::least_margin 0]} {
+            set ::least_margin [list $margin $case]
         }
-        set final [lindex $values end]
-        set settled [expr {$enable + [measure::settle_time $times $values $final 0.005 $enable]}]
-        if {$ready < $settled - $::tolerance} {
-            miss $case ready_after_settling "READY at [format %.3f $ready] us, VOUT within 0.5 % of [format %.4f $final] V at [format %.3f $settled] us"
+        if {$margin < -$::tolerance} {
+            miss $case ready_after_settling "READY at [format %.3f $ready] us, [format %.3f [expr {-$margin}]] us before VOUT is within 0.5 %"
         }
     }
 
     # each case
     set calibrated 0
+    set least_margin {}
     foreach case $cases {
         dict with case {}
         reset_without_enable $name $wake_rise $end
@@ -432,6 +421,9 @@ try {
     foreach item $misses {
         lassign $item case check detail
         puts "miss: $case, $check, $detail"
+    }
+    if {$least_margin ne ""} {
+        puts "least time from VOUT within 0.5 % to READY: [format %.2f [lindex $least_margin 0]] us, [lindex $least_margin 1]"
     }
     puts "cases: [llength $cases], simulated [format %.0f [lindex $clk 0 end]] us in [format %.1f $elapsed] s"
     measure::figure failures [llength $misses]

@@ -198,3 +198,29 @@ proc sequence::printed {text name} {
     }
     return $value
 }
+
+# longest time that a signal is high while another is low, within a window, as {length start}
+proc sequence::high_while_low {high_trace low_trace threshold from to} {
+    lassign $low_trace times values
+    set inverted [lmap value $values {expr {2.0 * $threshold - $value}}]
+    set both [overlap [high_intervals {*}$high_trace $threshold] [high_intervals $times $inverted $threshold]]
+    return [longest [overlap $both [list [list $from $to]]]]
+}
+
+# time from the output settling within a fraction of its value at final_time to READY;
+# negative when READY comes first
+proc sequence::ready_margin {times values enable ready final_time fraction} {
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $enable && $time <= $final_time} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < 2} {
+        error "sequence: no output samples from $enable to $final_time"
+    }
+    set final [level_at $times $values $final_time]
+    return [expr {$ready - $enable - [measure::settle_time $window_times $window_values $final $fraction $enable]}]
+}
