@@ -13,7 +13,6 @@ set middle [expr {0.5 * $vdd}]
 
 # times in us; the clock rises on whole microseconds and the bench moves its inputs between
 # edges, so the synchroniser takes two edges and the state machine a third
-set period 1.0
 set sync 3.1
 set tolerance 0.05
 set edge 0.002
@@ -134,8 +133,9 @@ try {
         lappend cases [dict create name $name kind power_loss wake_rise $now loss $loss end [expr {$loss + 10}]]
         set now [expr {floor($loss + 14) + 0.5}]
     }
-    set case [full_wake power_loss_idle calibration]
-    set loss [expr {[dict get $case wake_fall] + 6.25}]
+    set case [full_wake calibration_before_idle_loss calibration]
+    lappend cases $case
+    set loss [expr {[dict get $case wake_fall] + 10.25}]
     drive rst_n $loss 0
     drive rst_n [expr {$loss + 3}] 1
     lappend cases [dict create name power_loss_idle kind power_loss_idle wake_rise [dict get $case wake_rise] \
@@ -225,6 +225,7 @@ try {
         }
     }
     cd $root
+    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
     set log [measure::read_text [file join $folder ngspice.log]]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error|fatal|simulation interrupted|aborted} $line]} {
@@ -232,7 +233,6 @@ try {
         }
     }
     set traces [sequence::traces [file join $folder seq.txt] $names]
-    set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # traces in us
     foreach name $names {
@@ -255,9 +255,6 @@ try {
     }
     proc least {name from to} {
         lindex [sequence::extremes {*}[set ::$name] $from $to] 0
-    }
-    proc near {value expected} {
-        expr {$value ne "" && abs($value - $expected) <= $::tolerance}
     }
     proc within {case check value from to} {
         if {$from eq "" || $to eq ""} {
@@ -425,7 +422,7 @@ try {
     if {$least_margin ne ""} {
         puts "least time from VOUT within 0.5 % to READY: [format %.2f [lindex $least_margin 0]] us, [lindex $least_margin 1]"
     }
-    puts "cases: [llength $cases], simulated [format %.0f [lindex $clk 0 end]] us in [format %.1f $elapsed] s"
+    puts "cases: [llength $cases], [format %.0f [lindex $clk 0 end]] us simulated, ngspice took [format %.1f $elapsed] s"
     measure::figure failures [llength $misses]
     measure::figure unknown_outputs $unknown
 } on error {message} {

@@ -49,7 +49,7 @@ Calibration and read may lie at opposite ends of 0 to 70 C and of 1.62 to 1.98 V
 
 The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below. Both are tens of seconds, which suits a bench but not an implant, and a reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
 
-The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is not built yet, and the benches drive EN and FG_RST as it will, through 1 kohm with 2 ns edges. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls.
+The wake sequencer phr_seq (rtl/phr_seq.sv, with CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is described in doc/sequencer.rst. The transistor benches drive EN and FG_RST as it does, through 1 kohm with 2 ns edges, and the seq bench runs the sequencer itself around the channel model. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls.
 
 ## Layout
 
@@ -92,7 +92,8 @@ Every figure below is from the whole CI run (.ci/run from a clean clone with an 
 | phr_core follower_gain, gates to SHS - OUTR (core's own row) | 0.99 to 1.0 V/V | 0.9959 V/V | ff | met |
 | phr_core area | none | 60,903 um2 | | measured |
 | model_gain | at most 2 % | none | | pending, channel model not built |
-| seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
+| seq_bench, seq_reset, sequencer bench failures and unknown outputs after reset | at most 0 | none | | built, not yet in a whole run |
+| flow_drc, flow_setup, flow_hold | | none | | pending, sequencer flow not built |
 
 The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The crossings outside CI are recorded in doc/crossings.rst.
 
