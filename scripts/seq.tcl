@@ -11,13 +11,13 @@ set low [expr {0.1 * $vdd}]
 set high [expr {0.9 * $vdd}]
 set middle [expr {0.5 * $vdd}]
 
-# times in us; the clock rises on whole microseconds and the bench moves its inputs between
-# edges, so the synchroniser takes two edges and the state machine a third
+# times in us. The clock rises on whole microseconds and the bench moves its inputs between
+# edges, so the synchroniser takes two edges and the state machine a third.
 set sync 3.1
 set tolerance 0.05
 set edge 0.002
 
-# surface potentials: calibrations at one, ordinary wakes at another
+# surface potential at calibrations and at ordinary wakes
 set psi_calibration 0.50
 set psi_read 0.55
 
@@ -186,7 +186,7 @@ try {
         ".model seen_flop d_dff clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11" \
         ".model gate_and d_and rise_delay=1e-11 fall_delay=1e-11" \
         "" \
-        "* sequencer; d_cosim takes each vector most significant bit first" \
+        "* sequencer, each d_cosim vector most significant bit first" \
         "ainputs \[rst_n wake cal\] \[rst_n_d wake_d cal_d\] in_bridge" \
         "asequencer \[cal_d wake_d rst_n_d clk_d\] \[cal_ok_d ready_d fg_rst_d en_d\] sequencer" \
         ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$cosim\"\]" \

@@ -207,7 +207,7 @@ proc sequence::high_while_low {high_trace low_trace threshold from to} {
     return [longest [overlap $both [list [list $from $to]]]]
 }
 
-# time from the output settling within a fraction of its value at final_time to READY;
+# time from the output settling within a fraction of its value at final_time to READY,
 # negative when READY comes first
 proc sequence::ready_margin {times values enable ready final_time fraction} {
     set window_times {}
