@@ -35,11 +35,21 @@ module phr_seq #(
     logic ready_q;
     logic cal_ok_q;
 
+    logic [1:0] reset_sync;
+    wire reset_n = reset_sync[1];
     wire wake_now = wake_sync[1];
 
-    // wake and cal are asynchronous to the bench clock
+    // reset asserted at once, released on the clock
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+        if (!RST_N)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    // wake and cal are asynchronous to the bench clock
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             wake_sync <= '0;
             cal_sync <= '0;
         end else begin
@@ -48,8 +58,8 @@ module phr_seq #(
         end
     end
 
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             state <= SLEEP;
             count <= '0;
             calibrating <= 1'b0;
