@@ -1,7 +1,7 @@
 Wake sequencer
 ==============
 
-phr_seq (rtl/phr_seq.sv) drives the channel's EN and FG_RST from the system's WAKE and CAL. It is a five-state machine (sleep, lead, reset, settle, awake) on the 1 MHz bench clock, with one counter shared by the lead, reset and settle intervals. WAKE and CAL are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. All registers are cleared by RST_N, asynchronously.
+phr_seq (rtl/phr_seq.sv) drives the channel's EN and FG_RST from the system's WAKE and CAL. It is a five-state machine (sleep, lead, reset, settle, awake) on the 1 MHz bench clock, with one counter shared by the lead, reset and settle intervals. WAKE and CAL are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
 
 Ports
 -----
