@@ -1,24 +1,28 @@
 phr_channel function: calibration at ph 7, 1 s sleep, wakes at ph 4 and ph 10
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sequencer.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * hold bench: gmin and abstol low enough that the gates keep their charge for 1 s
 .options gmin=1e-18 abstol=1e-16 method=gear
 
-* wake a (ph 4) after 1 s of sleep, wake b (ph 10) 1.1 ms later; sequencer timing, clock stopped in sleep
+* calibration wake from 1 us, wake a (ph 4) after 1 s of sleep, wake b (ph 10) 1.1 ms later
 .param ta=1.0001 tb={ta+1.1m}
 .param tend={tb+120u}
 .csparam ta={ta} tb={tb} tend={tend}
 
-ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0
-+ {ta+2u} 0 {ta+2.002u} {vdd} {ta+100u} {vdd} {ta+100.002u} 0
-+ {tb+2u} 0 {tb+2.002u} {vdd} {tb+100u} {vdd} {tb+100.002u} 0)
-vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
-iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0
-+ {ta+2u} 0 {ta+2.002u} 1u {ta+100u} 1u {ta+100.002u} 0
-+ {tb+2u} 0 {tb+2.002u} 1u {tb+100u} 1u {tb+100.002u} 0)
+vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+vwake wake 0 pwl(0 0 1u 0 1.002u {vdd} 100u {vdd} 100.002u 0
++ {ta} 0 {ta+2n} {vdd} {ta+100u} {vdd} {ta+100.002u} 0 {tb} 0 {tb+2n} {vdd})
+vcal cal 0 pwl(0 0 1u 0 1.002u {vdd} 100u {vdd} 100.002u 0)
+
+* 1 MHz clock in bursts, stopped in sleep once en has fallen
+vclock_cal clk clock_a pulse(0 {vdd} 1.5u 2n 2n 498n 1u 110)
+vclock_a clock_a clock_b pulse(0 {vdd} {ta+0.5u} 2n 2n 498n 1u 110)
+vclock_b clock_b 0 pulse(0 {vdd} {tb+0.5u} 2n 2n 498n 1u 130)
+
 velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 0.5 7 0.501 4 {ta+500u} 4 {ta+501u} 10)
 
@@ -27,7 +31,7 @@ vph ph 0 pwl(0 7 0.5 7 0.501 4 {ta+500u} 4 {ta+501u} 10)
 
 .control
 set num_threads=1
-save v(vout) v(psi) v(fgs) v(xdut.xcore.fgr) v(shs) v(xdut.xcore.outr) v(vdd) v(xdut.vrst)
+save v(vout) v(psi) v(fgs) v(xdut.xcore.fgr) v(shs) v(xdut.xcore.outr) v(vdd) v(xdut.vrst) v(seq_rst)
 tran 1u $&tend 0 1m
 
 let tread_cal = 95u
@@ -52,8 +56,9 @@ let tsleep = 0.4
 meas tran fgs_sleep find v(fgs) at=$&tsleep
 meas tran fgr_sleep find v(xdut.xcore.fgr) at=$&tsleep
 meas tran vrst_sleep find v(xdut.vrst) at=$&tsleep
-meas tran fgs_min min v(fgs) from=32u
-meas tran fgr_min min v(xdut.xcore.fgr) from=32u
+meas tran reset_end when v(seq_rst)=0.5 fall=1
+meas tran fgs_min min v(fgs) from=$&reset_end
+meas tran fgr_min min v(xdut.xcore.fgr) from=$&reset_end
 
 let gain = (vout_a - vout_b) / (psi_a - psi_b)
 * larger and smaller of two

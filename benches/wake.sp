@@ -1,20 +1,24 @@
-phr_channel wake: ordinary wake at ph 10 after a calibration and 1 ms of sleep
+phr_channel wake: ordinary wake at ph 10 after a calibration wake and 1 ms of sleep
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sequencer.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * gates float after reset
 .options gmin=1e-18 abstol=1e-16 method=gear
 
-* wake at tw; en follows after the 2 us synchroniser and ready 40 cycles after en
-.param tw=1.1m
-.param ready={tw+42u} tend={tw+200u}
-.csparam tw={tw} ready={ready} tend={tend}
+* calibration wake from 1 us to 100 us, ordinary wake from tw
+.param tw=1.1m tend={tw+200u}
+.csparam tw={tw} tend={tend}
+vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+vwake wake 0 pwl(0 0 1u 0 1.002u {vdd} 100u {vdd} 100.002u 0 {tw} 0 {tw+2n} {vdd})
+vcal cal 0 pwl(0 0 1u 0 1.002u {vdd} 100u {vdd} 100.002u 0)
 
-ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0 {tw+2u} 0 {tw+2.002u} {vdd})
-vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
-iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 {tw+2u} 0 {tw+2.002u} 1u)
+* 1 MHz clock in two bursts, stopped in sleep once en has fallen
+vclock_cal clk clock_wake pulse(0 {vdd} 1.5u 2n 2n 498n 1u 110)
+vclock_wake clock_wake 0 pulse(0 {vdd} {tw+0.5u} 2n 2n 498n 1u 200)
+
 velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 500u 7 501u 10)
 
@@ -23,11 +27,11 @@ vph ph 0 pwl(0 7 500u 7 501u 10)
 
 .control
 set num_threads=1
-save v(vout)
+set wr_singlescale
+save v(vout) v(ready) v(seq_en)
 tran 0.1u $&tend 0 2u
 
-meas tran final find v(vout) at=$&tend
-echo "$&tw $&ready $&final" > marks.txt
-wrdata wake.txt v(vout)
+echo "$&tw" > marks.txt
+wrdata wake.txt v(vout) v(ready) v(seq_en)
 .endc
 .end

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export setting read_text write_text read_columns endpoint_inl settle_time unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
 }
 
 # environment setting that a bench must have
@@ -122,6 +122,28 @@ proc measure::settle_time {times values final fraction start} {
         }
     }
     return [expr {$settled - $start}]
+}
+
+# first upward crossing of level at or after start, interpolated between samples
+proc measure::first_rise {times values level start} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: a rise needs matching time and value lists"
+    }
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time < $previous_time} {
+            error "measure: time runs backwards at $time"
+        }
+        if {$previous_time ne "" && $time >= $start && $previous_value < $level && $value >= $level} {
+            set crossing [expr {$previous_time + ($time - $previous_time) * ($level - $previous_value) / double($value - $previous_value)}]
+            return [expr {max($crossing, $start)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "measure: the signal never rises through $level after $start"
 }
 
 # first fall of a loop gain through one, as {frequency phase}: frequency interpolated on log

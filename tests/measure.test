@@ -267,40 +267,85 @@ test linearity-short {twelve points fail} -body {
     run_script linearity.tcl [file join $here cases linearity_short]
 } -returnCodes error -match glob -result {*13 expected*}
 
-test wake-ready-later {ready decides when the output settles first} -body {
-    set folder [makeDirectory wake_ready]
-    lassign [exponential 2e-6 0.5 1.0 12e-6 200e-6 1e-7] times values
+# a wake run: the output settles exponentially from settle_start, en and ready are steps
+proc wake_run {name wake enable ready tau from to settle_start stop} {
+    set folder [makeDirectory $name]
+    lassign [exponential $tau $from $to $settle_start $stop 1e-7] times values
     set rows {}
     foreach time $times value $values {
-        lappend rows "$time $value"
+        set en_level [expr {$time >= $enable ? 1.0 : 0.0}]
+        set ready_level [expr {$time >= $ready ? 1.0 : 0.0}]
+        lappend rows "$time $value $ready_level $en_level"
     }
-    write_table wake_ready/wake.txt $rows
-    write_table wake_ready/marks.txt {{10e-6 52e-6 1.0}}
-    set printed [run_script wake.tcl $folder]
-    regexp {wake_us = ([0-9.e+-]+)} $printed -> wake
-    regexp {settle_us = ([0-9.e+-]+)} $printed -> settle
-    list [near $wake 42 1e-6] [near $settle [expr {2 + 2 * log(100)}] 0.01]
-} -result {1 1}
+    write_table $name/wake.txt $rows
+    write_table $name/marks.txt [list $wake]
+    return $folder
+}
+
+proc printed {text name} {
+    if {![regexp "$name = (\\S+)" $text -> value]} {
+        error "no $name printed"
+    }
+    return $value
+}
+
+# en rises over one 0.1 us sample, so its half point lies 0.05 us early
+test wake-ready-later {ready decides when the output settles first} -body {
+    set text [run_script wake.tcl [wake_run wake_ready 10e-6 12e-6 52e-6 2e-6 0.5 1.0 12e-6 200e-6]]
+    list [near [printed $text wake_us] 42 0.1] [near [printed $text ready_us] 42 0.1] \
+        [near [printed $text settle_us] [expr {2 + 2 * log(100)}] 0.01] \
+        [near [printed $text en_settle_us] [expr {2 * log(100)}] 0.06] [near [printed $text en_us] 2 0.1]
+} -result {1 1 1 1 1}
 
 test wake-settle-later {slow settling decides when it ends after ready} -body {
-    set folder [makeDirectory wake_slow]
-    lassign [exponential 10e-6 1.5 1.0 12e-6 300e-6 1e-7] times values
-    set rows {}
-    foreach time $times value $values {
-        lappend rows "$time $value"
-    }
-    write_table wake_slow/wake.txt $rows
-    write_table wake_slow/marks.txt {{10e-6 52e-6 1.0}}
-    set printed [run_script wake.tcl $folder]
-    regexp {wake_us = ([0-9.e+-]+)} $printed -> wake
-    near $wake [expr {2 + 10 * log(100)}] 0.01
-} -result 1
+    set text [run_script wake.tcl [wake_run wake_slow 10e-6 12e-6 22e-6 10e-6 1.5 1.0 12e-6 300e-6]]
+    list [near [printed $text wake_us] [expr {2 + 10 * log(100)}] 0.01] [near [printed $text ready_us] 12 0.1]
+} -result {1 1}
 
 test wake-no-marks {a run without its marks fails} -body {
     set folder [makeDirectory wake_bare]
-    write_table wake_bare/wake.txt {{0 1} {1 1}}
+    write_table wake_bare/wake.txt {{0 1 0 0} {1 1 1 1}}
     run_script wake.tcl $folder
 } -returnCodes error -match glob -result {*no file*}
+
+test wake-garbled {a waveform without its ready and en columns fails} -body {
+    set folder [makeDirectory wake_short]
+    write_table wake_short/wake.txt {{0 1} {1 1}}
+    write_table wake_short/marks.txt {0}
+    run_script wake.tcl $folder
+} -returnCodes error -match glob -result {*not 4*}
+
+test wake-never-ready {a run whose ready never rises after the wake fails} -body {
+    run_script wake.tcl [wake_run wake_stuck 10e-6 12e-6 1 2e-6 0.5 1.0 12e-6 100e-6]
+} -returnCodes error -match glob -result {*never rises*}
+
+# first rise
+
+test rise-ramp {a ramp from 0 to 1 over 10 s crosses a quarter at 2.5 s} -body {
+    set times {0 2 4 6 8 10}
+    set values {0 0.2 0.4 0.6 0.8 1.0}
+    list [near [measure::first_rise $times $values 0.25 0] 2.5 1e-12] [near [measure::first_rise $times $values 0.5 0] 5.0 1e-12]
+} -result {1 1}
+
+test rise-not-fall {a fall through the level is passed over for the rise after it} -body {
+    near [measure::first_rise {0 1 2 3 4 5 6 7} {1 1 0 0 0 0 1 1} 0.5 0] 5.5 1e-12
+} -result 1
+
+test rise-after-start {a rise before the start mark does not count} -body {
+    near [measure::first_rise {0 1 2 3 4 5 6 7 8 9} {0 0 1 1 0 0 0 0 1 1} 0.5 4] 7.5 1e-12
+} -result 1
+
+test rise-never {a signal that stays low fails} -body {
+    measure::first_rise {0 1 2} {0 0.2 0.4} 0.5 0
+} -returnCodes error -match glob -result {*never rises*}
+
+test rise-unmatched {unmatched lists fail} -body {
+    measure::first_rise {0 1 2} {0 1} 0.5 0
+} -returnCodes error -match glob -result {*matching*}
+
+test rise-backwards {time running backwards fails} -body {
+    measure::first_rise {0 2 1} {0 0 1} 0.5 0
+} -returnCodes error -match glob -result {*backwards*}
 
 test crossing-single-pole {A = 10, pole 100 Hz: crossing at 100 Hz times sqrt(99), phase -84.26 deg} -body {
     set frequencies {}
