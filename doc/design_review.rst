@@ -67,7 +67,7 @@ Faults found in the plan
    * - DR-9
      - serious
      - A 1 s hold with the 1 MHz clock or the default maximum step takes 1e7 time points, past the run's 30-minute limit.
-     - Hold benches run without a clock or sequencer, with a maximum step of 1 ms, and state their minutes.
+     - The drift, crossing and hold benches run without a clock or sequencer. The channel bench co-simulates the sequencer and stops its clock in sleep once EN is low. Every hold runs with a maximum step of 1 ms and states its minutes.
      - CI time of the whole run, recorded in the README
      - yes
    * - DR-10
@@ -86,8 +86,8 @@ Faults found in the plan
      - minor
      - READY may rise before the output has settled.
      - The wake figure is the later of READY and the output within 0.5 %, counted from WAKE.
-     - wake bench with the sequencer (the bench drives READY at its planned time until the sequencer lands)
-     - partly, waits for the sequencer
+     - wake bench with the sequencer co-simulated, READY taken from phr_seq
+     - yes
    * - DR-13
      - minor
      - A 0.35 um wide res_high_po unit has 0.36 % mismatch.

@@ -49,7 +49,7 @@ Calibration and read may lie at opposite ends of 0 to 70 C and of 1.62 to 1.98 V
 
 The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below. Both are tens of seconds, which suits a bench but not an implant, and a reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
 
-The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is not built yet, and the benches drive EN and FG_RST as it will, through 1 kohm with 2 ns edges. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls.
+The wake sequencer phr_seq (CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) runs in Icarus through d_cosim in every bench that wakes the channel with a transient (benches/sequencer.spice). EN and FG_RST leave it through 1 kohm with 2 ns edges from the supply, and the bench reference current is switched by the same EN. The drift bench and the crossing and hold command benches hold the gates without a clock, and the noise and stability benches have no transient, so these drive EN and FG_RST from the bench. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls. The benches stop the clock in sleep only after EN has fallen.
 
 ## Layout
 
