@@ -1,15 +1,21 @@
 phr_channel supply: active current after a calibration, reference current included
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sequencer.spice
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
 * gates float after reset
 .options gmin=1e-18 abstol=1e-16 method=gear
 
-ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})
-vrst rst_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)
-iiref vdd iref pwl(0 0 2u 0 2.002u 1u)
+* calibration wake from 1 us to the end of the run
+vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+vwake wake 0 pwl(0 0 1u 0 1.002u {vdd})
+vcal cal 0 pwl(0 0 1u 0 1.002u {vdd})
+
+* 1 MHz clock
+vclock clk 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u 100)
+
 velectrode electrode 0 0.9
 vph ph 0 7
 

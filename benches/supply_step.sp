@@ -1,6 +1,7 @@
 phr_channel supply step: calibration at 1.98 V, ordinary wake at 1.62 V, both at ph 7
 .include $ROOT/spice/phr_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sequencer.spice
 .model sensor phr_isfet
 
 * gates float after reset
@@ -11,9 +12,15 @@ phr_channel supply step: calibration at 1.98 V, ordinary wake at 1.62 V, both at
 .csparam tw={tw} tend={tend}
 vsupply vdd 0 pwl(0 1.98 500u 1.98 600u 1.62)
 
-ven en_drive 0 pwl(0 0 2u 0 2.002u 1.98 100u 1.98 100.002u 0 {tw+2u} 0 {tw+2.002u} 1.62)
-vrst rst_drive 0 pwl(0 0 12u 0 12.002u 1.98 32u 1.98 32.002u 0)
-iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 {tw+2u} 0 {tw+2.002u} 1u)
+* calibration wake from 1 us to 100 us at 1.98 V, ordinary wake from tw at 1.62 V
+vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u 1.98 500u 1.98 600u 1.62)
+vwake wake 0 pwl(0 0 1u 0 1.002u 1.98 100u 1.98 100.002u 0 {tw} 0 {tw+2n} 1.62)
+vcal cal 0 pwl(0 0 1u 0 1.002u 1.98 100u 1.98 100.002u 0)
+
+* 1 MHz clock in two bursts, stopped in sleep once en has fallen
+vclock_cal clk clock_wake pulse(0 1.98 1.5u 2n 2n 498n 1u 110)
+vclock_wake clock_wake 0 pulse(0 1.62 {tw+0.5u} 2n 2n 498n 1u 100)
+
 velectrode electrode 0 0.9
 vph ph 0 7
 
