@@ -27,7 +27,7 @@ Name      Default  Meaning
 ========  =======  ===========================================================
 N_LEAD    10       cycles from EN to FG_RST, for the followers to settle
 N_RST     20       cycles of FG_RST
-N_SETTLE  16       cycles from the end of the reset, or from EN, to READY
+N_SETTLE  17       cycles from the end of the reset, or from EN, to READY
 ========  =======  ===========================================================
 
 Operation

@@ -3,7 +3,7 @@
 module phr_seq #(
     parameter int N_LEAD = 10,
     parameter int N_RST = 20,
-    parameter int N_SETTLE = 16
+    parameter int N_SETTLE = 17
 ) (
     input  logic CLK,
     input  logic RST_N,
