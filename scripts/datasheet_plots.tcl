@@ -22,14 +22,19 @@ plot::png [plot::svg [list [dict create points $points colour "#1f4e9c" name "" 
     [file join $folder transfer.png]
 
 # wake transient, from WAKE
-lassign [lindex [measure::read_columns [file join $runs wake $corner marks.txt] 3] 0] wake ready final
+set wake [lindex [measure::read_columns [file join $runs wake $corner marks.txt] 1] 0 0]
+set times {}
+set readies {}
 set points {}
-foreach row [measure::read_columns [file join $runs wake $corner wake.txt] 2] {
-    lassign $row time output
-    if {$time >= $wake && $time <= $wake + 80e-6} {
+foreach row [measure::read_columns [file join $runs wake $corner wake.txt] 4] {
+    lassign $row time output ready
+    lappend times $time
+    lappend readies $ready
+    if {$time >= $wake && $time <= $wake + 60e-6} {
         lappend points [list [expr {1e6 * ($time - $wake)}] $output]
     }
 }
+set ready [measure::first_rise $times $readies 0.5 $wake]
 plot::png [plot::svg [list [dict create points $points colour "#1f4e9c" name ""]] \
     title "Ordinary wake, extracted core, $corner" \
     xlabel "time from WAKE (us)" ylabel "VOUT (V)" \
