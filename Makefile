@@ -74,3 +74,16 @@ crossings: all
 	@status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
 	tclsh scripts/crossings_doc.tcl benches/crossings.toml build/crossings/spec/values.csv build/crossings.log \
 		"$(CROSSINGS)" doc/crossings.rst "$$(git describe --always --dirty)" || exit 1; exit $$status
+
+# channel model records outside CI: results, failures too, go to doc/model_records.rst
+RECORDS_HOLD := signoff sim signoff/phr_channel.toml hold --corner tt -j 1 --out build/records/hold
+RECORDS_MODEL := signoff sim signoff/phr_channel.toml model --corner tt -j 1 --out build/records/model
+
+.PHONY: records
+records: all
+	@rm -rf build/records && mkdir -p build/records
+	@hold=0; model=0; \
+	$(RECORDS_HOLD) > build/records/hold.log 2>&1 || hold=$$?; \
+	$(RECORDS_MODEL) > build/records/model.log 2>&1 || model=$$?; \
+	tclsh scripts/records.tcl build/records "$$(git describe --always --dirty)" "$(RECORDS_HOLD)" $$hold \
+		"$(RECORDS_MODEL)" $$model build/records/model/spec/model/tt/parameters.txt doc/model_records.rst

@@ -3,6 +3,10 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts fit.tcl]
+source [file join $here .. scripts records.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -258,5 +262,70 @@ test worst-error-lengths {lists of unequal length fail} -body {
 test worst-error-garbled {a garbled value fails} -body {
     fit::worst_error {1 2} {1 two}
 } -returnCodes error -result {fit: actual is 'two', not a number}
+
+# parameters of the model bench
+
+test parameters-read {a parameter line reads as a dict} -body {
+    records::parameters "gain=3.72 offset=0.0012 tau=1.2e-07 tau_start=4.1e-07 c_hold=1e-12"
+} -result {gain 3.72 offset 0.0012 tau 1.2e-07 tau_start 4.1e-07 c_hold 1e-12}
+
+test parameters-missing {a line without the gain fails} -body {
+    records::parameters "offset=0.0012 tau=1.2e-07 tau_start=4.1e-07 c_hold=1e-12"
+} -returnCodes error -result {records: the parameters lack gain}
+
+test parameters-garbled {a word that is no setting fails} -body {
+    records::parameters "gain=3.72 offset"
+} -returnCodes error -result {records: 'offset' is not a parameter setting}
+
+test parameters-value {a setting that is no number fails} -body {
+    records::parameters "gain=3.7x offset=0 tau=1 tau_start=1 c_hold=1"
+} -returnCodes error -result {fit: gain is '3.7x', not a number}
+
+# rows of a long table at sample times
+
+proc table_file {name rows} {
+    makeFile [join $rows \n] $name
+}
+
+test samples-pick {the rows at the sample times, the last of two at one time} -setup {
+    set path [table_file samples.txt {
+        "0 1.0 5" "1e-6 1.1 6" "2e-6 1.2 7" "2e-6 1.25 7.5" "3e-6 1.3 8" "4e-6 1.4 9"}]
+} -body {
+    records::samples $path {2e-6 4e-6}
+} -result {{2e-6 1.25 7.5} {4e-6 1.4 9}}
+
+test samples-first {a sample at the first row} -setup {
+    set path [table_file samples.txt {"0 1.0 5" "1e-6 1.1 6"}]
+} -body {
+    records::samples $path {0 1e-6}
+} -result {{0 1.0 5} {1e-6 1.1 6}}
+
+test samples-between {a time with no row of its own fails} -setup {
+    set path [table_file samples.txt {"0 1.0 5" "1e-6 1.1 6" "2e-6 1.2 7"}]
+} -body {
+    records::samples $path {1.5e-6}
+} -returnCodes error -match glob -result {records: *samples.txt has no row at 1.5e-6 s}
+
+test samples-beyond {a time after the last row fails} -setup {
+    set path [table_file samples.txt {"0 1.0 5" "1e-6 1.1 6"}]
+} -body {
+    records::samples $path {1e-6 2e-6}
+} -returnCodes error -match glob -result {records: *samples.txt has no row at 2e-6 s}
+
+test samples-backwards {a table that runs backwards fails} -setup {
+    set path [table_file samples.txt {"0 1.0 5" "2e-6 1.1 6" "1e-6 1.2 7"}]
+} -body {
+    records::samples $path {2e-6 3e-6}
+} -returnCodes error -match glob -result {records: *samples.txt runs backwards at line 3}
+
+test samples-garbled {a garbled field fails} -setup {
+    set path [table_file samples.txt {"0 1.0 5" "1e-6 nan 6"}]
+} -body {
+    records::samples $path {1e-6}
+} -returnCodes error -match glob -result {records: *samples.txt line 2 holds 'nan', not a number}
+
+test samples-missing {a missing table fails} -body {
+    records::samples [file join $scratch absent.txt] {1e-6}
+} -returnCodes error -match glob -result {records: no file *absent.txt}
 
 cleanupTests
