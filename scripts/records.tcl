@@ -329,7 +329,7 @@ proc records::page {revision hold_command model_command results failures seconds
     lappend lines "Each case calibrates at ph 7, sleeps for its T_cal and wakes at ph 7. Loss rates are in mV per second of sleep, the common-mode one at the gates awake and the differential one at the surface. The read's shift is given at the output and at the surface, beside the differential loss times T_cal."
     lappend lines ""
     if {[dict exists $results drift]} {
-        lappend lines [crossings::table {"Temperature (C)" "Electrode (V)" "Common-mode loss" "Differential loss" "T_cal (s)" "HC at read (mV)" "Shift at output (mV)" "Shift at surface (mV)" "Loss times T_cal (mV)"} \
+        lappend lines [crossings::table {"Temperature (C)" "Electrode (V)" "Common-mode loss (mV/s)" "Differential loss (mV/s)" "T_cal (s)" "HC at read (mV)" "Shift at output (mV)" "Shift at surface (mV)" "Loss times T_cal (mV)"} \
             [dict get $results drift]] ""
     } else {
         lappend lines "No case ran (see Failures)." ""
