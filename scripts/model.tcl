@@ -239,9 +239,39 @@ proc amplifier_run {sensing reference} {
     }
     set settle [measure::settle_time $step_times $moved $step $::band 60e-6]
     set tau [fit::time_constant $settle 0 $step $::band]
-    set ratio [expr {$::band * abs($awake) / abs($awake - $asleep)}]
-    dict create asleep $asleep awake $awake wake $wake settle $settle tau $tau \
-        tau_start [fit::start_constant $wake $tau $ratio] closed_loop [expr {$step / 0.01}]
+    dict create asleep $asleep awake $awake wake $wake settle $settle tau $tau closed_loop [expr {$step / 0.01}]
+}
+
+# Wake of the follower pair on the drawn core with its bias and sensor, without the op-amp:
+# a calibration at ph 7, 0.2 ms of sleep, then an ordinary wake at ph 10 as in the wake
+# bench. Returns the times from the wake's enable and SHS - OUTR.
+proc pair_run {} {
+    set lines [opening "follower pair wake, drawn core"]
+    lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
+        "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
+        "xcore vdd 0 en fg_rst vrst ibs ibr refe fgs shs shd p n vout phr_core" \
+        "nsensor refe fgs shd ph psi sensor" "vsupply vdd 0 {vdd}" "ren en_drive en 1k" "rref iref 0 1g" \
+        "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0 302u 0 302.002u {vdd})" \
+        "iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 302u 0 302.002u 1u)" \
+        "vreset reset_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)" "rreset reset_drive fg_rst 1k" \
+        "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 pwl(0 7 200u 7 201u 10)" \
+        ".ic v(fgs)={vdd/2} v(xcore.fgr)={vdd/2}" \
+        ".control" "set num_threads=1" "set numdgt=10" "set wr_singlescale" \
+        "save v(shs) v(xcore.outr)" "tran 0.1u 0.5m 0 0.1u" "wrdata pair.txt v(shs) v(xcore.outr)" ".endc" ".end"
+    simulate pair $lines
+    set times {}
+    set differences {}
+    foreach row [measure::read_columns [file join pair pair.txt] 3] {
+        lassign $row time sensing reference
+        if {$time >= 302.002e-6} {
+            lappend times [expr {$time - 302.002e-6}]
+            lappend differences [expr {$sensing - $reference}]
+        }
+    }
+    if {[llength $times] < 10} {
+        error "model: the pair run holds too few samples after its wake"
+    }
+    list $times $differences
 }
 
 # the gain bench's drive: calibration wake at ph 7, then ph 4 and 10
@@ -278,7 +308,7 @@ proc transistor_run {} {
         amplifier [held::gain [value $values vout_low] [value $values vout_high] $difference_low $difference_high]
 }
 
-# the model on the same drive, then an ordinary wake at ph 7 at 170 us
+# the model on the same drive, then an ordinary wake at ph 10 at 170 us, as in the pair run
 proc model_run {parameters} {
     set settings {}
     dict for {name setting} $parameters {
@@ -291,7 +321,7 @@ proc model_run {parameters} {
         "nsensor refe plate shield ph psi sensor" "vplate plate 0 {vdd/2}" "vshield shield 0 {vdd/2}" \
         "relectrode electrode refe 10k" "ren en_drive en 1k" "rrst rst_drive fg_rst 1k" \
         "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 152u {vdd} 152.002u 0 170u 0 170.002u {vdd})" \
-        {*}[lrange [gain_drive] 0 1] "vph ph 0 pwl(0 7 60u 7 61u 4 110u 4 111u 10 155u 10 156u 7)" \
+        {*}[lrange [gain_drive] 0 1] "vph ph 0 pwl(0 7 60u 7 61u 4 110u 4 111u 10)" \
         ".ic v(hd)=0 v(hc)=0" \
         ".control" "set num_threads=1" "set numdgt=10" "set wr_singlescale" "tran 0.1u 230u 0 0.02u" \
         "meas tran vout_low find v(vout) at=100u" "meas tran vout_high find v(vout) at=150u" \
@@ -359,13 +389,26 @@ try {
     set open_loop [dict get $opamp gain]
     lassign [fit::amplifier_gains $open_loop $a $d $e] sensing_gain reference_gain
     set level [fit::amplifier_output $open_loop $a $d $e $p0 $n0 [dict get $opamp offset] $sensing $reference]
+
+    # The pair's difference through the fitted amplifier gives the output that its wake would
+    # leave, and the slower of that and the amplifier's own wake sets the first lag.
+    lassign [pair_run] times differences
+    set outputs {}
+    foreach difference $differences {
+        lappend outputs [expr {$level + $sensing_gain * $difference}]
+    }
+    set final [lindex $outputs end]
+    set pair_wake [measure::settle_time $times $outputs $final $band 0]
+    set wake [expr {max($pair_wake, [dict get $amplifier wake])}]
+    set asleep [dict get $amplifier asleep]
+    set tau_start [fit::start_constant $wake [dict get $amplifier tau] [expr {$band * abs($final) / abs($final - $asleep)}]]
     set parameters [dict create \
         gain [expr {$coupling * (1 - $crosstalk) * $follower_gain * $sensing_gain}] \
         offset [expr {$level - $vdd / 2}] \
         cm_gain [expr {$follower_gain * ($sensing_gain - $reference_gain)}] \
         curvature [expr {$bend * $coupling}] \
         tau [dict get $amplifier tau] \
-        tau_start [dict get $amplifier tau_start] \
+        tau_start $tau_start \
         sleep_level [dict get $amplifier asleep] \
         c_hold $c_hold t_reset $t_reset]
 
@@ -384,7 +427,8 @@ try {
     measure::figure tau_us [expr {1e6 * [dict get $parameters tau]}]
     measure::figure tau_start_us [expr {1e6 * [dict get $parameters tau_start]}]
     measure::figure sleep_level_v [dict get $parameters sleep_level]
-    measure::figure block_wake_us [expr {1e6 * [dict get $amplifier wake]}]
+    measure::figure amplifier_wake_us [expr {1e6 * [dict get $amplifier wake]}]
+    measure::figure pair_wake_us [expr {1e6 * $pair_wake}]
     measure::figure model_wake_us [expr {1e6 * [dict get $model wake]}]
     measure::figure stack_ff [expr {1e15 * $stack}]
     measure::figure gate_ff [expr {1e15 * $total}]
