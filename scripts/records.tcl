@@ -166,7 +166,7 @@ proc records::wake_points {time length calibrate} {
 
 # ph 4 to 10 in steps of 0.1 in one wake after a calibration at ph 7
 proc records::linearity {parameters} {
-    set dwell 5e-6
+    set dwell 30e-6
     set start 40e-6
     set en [list 0 0 2e-6 0 2.002e-6 $::vdd]
     set rst [list 0 0 12e-6 0 12.002e-6 $::vdd 32e-6 $::vdd 32.002e-6 0]

@@ -24,6 +24,7 @@ IREF ─ phr_bias (cascoded mirror, VRST from VSS, EN) ─ bias currents
 | phr_core | spice/phr_core.spice, layout/phr_core.tcl | followers, reset gates, reference capacitor and array, drawn in Magic (doc/core_layout.rst) |
 | phr_channel | spice/phr_channel.spice | core, bias and op-amp |
 | phr_isfet | model/phr_isfet.va | bench model of the sensor with its plate and met1 shield (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
+| phr_channel_model | model/phr_channel_model.va | channel model of gain, offset, wake settling and floating-gate drift, fitted from block runs, see doc/channel_model.rst |
 
 No block is self-biased. The mirror is driven from IREF, VRST is set awake by a diode stack and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench, which breaks them in place.
 
@@ -91,7 +92,8 @@ Every figure below is from the whole CI run (.ci/run from a clean clone with an 
 | hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 63 mV at the bottom | ff | met |
 | phr_core follower_gain, gates to SHS - OUTR (core's own row) | 0.99 to 1.0 V/V | 0.9959 V/V | ff | met |
 | phr_core area | none | 60,903 um2 | | measured |
-| model_gain | at most 2 % | none | | pending, channel model not built |
+| model_gain, channel model against transistors | at most 2 % | 0.083 % | ff | met in the model bench alone (signoff sim at each corner), not yet in a whole run |
+| model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.705 V/V | ff | met in the model bench alone, not yet in a whole run |
 | seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | pending, sequencer not built |
 
 The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The crossings outside CI are recorded in doc/crossings.rst.
@@ -113,4 +115,4 @@ Pass the tests of the measurement scripts:
 
     make test
 
-`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. Design notes are in doc/notes/, and the design review in doc/design_review.rst.
+`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, `make records` runs the channel model's long records (linearity, drift over T_cal and a day of samples) outside CI and writes doc/model_records.rst, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. Design notes are in doc/notes/, and the design review in doc/design_review.rst.
