@@ -91,3 +91,16 @@ reports:
 	tclsh scripts/error_budget.tcl build/signoff/phr_channel/spec/values.csv "$(RUN)" doc/error_budget.rst
 	tclsh scripts/results_doc.tcl "$(RUN)" doc/results.rst \
 		phr_channel build/signoff/phr_channel/spec/table.md phr_core build/signoff/phr_core/spec/table.md
+
+# channel model records outside CI: results, failures too, go to doc/model_records.rst
+RECORDS_HOLD := signoff sim signoff/phr_channel.toml hold --corner tt -j 1 --out build/records/hold
+RECORDS_MODEL := signoff sim signoff/phr_channel.toml model --corner tt -j 1 --out build/records/model
+
+.PHONY: records
+records: all
+	@rm -rf build/records && mkdir -p build/records
+	@hold=0; model=0; \
+	$(RECORDS_HOLD) > build/records/hold.log 2>&1 || hold=$$?; \
+	$(RECORDS_MODEL) > build/records/model.log 2>&1 || model=$$?; \
+	tclsh scripts/records.tcl build/records "$$(git describe --always --dirty)" "$(RECORDS_HOLD)" $$hold \
+		"$(RECORDS_MODEL)" $$model build/records/model/spec/model/tt/parameters.txt doc/model_records.rst

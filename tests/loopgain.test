@@ -325,5 +325,7 @@ test ngspice-hand-loop {both injections in ngspice give the hand loop's margin a
     file delete -force [file join $scratch hand]
 } -result {1 1}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
+exit [expr {$failed > 0}]
