@@ -75,16 +75,13 @@ crossings: all
 	tclsh scripts/crossings_doc.tcl benches/crossings.toml build/crossings/spec/values.csv build/crossings.log \
 		"$(CROSSINGS)" doc/crossings.rst "$$(git describe --always --dirty)" || exit 1; exit $$status
 
-# datasheet curves from one run of the linearity, wake and noise benches (needs rsvg-convert)
-PLOTS := signoff sim signoff/phr_channel.toml linearity wake noise --corner tt -j 2 --out build/plots
+# datasheet curves, error budget and results page from the last whole run of each
+# configuration; the curves need rsvg-convert
+RUN = signoff run on signoff/phr_channel.toml and signoff/phr_core.toml at $$(git describe --always --dirty)
 
 .PHONY: plots
-plots: all
-	$(PLOTS)
-	PLOT_RUN="$(PLOTS) at $$(git describe --always --dirty)" tclsh scripts/datasheet_plots.tcl build/plots/spec tt doc
-
-# error budget and results page from the last whole run of each configuration
-RUN = signoff run on signoff/phr_channel.toml and signoff/phr_core.toml at $$(git describe --always --dirty)
+plots:
+	PLOT_RUN="$(RUN)" tclsh scripts/datasheet_plots.tcl build/signoff/phr_channel/spec tt doc
 
 .PHONY: reports
 reports:

@@ -50,8 +50,8 @@ Faults found in the plan
      - serious
      - WAKE falls during a calibration reset and the clock stops, so FG_RST stays high and ties both gates to a dead VRST.
      - FG_RST is gated by EN, and a calibration once started runs to the end of its reset before EN may fall. CAL_OK is cleared by RST_N and by any cut calibration.
-     - sequencer bench (not built yet)
-     - no, waits for the sequencer
+     - seq bench: WAKE dropped at every cycle of the reset, FG_RST never high while EN is low, CAL_OK cleared (cut_reset cases)
+     - yes
    * - DR-7
      - serious
      - The drift allocation was divided by the whole gate capacitance instead of the passivation, so it allowed 0.25 fA where 0.2 fA of difference between the gates is the limit.
@@ -98,8 +98,8 @@ Faults found in the plan
      - minor
      - On power loss with REFE still held, the reset pfet's well falls with VDD and its junction conducts.
      - Calibration is lost on power loss. CAL_OK is cleared by RST_N, and the system must run a calibration wake first.
-     - sequencer bench (not built yet)
-     - no, waits for the sequencer
+     - seq bench: RST_N awake, in a reset and in sleep (power_loss cases)
+     - yes
 
 Faults found in the first cut and in the held-gate change
 ---------------------------------------------------------
@@ -209,11 +209,11 @@ Each case was run in the shortest simulation that could show it. The figures com
      - fixed
    * - 3
      - A supply change after calibration reads as a pH change.
-     - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. In the whole run VOUT alone moves by the equivalent of 47 mV at the surface at every corner, and VOUT - VDD/2 by -0.10 to 0.21 mV. The project's own row holds that shift within 2 mV.
+     - It holds for a reading against a fixed reference. The port table now states that VOUT is referred to VDD/2 and that the system must measure VDD on every wake. The supply_step bench calibrates at 1.98 V and wakes at 1.62 V at pH 7. In the whole run VOUT alone moves by the equivalent of 47 mV at the surface at every corner, and VOUT - VDD/2 by 0.12 to 0.71 mV (run 4e0ae5a, with the sequencer co-simulated). The project's own row holds that shift within 2 mV.
      - supply_step bench and row
      - fixed
    * - 4
      - Stopping the clock as WAKE falls leaves EN and FG_RST high for the whole sleep.
-     - The sequencer is not built. Its description in the README says that CLK must run until EN is low, and its bench must stop CLK at the earliest permitted edge after an ordinary wake and after a calibration cut during reset, then check EN and FG_RST.
-     - signoff/pending (seq_clock_stop)
-     - not built yet
+     - CLK must run until EN is low (doc/sequencer.rst). The seq bench stops CLK at the edge that takes EN low after an ordinary wake and after a calibration cut during its reset, and checks that EN and FG_RST stay low.
+     - seq bench (clock_stop cases)
+     - fixed

@@ -60,25 +60,32 @@ phr_core is drawn by layout/phr_core.tcl from the kit's device generators in Mag
 
 ## Results
 
-Every figure below is from the whole CI run (.ci/run from a clean clone with an empty HOME, which runs `signoff run` on signoff/phr_channel.toml and signoff/phr_core.toml) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The core is the extracted layout in every bench, and the bias and the op-amp are schematics with junction areas and estimated wire loads. The stability bench breaks the follower loops in the follower's schematic. The verdict of phr_channel is SIGNOFF OPEN, with every open item in signoff/pending, and that of phr_core is SIGNOFF PASS. The whole run took 3 minutes on 8 cores.
+Every figure below is from one whole sign-off run at revision 4e0ae5a (`signoff run` on signoff/phr_channel.toml and then on signoff/phr_core.toml, 5 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The core is the extracted layout in every bench, and the bias and the op-amp are schematics with junction areas and estimated wire loads. The stability bench breaks the follower loops in the follower's schematic. Both verdicts are SIGNOFF PASS, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.723 V/V | tt | met |
-| function, whole-channel gain | 3.496 to 4.104 V/V | 3.702 V/V | ff | met |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.703 V/V | ff | met |
 | gain, surface to output | 3.496 to 4.104 V/V | 3.702 V/V | ff | met |
 | rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 54.9 dB | tt, 0 C, 1.98 V, sample 14 | met |
-| rejection, ss and ff, 20 samples | at least 30 dB | 43.2 dB | ss, sample 14 | met |
+| rejection, ss and ff, 20 samples | at least 30 dB | 43.3 dB | ss, sample 14 | met |
 | nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.038 % | ff | met |
-| wake, later of READY and 0.5 % settling | at most 50 us | 42 us (READY) | every corner | met |
+| wake, from WAKE, later of READY and 0.5 % settling, sequencer co-simulated | at most 50 us | 19.5 us (READY) | every corner | met |
 | supply_active | at most 60 uA | 30.3 uA | tt | met |
 | supply_sleep, clock stopped | at most 0.5 uA | 0.0062 uA | ff | met |
+| model_gain, channel model against transistors | at most 2 % | 0.083 % | ff | met |
 | opamp_pm, gain-4 loop | at least 45 deg | 68.1 deg | ff | met |
 | follower_pm, worse follower | at least 45 deg | 74.4 deg | ff | met |
-| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -9.6 to 9.9 mV | tt | measured |
+| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -9.7 to 9.9 mV | tt | measured |
 | drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.097 mV | ff | met |
 | noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 44.2 uV rms | ff | met |
-| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.65 mV | ff | met |
+| seq_bench, sequencer bench failures (32 cases) | 0 | 0 | one corner | met |
+| seq_reset, outputs unknown after reset in Icarus | 0 | 0 | one corner | met |
+| flow_drc, routing violations of the stock flow | 0 | 0 | | met |
+| flow_setup, setup slack at the slow and fast libraries, 5 % derate | at least 0 ns | 797.5 ns | | met |
+| flow_hold, hold slack at the slow and fast libraries, 5 % derate | at least 0 ns | 0.102 ns | | met |
+| model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.705 V/V | ff | met |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.71 mV | ff | met |
 | opamp_pair_margin, input pair V_DS - V_DSAT (own row) | at least 0 V | 0.231 V | ss | met |
 | gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.361 V | ss | met |
 | crossing_gain, calibration and read at opposite ends of 0 to 70 C and 1.62 to 1.98 V (own row) | 3.496 to 4.104 V/V | 3.688 V/V | ff | met |
@@ -92,11 +99,10 @@ Every figure below is from the whole CI run (.ci/run from a clean clone with an 
 | hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 63 mV at the bottom | ff | met |
 | phr_core follower_gain, gates to SHS - OUTR (core's own row) | 0.99 to 1.0 V/V | 0.9959 V/V | ff | met |
 | phr_core area | none | 60,903 um2 | | measured |
-| model_gain, channel model against transistors | at most 2 % | 0.083 % | ff | met in the model bench alone (signoff sim at each corner), not yet in a whole run |
-| model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.705 V/V | ff | met in the model bench alone, not yet in a whole run |
-| seq_bench, seq_reset, flow_drc, flow_setup, flow_hold | | none | | built, not yet in a whole run |
 
-The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The crossings outside CI are recorded in doc/crossings.rst.
+The four planted faults are caught in the same run: the followers' wells tied to VDD in the drawn core (gain), a feedback unit left out of the array's schematic (the model's fitted gain), M1's well tied to VDD in the layout (LVS of phr_core) and the sequencer's reset cut short when WAKE falls (seq_bench).
+
+The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The error budget's largest terms are the differential drift over T_cal (up to 7.9 mV at the surface, 0.21 pH) and the offset that a crossing of temperature and supply leaves at the capacitor corners (6.4 mV, 0.17 pH). The crossings outside CI are recorded in doc/crossings.rst, and the model's long records in doc/model_records.rst.
 
 ## Sign-off
 
@@ -104,9 +110,9 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 ## Use
 
-The tools are ngspice 45, xschem 3.4.7, OpenVAF, Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/.
+The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/.
 
-Build the netlists, the sensor model and the drawn core, then run the whole channel at typical:
+Build the netlists, both Verilog-A models, the sequencer's co-simulation image and the drawn core, then run the whole channel at typical:
 
     make all
     make channel
@@ -115,4 +121,4 @@ Pass the tests of the measurement scripts:
 
     make test
 
-`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, `make records` runs the channel model's long records (linearity, drift over T_cal and a day of samples) outside CI and writes doc/model_records.rst, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. Design notes are in doc/notes/, and the design review in doc/design_review.rst.
+`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, `make records` runs the channel model's long records (linearity, drift over T_cal and a day of samples) outside CI and writes doc/model_records.rst, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. After a whole sign-off run, `make reports` writes doc/error_budget.rst and doc/results.rst from its tables, and `make plots` draws the datasheet's curves from its bench output (this needs rsvg-convert, which CI does not install). Design notes are in doc/notes/, and the design review in doc/design_review.rst.
