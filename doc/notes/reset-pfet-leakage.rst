@@ -1,5 +1,5 @@
 Reset pfet leakage at high supply
-================================
+=================================
 
 The stability bench stopped at ss, 0 C and 1.98 V, a crossing run outside the configuration (signoff sim of the stability bench with temp 0 and vdd 1.98 at ss). With the gates 0.16 V below VRST the four trimming passes left the sensing gate 8.5 mV from its set point. Each pass moved the gate only about 40 % of its error, because a current of about 0.2 pA pulled the gate up against the 1e12 ohm path. The trimming now runs up to ten passes, and the same crossing prints 73.4 deg for the op-amp and 59.4 deg for the followers.
 
