@@ -37,20 +37,9 @@ proc crossings::limits {text} {
 
 # values.csv of signoff sim as {row {corner value ...}}
 proc crossings::values {text} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "crossings: values.csv starts with '[lindex $lines 0]'"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "crossings: values.csv line '$line' has [llength $fields] fields"
-        }
-        lassign $fields row where value
-        if {![string is double -strict $value]} {
-            error "crossings: $row at $where is '$value'"
-        }
+    foreach entry [measure::values $text] {
+        lassign $entry row where value
         dict set values $row [lindex $where 0] $value
     }
     return $values
@@ -77,38 +66,6 @@ proc crossings::limit_text {row} {
     join $parts ", "
 }
 
-proc crossings::table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set lines [list [join $rule " "]]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq ""} {
-            lappend lines [join $rule " "]
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        lappend lines [string trimright [join $cells " "]]
-    }
-    lappend lines [join $rule " "]
-    join $lines \n
-}
-
 # doc/crossings.rst from a configuration, the values and the log of one run
 proc crossings::page {config_text values_text log_text command revision} {
     lassign [limits $config_text] rows corners
@@ -125,7 +82,7 @@ proc crossings::page {config_text values_text log_text command revision} {
         lappend table [list [dict get $corner name] [dict get $corner process] "[dict get $corner vdd] V" \
             "[dict get $corner temp] C" [dict get $corner res] [dict get $corner cap]]
     }
-    lappend lines [table {Corner Process Supply Temperature Resistors Capacitors} $table] ""
+    lappend lines [measure::table {Corner Process Supply Temperature Resistors Capacitors} $table] ""
 
     lappend lines "Results" "-------" ""
     set table {}
@@ -145,7 +102,7 @@ proc crossings::page {config_text values_text log_text command revision} {
                 [dict get $row unit] [limit_text $row] $state]
         }
     }
-    lappend lines [table {Row Corner Value Unit Limit Status} $table] ""
+    lappend lines [measure::table {Row Corner Value Unit Limit Status} $table] ""
     if {$missed == 0} {
         lappend lines "Every row holds at every crossing." ""
     } else {

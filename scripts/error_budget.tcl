@@ -1,30 +1,13 @@
 # error budget of a reading, from the values of one whole sign-off run
-package require csv
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval budget {}
 
-# spec/values.csv: row, where, value, unit, netlist
+# spec/values.csv as {row {{where value} ...}}
 proc budget::read_values {text} {
     set values {}
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "budget: values table has no header"
-    }
-    foreach line [lrange $lines 1 end] {
-        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-            error "budget: unread line '$line'"
-        }
-        lassign $fields row where value
-        if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
-            error "budget: $row at $where holds '$value', not a number"
-        }
+    foreach entry [measure::values $text] {
+        lassign $entry row where value
         dict lappend values $row [list $where $value]
     }
     return $values
@@ -45,13 +28,7 @@ proc budget::span {values row} {
 
 # value of largest magnitude, with where it was found
 proc budget::largest {values row} {
-    set worst {}
-    foreach entry [budget::entries $values $row] {
-        if {$worst eq "" || abs([lindex $entry 1]) > abs([lindex $worst 1])} {
-            set worst $entry
-        }
-    }
-    return $worst
+    return [budget::largest_of [budget::entries $values $row]]
 }
 
 proc budget::value_at {values row where} {
@@ -205,7 +182,7 @@ proc budget::document {values run} {
     lappend text ""
     lappend text "A reading is VOUT - VDD/2 of an ordinary wake less the same figure read at the last calibration in the pH 7 buffer, divided by the typical gain and by the surface sensitivity of [format %g $budget::sensitivity_mv] mV/pH at 37 C. The calibration reading removes the channel's untrimmed offset ([format %.1f [lindex $offset 0 1]] to [format %.1f [lindex $offset 1 1]] mV at the surface, 3 sigma of the mismatch run) and the kT/C noise that the reset leaves on the gates, because both are frozen before it is taken. Every other error of a reading at pH 4 or 10 is listed below, referred to the surface and to pH. The figures are the worst of the corners and settings that the run simulates, on the extracted core."
     lappend text ""
-    lappend text [budget::table $header $rows]
+    lappend text [measure::table $header $rows]
     lappend text ""
     lappend text "Noise is a random term and is given as 3 sigma of the difference of two readings. The differential drift grows from zero at the calibration to the figure shown at the end of T_cal, and only the larger of its two lines enters the totals. The worst-case sum is [format %.2f $worst] mV ([format %.3f [expr {$worst / $budget::sensitivity_mv}]] pH), and the root sum of squares is [format %.2f $rss] mV ([format %.3f [expr {$rss / $budget::sensitivity_mv}]] pH)."
     lappend text ""
@@ -213,39 +190,6 @@ proc budget::document {values run} {
     lappend text ""
     lappend text "The sensor's own drift, the temperature coefficient of its sensitivity and the reference electrode's own drift are properties of the sensor and the electrode, and they are not part of this budget."
     return [join $text \n]
-}
-
-proc budget::table {header rows} {
-    set widths {}
-    foreach field $header {
-        lappend widths [string length $field]
-    }
-    foreach row $rows {
-        set index 0
-        foreach field $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $field])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set rule [join $rule " "]
-    set lines [list $rule [budget::table_line $widths $header] $rule]
-    foreach row $rows {
-        lappend lines [budget::table_line $widths $row]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
-proc budget::table_line {widths fields} {
-    set cells {}
-    foreach width $widths field $fields {
-        lappend cells [format "%-${width}s" $field]
-    }
-    return [string trimright [join $cells " "]]
 }
 
 if {[info script] eq $::argv0} {

@@ -160,17 +160,9 @@ proc fit::gain_error {model transistors} {
 # Loss rates of a hold bench run from its values.csv, at one corner, temperature and
 # electrode level, as {cm_loss_mv differential_loss_mv} per second of sleep
 proc fit::hold_rates {text corner temp refe} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "fit: values.csv starts with '[lindex $lines 0]'"
-    }
     set found [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "fit: values.csv line '$line' has [llength $fields] fields"
-        }
-        lassign $fields row where value
+    foreach entry [measure::values $text] {
+        lassign $entry row where value
         if {$row ni {hold_cm_loss hold_differential_loss}} continue
         set words [split $where]
         if {[lindex $words 0] ne $corner} continue
@@ -186,7 +178,7 @@ proc fit::hold_rates {text corner temp refe} {
         if {[dict exists $found $row]} {
             error "fit: row $row at '$where' is given twice"
         }
-        dict set found $row [number "$row at $where" $value]
+        dict set found $row $value
     }
     foreach row {hold_cm_loss hold_differential_loss} {
         if {![dict exists $found $row]} {

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export setting read_text write_text read_columns endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns values table endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
 }
 
 # environment setting that a bench must have
@@ -57,6 +57,66 @@ proc measure::read_columns {path count} {
         error "measure: $path holds no rows"
     }
     return $rows
+}
+
+# rows of signoff's values.csv as {row where value}; a place may hold a quoted comma
+proc measure::values {text} {
+    package require csv
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "measure: values table starts with '[lindex $lines 0]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            error "measure: values line '$line' is not five fields"
+        }
+        lassign $fields row where value
+        if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+            error "measure: $row at $where is '$value', not a number"
+        }
+        lappend rows [list $row $where $value]
+    }
+    return $rows
+}
+
+# reStructuredText simple table
+proc measure::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set lines [list [join $rule " "]]
+    foreach row [concat [list $header] [list {}] $rows] {
+        if {$row eq ""} {
+            lappend lines [join $rule " "]
+            continue
+        }
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        lappend lines [string trimright [join $cells " "]]
+    }
+    lappend lines [join $rule " "]
+    join $lines \n
 }
 
 # largest distance from the endpoint line, in percent of the output span

@@ -320,7 +320,7 @@ proc records::page {revision hold_command model_command results failures seconds
     lappend lines "One wake after a calibration at ph 7 steps the sensor from ph 4 to 10 in 61 steps of 0.1. The nonlinearity is the largest distance of the output from its endpoint line, in percent of the output span. Against the ph it holds the sensor's own bend as well."
     lappend lines ""
     if {[dict exists $results linearity]} {
-        lappend lines [crossings::table {Figure Value Unit} [dict get $results linearity]] ""
+        lappend lines [measure::table {Figure Value Unit} [dict get $results linearity]] ""
     } else {
         lappend lines "The record failed (see Failures)." ""
     }
@@ -329,7 +329,7 @@ proc records::page {revision hold_command model_command results failures seconds
     lappend lines "Each case calibrates at ph 7, sleeps for its T_cal and wakes at ph 7. Loss rates are in mV per second of sleep, the common-mode one at the gates awake and the differential one at the surface. The read's shift is given at the output and at the surface, beside the differential loss times T_cal."
     lappend lines ""
     if {[dict exists $results drift]} {
-        lappend lines [crossings::table {"Temperature (C)" "Electrode (V)" "Common-mode loss (mV/s)" "Differential loss (mV/s)" "T_cal (s)" "HC at read (mV)" "Shift at output (mV)" "Shift at surface (mV)" "Loss times T_cal (mV)"} \
+        lappend lines [measure::table {"Temperature (C)" "Electrode (V)" "Common-mode loss (mV/s)" "Differential loss (mV/s)" "T_cal (s)" "HC at read (mV)" "Shift at output (mV)" "Shift at surface (mV)" "Loss times T_cal (mV)"} \
             [dict get $results drift]] ""
     } else {
         lappend lines "No case ran (see Failures)." ""
@@ -339,7 +339,7 @@ proc records::page {revision hold_command model_command results failures seconds
     lappend lines "The channel wakes every sample period for a day at 37 C with the tissue at ph 7.4 plus 0.3 times a sine of one day. Every calibration wake takes the place of a sample and is held in a ph 7 buffer, and calibrations come every count samples, the most whole periods within T_cal. The error is each read, referred to the surface through the model's gain and offset, against the change of surface potential since the last calibration, and the last read before a calibration has slept for count less one periods."
     lappend lines ""
     if {[dict exists $results day]} {
-        lappend lines [crossings::table {"Electrode (V)" "Period (s)" "Count" "Reads" "Calibrations" "T_cal (s)" "Worst error (mV)" "At (s)" "Loss times last sleep (mV)" "Largest HC (mV)"} \
+        lappend lines [measure::table {"Electrode (V)" "Period (s)" "Count" "Reads" "Calibrations" "T_cal (s)" "Worst error (mV)" "At (s)" "Loss times last sleep (mV)" "Largest HC (mV)"} \
             [dict get $results day]] ""
     } else {
         lappend lines "The record failed (see Failures)." ""
@@ -351,7 +351,7 @@ proc records::page {revision hold_command model_command results failures seconds
         lappend table [list $name [format %.1f $time]]
     }
     if {[llength $table] > 0} {
-        lappend lines "Wall time of each ngspice run, one thread." "" [crossings::table {Run "Time (s)"} $table] ""
+        lappend lines "Wall time of each ngspice run, one thread." "" [measure::table {Run "Time (s)"} $table] ""
     }
 
     lappend lines "Failures" "--------" ""

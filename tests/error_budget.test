@@ -42,15 +42,15 @@ test values-quoted {a place with a comma in quotes is one field} -body {
 
 test values-header {a table without its header fails} -body {
     budget::read_values "gain,tt,3.7,V/V,schematic"
-} -returnCodes error -result {budget: values table has no header}
+} -returnCodes error -result {measure: values table starts with 'gain,tt,3.7,V/V,schematic'}
 
 test values-garbled {a value that is not a number fails} -body {
     budget::read_values "$header\ngain,tt,nan,V/V,schematic"
-} -returnCodes error -result {budget: gain at tt holds 'nan', not a number}
+} -returnCodes error -result {measure: gain at tt is 'nan', not a number}
 
 test values-short {a line with a missing field fails} -body {
     budget::read_values "$header\ngain,tt,3.7"
-} -returnCodes error -result {budget: unread line 'gain,tt,3.7'}
+} -returnCodes error -result {measure: values line 'gain,tt,3.7' is not five fields}
 
 test values-missing-row {a row the run did not print fails} -body {
     budget::largest [budget::read_values "$header\ngain,tt,3.7,V/V,schematic"] noise

@@ -379,6 +379,28 @@ test run-folder-none {no argument and no SIGNOFF_DIR fails} -body {
     list $code [string match {*no run folder*} $message]
 } -result {1 1}
 
+# values table and text tables
+
+test values-quoted {a place with a quoted comma stays one field} -body {
+    measure::values "row,where,value,unit,netlist\noffset,\"tt, 3sigma of 20 samples\",-9.6,mV,schematic\ngain,ff,3.70,V/V,schematic"
+} -result {{offset {tt, 3sigma of 20 samples} -9.6} {gain ff 3.70}}
+
+test values-header {a table without signoff's header fails} -body {
+    measure::values "gain,tt,3.7,V/V,schematic"
+} -returnCodes error -result {measure: values table starts with 'gain,tt,3.7,V/V,schematic'}
+
+test values-short {a line with a missing field fails} -body {
+    measure::values "row,where,value,unit,netlist\ngain,tt,3.7"
+} -returnCodes error -result {measure: values line 'gain,tt,3.7' is not five fields}
+
+test values-garbled {a value that is not a number fails} -body {
+    measure::values "row,where,value,unit,netlist\ngain,tt,nan,V/V,schematic"
+} -returnCodes error -result {measure: gain at tt is 'nan', not a number}
+
+test table-known {columns take the width of their widest cell} -body {
+    measure::table {Row Value} {{gain 3.7} {nonlinearity 0.04}}
+} -result "============ =====\nRow          Value\n============ =====\ngain         3.7\nnonlinearity 0.04\n============ ====="
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch

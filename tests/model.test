@@ -229,11 +229,11 @@ test hold-rates-corner {another corner's rows are not taken} -body {
 
 test hold-rates-header {a file that is not a values table fails} -body {
     fit::hold_rates "name,value\nx,1" tt 37 0.6
-} -returnCodes error -result {fit: values.csv starts with 'name,value'}
+} -returnCodes error -result {measure: values table starts with 'name,value'}
 
 test hold-rates-garbled {a garbled value fails} -body {
     fit::hold_rates [string map {-0.54635 -0.5x} $hold_csv] tt 37 0.6
-} -returnCodes error -result {fit: hold_cm_loss at tt refe=0.6 temp=37 is '-0.5x', not a number}
+} -returnCodes error -result {measure: hold_cm_loss at tt refe=0.6 temp=37 is '-0.5x', not a number}
 
 test hold-rates-twice {a row given twice fails} -body {
     fit::hold_rates "$hold_csv\nhold_cm_loss,tt refe=0.6 temp=37,-0.5,mV,schematic" tt 37 0.6
