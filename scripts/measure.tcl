@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export setting read_text write_text read_columns values table endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns values table ngspice endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
 }
 
 # environment setting that a bench must have
@@ -57,6 +57,28 @@ proc measure::read_columns {path count} {
         error "measure: $path holds no rows"
     }
     return $rows
+}
+
+# one ngspice deck in a folder of its own beside .spiceinit; the log, once it shows no fault
+proc measure::ngspice {name text} {
+    file mkdir $name
+    measure::write_text [file join $name $name.sp] $text
+    file copy -force .spiceinit [file join $name .spiceinit]
+    set here [pwd]
+    cd $name
+    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    set path [file join [pwd] $name $name.log]
+    set log [measure::read_text $path]
+    if {$failed} {
+        error "measure: ngspice failed in $name ($message), see $path"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small|failed|no convergence} $line]} {
+            error "measure: ngspice reported '[string trim $line]' in $name, see $path"
+        }
+    }
+    return $log
 }
 
 # rows of signoff's values.csv as {row where value}; a place may hold a quoted comma

@@ -12,23 +12,7 @@ set c_hold 1e-12
 set t_reset 1e-6
 
 proc simulate {name lines} {
-    file mkdir $name
-    write_text [file join $name $name.sp] [join $lines \n]
-    file copy -force .spiceinit [file join $name .spiceinit]
-    set here [pwd]
-    cd $name
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    set log [read_text [file join $name $name.log]]
-    if {$failed} {
-        error "model: ngspice failed in $name ($message), see [file join [pwd] $name $name.log]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small|failed|no convergence} $line]} {
-            error "model: ngspice reported '[string trim $line]' in $name, see [file join [pwd] $name $name.log]"
-        }
-    }
-    return [held::printed $log]
+    return [held::printed [measure::ngspice $name [join $lines \n]]]
 }
 
 # lines that print a vector as value_NAME for held::printed

@@ -86,25 +86,9 @@ proc records::samples {path times {tolerance 1e-9}} {
 }
 
 proc records::run {name lines} {
-    file mkdir $name
-    measure::write_text [file join $name $name.sp] [join $lines \n]
-    file copy -force .spiceinit [file join $name .spiceinit]
-    set here [pwd]
-    cd $name
     set started [clock milliseconds]
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    cd $here
-    set log [measure::read_text [file join $name $name.log]]
-    if {$failed} {
-        error "records: ngspice failed in $name ($message)"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small|failed|no convergence} $line]} {
-            error "records: ngspice reported '[string trim $line]' in $name"
-        }
-    }
-    lappend ::run_seconds $name $seconds
+    set log [measure::ngspice $name [join $lines \n]]
+    lappend ::run_seconds $name [expr {([clock milliseconds] - $started) / 1000.0}]
     return [held::printed $log]
 }
 

@@ -175,23 +175,7 @@ proc print {name} {
 }
 
 proc simulate {name text} {
-    file mkdir $name
-    write_text [file join $name $name.sp] $text
-    file copy -force .spiceinit [file join $name .spiceinit]
-    set here [pwd]
-    cd $name
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    set log [read_text [file join $name $name.log]]
-    if {$failed} {
-        error "runs: ngspice failed in $name ($message), see [file join [pwd] $name $name.log]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small|failed} $line]} {
-            error "runs: ngspice reported '[string trim $line]' in $name, see [file join [pwd] $name $name.log]"
-        }
-    }
-    return [held::printed $log]
+    return [held::printed [measure::ngspice $name $text]]
 }
 
 # node voltages of one read, as a dict by node name

@@ -401,6 +401,33 @@ test table-known {columns take the width of their widest cell} -body {
     measure::table {Row Value} {{gain 3.7} {nonlinearity 0.04}}
 } -result "============ =====\nRow          Value\n============ =====\ngain         3.7\nnonlinearity 0.04\n============ ====="
 
+# ngspice runs
+
+test ngspice-known {a deck runs in its own folder and its log is returned} -setup {
+    set here [pwd]
+    file mkdir [file join $scratch deckrun]
+    cd [file join $scratch deckrun]
+    measure::write_text .spiceinit "set num_threads=1"
+} -body {
+    set log [measure::ngspice divider "divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end"]
+    list [regexp {v\(b\) = 1\.35} $log] [file exists [file join divider divider.sp]]
+} -cleanup {
+    cd $here
+    file delete -force [file join $scratch deckrun]
+} -result {1 1}
+
+test ngspice-fault {a fault in the log fails the run} -setup {
+    set here [pwd]
+    file mkdir [file join $scratch deckrun]
+    cd [file join $scratch deckrun]
+    measure::write_text .spiceinit "set num_threads=1"
+} -body {
+    measure::ngspice missing "missing\nv1 a 0 1.8\nr1 a 0 1k\n.control\nop\nmeas op x find v(nowhere)\n.endc\n.end"
+} -cleanup {
+    cd $here
+    file delete -force [file join $scratch deckrun]
+} -returnCodes error -match glob -result {measure: ngspice reported * in missing, see *}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
