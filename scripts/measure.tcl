@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export setting read_text write_text read_columns values table ngspice endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns values table ngspice osdi_lines endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
 }
 
 # environment setting that a bench must have
@@ -79,6 +79,19 @@ proc measure::ngspice {name text} {
         }
     }
     return $log
+}
+
+# .spiceinit lines that load compiled Verilog-A models from build/osdi
+proc measure::osdi_lines {root names} {
+    set lines {}
+    foreach name $names {
+        set path [file join $root build osdi $name.osdi]
+        if {![file readable $path]} {
+            error "measure: no compiled model $path"
+        }
+        lappend lines "osdi '$path'"
+    }
+    return $lines
 }
 
 # rows of signoff's values.csv as {row where value}; a place may hold a quoted comma

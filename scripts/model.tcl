@@ -338,14 +338,7 @@ try {
             error "model: $netlist lacks $cell, so the bench's cell list must name it"
         }
     }
-    set osdi {}
-    foreach name {phr_isfet phr_channel_model} {
-        set path [file join $root build osdi $name.osdi]
-        if {![file readable $path]} {
-            error "model: no compiled model $path"
-        }
-        lappend osdi "osdi '$path'"
-    }
+    set osdi [measure::osdi_lines $root {phr_isfet phr_channel_model}]
     cd $folder
     write_text .spiceinit [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" \
         "set numdgt=10" "set ngbehavior=hsa" {*}$osdi] \n]

@@ -371,13 +371,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     try {
         set hold_text [measure::read_text [file join $folder hold spec values.csv]]
         set parameters [records::parameters [measure::read_text $parameters_path]]
-        foreach name {phr_isfet phr_channel_model} {
-            set path [file join $root build osdi $name.osdi]
-            if {![file readable $path]} {
-                error "records: no compiled model $path"
-            }
-            lappend osdi "osdi '$path'"
-        }
+        set osdi [measure::osdi_lines $root {phr_isfet phr_channel_model}]
         cd $folder
         measure::write_text .spiceinit [join [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" \
             "set ngbehavior=hsa" {*}$osdi] \n]

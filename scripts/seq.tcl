@@ -362,13 +362,7 @@ try {
                 stays_low $name cal_ok_cleared cal_ok [expr {$end - 1}] $end
                 set calibrated 0
                 if {[info exists clock_stop]} {
-                    set last_clock {}
-                    foreach item $clk_edges {
-                        lassign $item time direction
-                        if {$direction eq "rise" && $time > $wake_rise && $time < $window_fall} {
-                            set last_clock $time
-                        }
-                    }
+                    set last_clock [sequence::last_rise $clk_edges $wake_rise $window_fall]
                     if {$en_fall ne "" && [within $name clock_stopped_at_en_fall $last_clock [expr {$en_fall - 0.01}] $en_fall]} {
                         stays_low $name en_low_clock_stopped en [expr {$en_fall + $tolerance}] $window_fall
                         stays_low $name fg_rst_low_clock_stopped fg_rst [expr {$en_fall + $tolerance}] $window_fall
@@ -398,13 +392,7 @@ try {
 
         # clock stop after an ordinary wake
         if {[info exists clock_stop] && $clock_stop eq "ordinary"} {
-            set last_clock {}
-            foreach item $clk_edges {
-                lassign $item time direction
-                if {$direction eq "rise" && $time > $wake_rise && $time < $window_fall} {
-                    set last_clock $time
-                }
-            }
+            set last_clock [sequence::last_rise $clk_edges $wake_rise $window_fall]
             if {$en_fall ne "" && [within $name clock_stopped_at_en_fall $last_clock [expr {$en_fall - 0.01}] $en_fall]} {
                 foreach output {en fg_rst ready} {
                     stays_low $name ${output}_low_clock_stopped $output [expr {$en_fall + $tolerance}] $window_fall

@@ -2,7 +2,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sequence {
-    namespace export traces edges first_edge high_intervals overlap longest extremes level_at parameters printed
+    namespace export traces edges first_edge last_rise high_intervals overlap longest extremes level_at parameters printed
 }
 
 proc sequence::check_trace {times values} {
@@ -76,6 +76,18 @@ proc sequence::first_edge {edges direction after} {
         }
     }
     return {}
+}
+
+# last rising edge strictly between two times, or nothing
+proc sequence::last_rise {edges after before} {
+    set last {}
+    foreach edge $edges {
+        lassign $edge time kind
+        if {$kind eq "rise" && $time > $after && $time < $before} {
+            set last $time
+        }
+    }
+    return $last
 }
 
 # intervals above a threshold as {start end}, open ones closed at the trace's ends

@@ -274,6 +274,14 @@ test traces-missing {a missing file fails} -body {
     sequence::traces [file join $scratch absent.txt] {en}
 } -returnCodes error -match glob -result {measure: no file *absent.txt}
 
+test last-rise-window {the last rise inside the window, falls and outside edges ignored} -body {
+    sequence::last_rise {{1.0 rise} {1.5 fall} {2.0 rise} {2.5 fall} {3.0 rise}} 0.5 2.8
+} -result 2.0
+
+test last-rise-none {no rise inside the window gives nothing} -body {
+    sequence::last_rise {{1.0 rise} {1.5 fall}} 1.2 3.0
+} -result {}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
