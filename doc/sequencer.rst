@@ -1,7 +1,7 @@
 Wake sequencer
 ==============
 
-phr_seq (rtl/phr_seq.sv) drives the channel's EN and FG_RST from the system's WAKE and CAL. It is a five-state machine (sleep, lead, reset, settle, awake) on the 1 MHz bench clock, with one counter shared by the lead, reset and settle intervals. WAKE and CAL are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
+phr_seq (rtl/phr_seq.sv) drives the channel's EN and FG_RST from the system's WAKE and CAL. It is a five-state machine (sleep, lead, reset, settle, awake) on the 1 MHz bench clock, with one counter shared by its three intervals (N_LEAD, N_RST and N_SETTLE). WAKE and CAL are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
 
 Ports
 -----
@@ -56,7 +56,7 @@ calibration                            EN within three edges of WAKE, FG_RST aft
                                        with WAKE
 ordinary                               no FG_RST, READY N_SETTLE cycles after EN and after VOUT settles, CAL_OK
                                        kept
-cut_lead, cut_reset_0 to _19,          WAKE dropped in the lead, at every cycle of the reset and in the settle
+cut_lead, cut_reset_0 to _19,          WAKE dropped before the reset, at every cycle of the reset and in the settle
 cut_settle                             interval: the reset runs its N_RST cycles, EN falls after it, READY stays
                                        low, CAL_OK is cleared
 power_loss_awake, _reset, _idle        RST_N awake after a calibration, in a reset and in sleep: every output low
