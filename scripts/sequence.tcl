@@ -181,34 +181,31 @@ proc sequence::extremes {times values from to} {
     return [list $low $high]
 }
 
+# a whole number of at least least, printed once as label = number
+proc sequence::count {text label least} {
+    set matches [regexp -all -inline -line "^$label = (\\S+)\$" $text]
+    if {[llength $matches] != 2} {
+        error "sequence: $label is printed [expr {[llength $matches] / 2}] times"
+    }
+    set value [lindex $matches 1]
+    if {![string is integer -strict $value] || $value < $least} {
+        error "sequence: $label is '$value', not a count"
+    }
+    return $value
+}
+
 # the sequencer's parameters, as the reset test prints them
 proc sequence::parameters {text names} {
     set result [dict create]
     foreach name $names {
-        set matches [regexp -all -inline -line "^parameter $name = (\\S+)\$" $text]
-        if {[llength $matches] != 2} {
-            error "sequence: parameter $name is printed [expr {[llength $matches] / 2}] times"
-        }
-        set value [lindex $matches 1]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "sequence: parameter $name is '$value', not a count"
-        }
-        dict set result $name $value
+        dict set result $name [sequence::count $text "parameter $name" 1]
     }
     return $result
 }
 
 # a whole number printed once as name = number
 proc sequence::printed {text name} {
-    set matches [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $matches] != 2} {
-        error "sequence: $name is printed [expr {[llength $matches] / 2}] times"
-    }
-    set value [lindex $matches 1]
-    if {![string is integer -strict $value] || $value < 0} {
-        error "sequence: $name is '$value', not a count"
-    }
-    return $value
+    return [sequence::count $text $name 0]
 }
 
 # longest time that a signal is high while another is low, within a window, as {length start}
