@@ -2,42 +2,47 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK ?= sky130A
 
-LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray phr_bias phr_opamp
+LEAVES := phr_follower phr_resetgate phr_refcap phr_sink phr_rarray phr_bias phr_opamp
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/osdi/phr_isfet.osdi build/osdi/phr_channel_model.osdi
 RTL := rtl/phr_seq.sv
 COSIM := build/seq/phr_seq_cosim.vvp
 
-CORE_LEAVES := phr_follower phr_resetgate phr_refcap phr_rarray
+PAIR_LEAVES := phr_follower phr_resetgate phr_refcap phr_sink
+DIFFAMP_LEAVES := phr_rarray phr_opamp
+DRAWN := phr_pair phr_diffamp phr_bias
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all netlists osdi cosim test channel clean layout render
 
-all: netlists osdi cosim build/netlist/phr_core.spice layout
+all: netlists osdi cosim layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/phr_pair.spice build/netlist/phr_diffamp.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x -o ../build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# the drawn core's schematic for LVS: ideal capacitors in the leaves are
+# schematics of the drawn levels for LVS: ideal capacitors in the leaves are
 # estimated wire loads, which extraction replaces
-build/netlist/phr_core.spice: spice/phr_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
-	sed '/^[Cc]/d' $(CORE_LEAVES:%=build/netlist/%.spice) spice/phr_core.spice > $@
+build/netlist/phr_pair.spice: spice/phr_pair.spice $(PAIR_LEAVES:%=build/netlist/%.spice)
+	sed '/^[Cc]/d' $(PAIR_LEAVES:%=build/netlist/%.spice) spice/phr_pair.spice > $@
 
-layout: build/layout/phr_core.gds
+build/netlist/phr_diffamp.spice: spice/phr_diffamp.spice $(DIFFAMP_LEAVES:%=build/netlist/%.spice)
+	sed '/^[Cc]/d' $(DIFFAMP_LEAVES:%=build/netlist/%.spice) spice/phr_diffamp.spice > $@
 
-build/layout/phr_core.gds: layout/phr_core.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/phr_core.tcl > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-render: doc/phr_core.png
+render: $(DRAWN:%=doc/%.png)
 
-doc/phr_core.png: build/layout/phr_core.gds layout/render.py
+doc/%.png: build/layout/%.gds layout/render.py
 	$${PYTHON_EXE:-python3} layout/render.py $< $@ 1200
 
 osdi: $(OSDI)
