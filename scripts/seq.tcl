@@ -189,7 +189,7 @@ try {
         "* sequencer, each d_cosim vector most significant bit first" \
         "ainputs \[rst_n wake cal\] \[rst_n_d wake_d cal_d\] in_bridge" \
         "asequencer \[cal_d wake_d rst_n_d clk_d\] \[cal_ok_d ready_d fg_rst_d en_d\] sequencer" \
-        ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$cosim\"\]" \
+        ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"phr_seq_cosim.vvp\"\]" \
         "aoutputs \[clk_d en_d fg_rst_d ready_d cal_ok_d\] \[clk en_a fg_rst_a ready cal_ok\] out_bridge" \
         ".model in_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10" \
         ".model out_bridge dac_bridge out_low=0 out_high=$vdd out_undef=0.9 t_rise=2e-9 t_fall=2e-9" \
@@ -214,6 +214,9 @@ try {
         ".endc" \
         ".end"] \n]
     measure::write_text [file join $folder seq.sp] $deck
+
+    # ngspice folds the model line's path to lower case, so the image sits in the run folder
+    file copy -force $cosim [file join $folder phr_seq_cosim.vvp]
 
     # simulation
     set started [clock milliseconds]
