@@ -106,3 +106,34 @@ records: all
 	$(RECORDS_MODEL) > build/records/model.log 2>&1 || model=$$?; \
 	tclsh scripts/records.tcl build/records "$$(git describe --always --dirty)" "$(RECORDS_HOLD)" $$hold \
 		"$(RECORDS_MODEL)" $$model build/records/model/spec/model/tt/parameters.txt doc/model_records.rst
+
+# solver convergence outside CI: every bench that holds a gate at tt, at the configuration's
+# reltol and at half of it; the comparison, failures too, goes to doc/notes/solver-convergence.rst
+RELTOL := 1e-4
+HALF_RELTOL := 5e-5
+HELD_BENCHES := channel gain rejection linearity wake supply sleep supply_step drift crossing hold model
+CONVERGENCE = signoff sim signoff/phr_channel.toml $(HELD_BENCHES) --corner tt --samples 1 -j 4
+
+.PHONY: convergence
+convergence: all
+	@rm -rf build/convergence && mkdir -p build/convergence
+	@$(CONVERGENCE) -D reltol=$(RELTOL) --out build/convergence/base > build/convergence/base.log 2>&1 \
+		|| { tail -20 build/convergence/base.log; exit 1; }
+	@$(CONVERGENCE) -D reltol=$(HALF_RELTOL) --out build/convergence/half > build/convergence/half.log 2>&1 \
+		|| { tail -20 build/convergence/half.log; exit 1; }
+	tclsh scripts/compare_doc.tcl convergence build/convergence/base/spec/values.csv \
+		build/convergence/half/spec/values.csv $(RELTOL) "make convergence" "$$(git describe --always --dirty)" \
+		doc/notes/solver-convergence.rst
+
+# T_cal against the reset pfet drain's junction current outside CI: the hold bench at ff with
+# that junction scaled to 0.8, 1 and 1.2; results, failures too, go to doc/junction_ratio.rst
+JUNCTION = signoff sim signoff/phr_channel.toml hold --corner ff -j 4
+
+.PHONY: junction
+junction: all
+	@rm -rf build/junction && mkdir -p build/junction
+	@runs=""; for ratio in 0.8 1 1.2; do status=0; \
+		$(JUNCTION) -D junction_ratio=$$ratio --out build/junction/$$ratio > build/junction/$$ratio.log 2>&1 || status=$$?; \
+		runs="$$runs $$ratio $$status build/junction/$$ratio/spec/values.csv"; done; \
+	tclsh scripts/compare_doc.tcl junction "make junction" "$$(git describe --always --dirty)" \
+		doc/junction_ratio.rst $$runs

@@ -27,11 +27,11 @@ velectrode electrode 0 0.9
 vph ph 0 pwl(0 7 0.5 7 0.501 4 {ta+500u} 4 {ta+501u} 10)
 
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}
 
 .control
 set num_threads=1
-save v(vout) v(psi) v(fgs) v(xdut.xcore.fgr) v(shs) v(xdut.xcore.outr) v(vdd) v(xdut.vrst) v(seq_rst)
+save v(vout) v(psi) v(fgs) v(xdut.xpair.fgr) v(shs) v(xdut.outr) v(vdd) v(xdut.vrst) v(seq_rst)
 tran 1u $&tend 0 1m
 
 let tread_cal = 95u
@@ -44,21 +44,21 @@ meas tran psi_a find v(psi) at=$&tread_a
 meas tran psi_b find v(psi) at=$&tread_b
 meas tran fgs_a find v(fgs) at=$&tread_a
 meas tran fgs_b find v(fgs) at=$&tread_b
-meas tran fgr_a find v(xdut.xcore.fgr) at=$&tread_a
+meas tran fgr_a find v(xdut.xpair.fgr) at=$&tread_a
 meas tran shs_a find v(shs) at=$&tread_a
 meas tran shs_b find v(shs) at=$&tread_b
-meas tran outr_a find v(xdut.xcore.outr) at=$&tread_a
+meas tran outr_a find v(xdut.outr) at=$&tread_a
 meas tran supply find v(vdd) at=$&tread_a
 meas tran vrst_awake find v(xdut.vrst) at=$&tread_cal
 
 * sleep levels of the gates and of vrst, still at ph 7
 let tsleep = 0.4
 meas tran fgs_sleep find v(fgs) at=$&tsleep
-meas tran fgr_sleep find v(xdut.xcore.fgr) at=$&tsleep
+meas tran fgr_sleep find v(xdut.xpair.fgr) at=$&tsleep
 meas tran vrst_sleep find v(xdut.vrst) at=$&tsleep
 meas tran reset_end when v(seq_rst)=0.5 fall=1
 meas tran fgs_min min v(fgs) from=$&reset_end
-meas tran fgr_min min v(xdut.xcore.fgr) from=$&reset_end
+meas tran fgr_min min v(xdut.xpair.fgr) from=$&reset_end
 
 let gain = (vout_a - vout_b) / (psi_a - psi_b)
 * larger and smaller of two

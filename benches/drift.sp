@@ -28,7 +28,7 @@ ccontrol control 0 200f
 dcontrol 0 control nojunction
 .model nojunction d is=1e-30
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2} v(control)=0.45
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2} v(control)=0.45
 
 .control
 set num_threads=1

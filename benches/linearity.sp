@@ -37,7 +37,7 @@ vlevel level 0 pwl(0 6 {start-1u} 6 {start} 0
 bph ph 0 v = 7 - (v(level) - 6) * 0.019 * 6 / (v(psi4) - v(psi10))
 
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 * reset gates leak a few aA to fA, which on 1e16 ohm or more holds the gates far off their
 * reset level. The path's pole with the gate, below 0.01 Hz, lies a decade under the band.
 rholds fgs xdut.vrst 1e14 noisy=0
-rholdr xdut.xcore.fgr xdut.vrst 1e14 noisy=0
+rholdr xdut.xpair.fgr xdut.vrst 1e14 noisy=0
 
 * klu breaks .noise; gmin and abstol as in the hold benches, so that only the stated paths hold the gates
 .options sparse gmin=1e-18 abstol=1e-16 itl1=1000

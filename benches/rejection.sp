@@ -20,7 +20,7 @@ velectrode electrode 0 pwl(0 0.9 55u 0.9 56u 0.95)
 vph ph 0 pwl(0 7 100u 7 101u 6)
 
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}
 
 .control
 set num_threads=1

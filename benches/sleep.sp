@@ -20,7 +20,7 @@ velectrode electrode 0 0.9
 vph ph 0 7
 
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}
 
 .control
 set num_threads=1

@@ -25,11 +25,11 @@ velectrode electrode 0 0.9
 vph ph 0 7
 
 * gates start near their sleep level, as after an earlier calibration
-.ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}
+.ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}
 
 .control
 set num_threads=1
-save v(vout) v(vdd) v(shs) v(xdut.xcore.outr)
+save v(vout) v(vdd) v(shs) v(xdut.outr)
 tran 0.1u $&tend 0 2u
 
 let read_b = tw + 95u

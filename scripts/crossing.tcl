@@ -67,7 +67,7 @@ try {
     set whole [read_run control_whole $control_cal $corner_temp $corner_vdd 0 $calibration_stop 1]
     set differences {}
     foreach {read time} $reads {
-        foreach node {vout shs xdut.xcore.outr} {
+        foreach node {vout shs xdut.outr} {
             lappend differences [expr {1000 * abs([dict get $split reads $read $node] - [dict get $whole reads $read $node])}]
         }
     }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] loopgain.tcl]
 namespace eval held {
     namespace export printed value gain worst_in_window least largest_magnitude follower_window \
         window_margins saturation_margin sleep_shift interval subckt_lines has_subckt gate_devices \
-        device_ratio
+        device_ratio scale_junctions
 }
 
 # lines "value_NAME = NUMBER" that a deck prints, as a dict
@@ -281,4 +281,48 @@ proc held::number {text} {
     }
     set factor [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $scale]]
     return [expr {$mantissa * $factor}]
+}
+
+# The netlist with the junction on nets of every pfet of a cell scaled by ratio, its area and
+# perimeter (ad and pd for a drain on the nets, as and ps for a source), continuations joined.
+# Returns the text and the number of junctions scaled.
+proc held::scale_junctions {text cell nets ratio} {
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        error "held: junction ratio '$ratio' is not a positive number"
+    }
+    set lines {}
+    set inside 0
+    set count 0
+    foreach line [loopgain::logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $cell]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] >= 6 && [string match -nocase {[xm]*} $first]
+                && [string match -nocase *pfet* [lindex $words 5]]} {
+            set keys {}
+            if {[lsearch -nocase -exact $nets [lindex $words 1]] >= 0} {
+                lappend keys ad pd
+            }
+            if {[lsearch -nocase -exact $nets [lindex $words 3]] >= 0} {
+                lappend keys as ps
+            }
+            foreach key $keys {
+                set pattern "(\\s)$key=('\[^'\]*'|\\S+)"
+                if {![regexp -nocase -indices $pattern $line -> space value]} {
+                    error "held: [lindex $words 0] of $cell has no $key"
+                }
+                set text_value [string trim [string range $line {*}$value] ']
+                set line [string replace $line {*}$value "'$ratio*($text_value)'"]
+                incr count
+            }
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "held: no pfet of $cell has a junction on [join $nets { or }]"
+    }
+    return [list [join $lines \n] $count]
 }

@@ -63,20 +63,21 @@ proc sensor_run {} {
 # share of the excursion (crosstalk through the routes) is taken from the same run.
 proc gate_run {} {
     set swing $::gate_swing
-    set lines [opening "capacitance on the sensing gate, drawn core"]
+    set lines [opening "capacitance on the sensing gate, drawn pair"]
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
-        "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
-        "xcore vdd 0 en fg_rst vrst ibs ibr refe fgs shs shd p n vout phr_core" \
+        "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
+        "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
+        "xamp vdd 0 en iba shs outr vout vout phr_diffamp" \
         "nsensor refe fgs shd ph psi sensor" {*}[drive_lines 0] \
         "vreset reset_drive 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)" "rreset reset_drive fg_rst 1k" \
         "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 7" \
         "vgate fgs gate_drive 0" "egate gate_drive step vrst 0 1" \
         "vstep step 0 pwl(0 0 20u 0 25u -$swing 35u -$swing 45u $swing 55u $swing)" \
-        ".ic v(xcore.fgr)={vdd/2}" \
+        ".ic v(xpair.fgr)={vdd/2}" \
         ".control" "set num_threads=1" "set numdgt=10" "tran 0.05u 56u" \
         "meas tran gate_charge integ i(vgate) from=35u to=55u" \
         "meas tran gate_low find v(fgs) at=35u" "meas tran gate_high find v(fgs) at=55u" \
-        "meas tran reference_low find v(xcore.fgr) at=35u" "meas tran reference_high find v(xcore.fgr) at=55u" \
+        "meas tran reference_low find v(xpair.fgr) at=35u" "meas tran reference_high find v(xpair.fgr) at=55u" \
         {*}[print gate_charge gate_low gate_high reference_low reference_high] ".endc" ".end"
     set values [simulate gate $lines]
     set span [expr {[value $values gate_high] - [value $values gate_low]}]
@@ -93,9 +94,9 @@ proc gate_run {} {
 proc follower_run {} {
     set swing $::gate_swing
     set lines [opening "follower transfer, schematic"]
-    lappend lines "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
-        "xfs vdd 0 en sensing_gate shs ibs shd phr_follower" \
-        "xfr vdd 0 en reference_gate outr ibr dr phr_follower" \
+    lappend lines "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
+        "xfs vdd 0 en sensing_gate shs ibs shd phr_follower" "xls ibs en ncas nbias 0 phr_sink" \
+        "xfr vdd 0 en reference_gate outr ibr dr phr_follower" "xlr ibr en ncas nbias 0 phr_sink" \
         "xra vdd 0 en shs outr p n out phr_rarray" \
         "vout out 0 {vdd/2}" "cshd shd 0 253f" "cdr dr 0 253f" {*}[drive_lines 0] \
         "egate sensing_gate step vrst 0 1" "vstep step 0 0" "ereference reference_gate 0 vrst 0 1" \
@@ -159,7 +160,7 @@ proc array_run {sensing reference sensing_resistance reference_resistance} {
 # the ADC. The feedback for the operating point is cut above 1e-12 Hz.
 proc opamp_run {input sensing reference} {
     set lines [opening "op-amp open-loop gain, schematic"]
-    lappend lines "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
+    lappend lines "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xamp vdd 0 en iba inp inn out phr_opamp" "xra vdd 0 en s r p n out phr_rarray" \
         "cadc out 0 2p" "vs s 0 $sensing" "vr r 0 $reference" {*}[drive_lines 0] \
         "vinp inp 0 dc $input ac 1" "rfeedback out inn 1e12" "cfeedback inn 0 1" \
@@ -182,7 +183,7 @@ proc opamp_run {input sensing reference} {
 # followers' levels, then a 10 mV step on S at 60 us
 proc amplifier_run {sensing reference} {
     set lines [opening "difference amplifier wake and step, schematic"]
-    lappend lines "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
+    lappend lines "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xamp vdd 0 en iba p n out phr_opamp" "xra vdd 0 en s r p n out phr_rarray" "cadc out 0 2p" \
         "vs s 0 pwl(0 $sensing 60u $sensing 60.01u [expr {$sensing + 0.01}])" "vr r 0 $reference" \
         {*}[drive_lines 1] \
@@ -226,22 +227,23 @@ proc amplifier_run {sensing reference} {
     dict create asleep $asleep awake $awake wake $wake settle $settle tau $tau closed_loop [expr {$step / 0.01}]
 }
 
-# Wake of the follower pair on the drawn core with its bias and sensor, without the op-amp:
+# Wake of the drawn follower pair with its bias and sensor, loaded by the difference amplifier:
 # a calibration at ph 7, 0.2 ms of sleep, then an ordinary wake at ph 10 as in the wake
 # bench. Returns the times from the wake's enable and SHS - OUTR.
 proc pair_run {} {
-    set lines [opening "follower pair wake, drawn core"]
+    set lines [opening "follower pair wake, drawn pair"]
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
-        "xbias vdd 0 en iref vrst ibs ibr iba phr_bias" \
-        "xcore vdd 0 en fg_rst vrst ibs ibr refe fgs shs shd p n vout phr_core" \
+        "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
+        "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
+        "xamp vdd 0 en iba shs outr vout vout phr_diffamp" "cadc vout 0 2p" \
         "nsensor refe fgs shd ph psi sensor" "vsupply vdd 0 {vdd}" "ren en_drive en 1k" "rref iref 0 1g" \
         "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0 302u 0 302.002u {vdd})" \
         "iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 302u 0 302.002u 1u)" \
         "vreset reset_drive 0 pwl(0 0 12u 0 12.002u {vdd} 32u {vdd} 32.002u 0)" "rreset reset_drive fg_rst 1k" \
         "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 pwl(0 7 200u 7 201u 10)" \
-        ".ic v(fgs)={vdd/2} v(xcore.fgr)={vdd/2}" \
+        ".ic v(fgs)={vdd/2} v(xpair.fgr)={vdd/2}" \
         ".control" "set num_threads=1" "set numdgt=10" "set wr_singlescale" \
-        "save v(shs) v(xcore.outr)" "tran 0.1u 0.5m 0 0.1u" "wrdata pair.txt v(shs) v(xcore.outr)" ".endc" ".end"
+        "save v(shs) v(outr)" "tran 0.1u 0.5m 0 0.1u" "wrdata pair.txt v(shs) v(outr)" ".endc" ".end"
     simulate pair $lines
     set times {}
     set differences {}
@@ -265,19 +267,19 @@ proc gain_drive {} {
 }
 
 proc transistor_run {} {
-    set lines [opening "whole channel on transistors, drawn core"]
+    set lines [opening "whole channel on transistors, drawn leaves"]
     lappend lines ".include $::root/spice/phr_channel.spice" ".include $::root/benches/fixture.spice" \
         ".model sensor phr_isfet" "vsupply vdd 0 {vdd}" ".options gmin=1e-18 abstol=1e-16 method=gear" \
         "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd})" "iiref vdd iref pwl(0 0 2u 0 2.002u 1u)" {*}[gain_drive] \
-        ".ic v(fgs)={vdd/2} v(xdut.xcore.fgr)={vdd/2}" \
-        ".control" "set num_threads=1" "set numdgt=10" "save v(vout) v(psi) v(fgs) v(shs) v(xdut.xcore.outr)" "tran 0.1u 150u" \
+        ".ic v(fgs)={vdd/2} v(xdut.xpair.fgr)={vdd/2}" \
+        ".control" "set num_threads=1" "set numdgt=10" "save v(vout) v(psi) v(fgs) v(shs) v(xdut.outr)" "tran 0.1u 150u" \
         "meas tran vout_cal find v(vout) at=55u" "meas tran vout_low find v(vout) at=100u" \
         "meas tran vout_high find v(vout) at=150u" "meas tran psi_low find v(psi) at=100u" \
         "meas tran psi_high find v(psi) at=150u" \
         "meas tran gate_low find v(fgs) at=100u" "meas tran gate_high find v(fgs) at=150u" \
         "meas tran sensing_low find v(shs) at=100u" "meas tran sensing_high find v(shs) at=150u" \
-        "meas tran reference_low find v(xdut.xcore.outr) at=100u" \
-        "meas tran reference_high find v(xdut.xcore.outr) at=150u" \
+        "meas tran reference_low find v(xdut.outr) at=100u" \
+        "meas tran reference_high find v(xdut.outr) at=150u" \
         {*}[print vout_cal vout_low vout_high psi_low psi_high gate_low gate_high sensing_low sensing_high \
             reference_low reference_high] \
         ".endc" ".end"
@@ -333,7 +335,7 @@ try {
     set netlist [setting SIGNOFF_NETLIST]
     set vdd [fit::number SIGNOFF_VDD [setting SIGNOFF_VDD]]
     set cells [read_text $netlist]
-    foreach cell {phr_core phr_bias phr_opamp phr_follower phr_rarray} {
+    foreach cell {phr_pair phr_diffamp phr_bias phr_opamp phr_follower phr_sink phr_rarray} {
         if {![held::has_subckt $cells $cell]} {
             error "model: $netlist lacks $cell, so the bench's cell list must name it"
         }

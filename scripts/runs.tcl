@@ -67,36 +67,58 @@ proc join_points {first second} {
     return $joined
 }
 
-# op-amp input devices and the top-level nodes of their terminals
-proc pair_devices {cells channel_text} {
-    set ports [lrange [regexp -all -inline {\S+} [lindex [held::subckt_lines $cells phr_opamp] 0]] 2 end]
-    set instance {}
-    foreach line [held::subckt_lines $channel_text phr_channel] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words end] phr_opamp]} {
-            set instance $words
-        }
-    }
-    if {$instance eq ""} {
-        error "runs: phr_channel holds no phr_opamp"
-    }
-    set top {VDD vdd VSS 0 IREF iref EN en FG_RST fg_rst FGS fgs SHS shs REFE refe VOUT vout}
-    set map [dict create]
-    foreach port $ports net [lrange $instance 1 end-1] {
-        set net [string toupper $net]
-        dict set map [string toupper $port] [expr {[dict exists $top $net] ? [dict get $top $net] : "xdut.[string tolower $net]"}]
-    }
-    set prefix "xdut.[string tolower [lindex $instance 0]]"
+# ports of a subcircuit, and the words of the instance of a cell among lines
+proc subckt_ports {text cell} {
+    lrange [regexp -all -inline {\S+} [lindex [held::subckt_lines $text $cell] 0]] 2 end
+}
 
-    set inputs [list [lindex $ports 4] [lindex $ports 5]]
-    set devices {}
-    foreach device [held::gate_devices $cells phr_opamp $inputs] {
-        lassign $device name type drain gate source bulk model parameters
-        set nodes {}
-        foreach net [list $drain $gate $source $bulk] {
-            set key [string toupper $net]
-            lappend nodes [expr {[dict exists $map $key] ? [dict get $map $key] : "$prefix.[string tolower $net]"}]
+proc instance_in {lines cell} {
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words end] $cell]} {
+            return $words
         }
+    }
+    error "runs: no instance of $cell"
+}
+
+# bench node of a net inside the innermost of a chain of levels {prefix ports nets},
+# outermost first, each level's nets being those of its instance in the level above
+proc net_path {chain net} {
+    for {set level [expr {[llength $chain] - 1}]} {$level >= 0} {incr level -1} {
+        lassign [lindex $chain $level] prefix ports nets
+        set index [lsearch -nocase -exact $ports $net]
+        if {$index < 0} {
+            return "$prefix.[string tolower $net]"
+        }
+        set net [lindex $nets $index]
+    }
+    return [string tolower $net]
+}
+
+# Op-amp input devices and the bench nodes of their terminals. The extracted diffamp is
+# flat, so its input devices are those with a gate on P or N; on the schematic they sit
+# in phr_opamp.
+proc pair_devices {cells channel_text fixture_text} {
+    set fixture [instance_in [loopgain::logical_lines $fixture_text] phr_channel]
+    set chain [list [list xdut [subckt_ports $channel_text phr_channel] [lrange $fixture 1 end-1]]]
+    set amplifier [instance_in [held::subckt_lines $channel_text phr_channel] phr_diffamp]
+    lappend chain [list "xdut.[string tolower [lindex $amplifier 0]]" [subckt_ports $cells phr_diffamp] \
+        [lrange $amplifier 1 end-1]]
+    if {[held::has_subckt $cells phr_opamp]} {
+        set opamp [instance_in [held::subckt_lines $cells phr_diffamp] phr_opamp]
+        lappend chain [list "[lindex $chain end 0].[string tolower [lindex $opamp 0]]" \
+            [subckt_ports $cells phr_opamp] [lrange $opamp 1 end-1]]
+        set cell phr_opamp
+        set inputs [lrange [subckt_ports $cells phr_opamp] 4 5]
+    } else {
+        set cell phr_diffamp
+        set inputs {P N}
+    }
+    set devices {}
+    foreach device [held::gate_devices $cells $cell $inputs] {
+        lassign $device name type drain gate source bulk model parameters
+        set nodes [lmap net [list $drain $gate $source $bulk] { net_path $chain $net }]
         lappend devices [list $name $type {*}$nodes $model $parameters]
     }
     return $devices
@@ -124,15 +146,12 @@ proc replica_lines {devices} {
 }
 
 proc deck {title temp points ic stop reads sweep floors {step ""}} {
-    global header netlist root include_core devices
+    global header netlist root devices
     if {$step eq ""} {
         set step "0.1u $stop 0 0.2u"
     }
     set lines [list "phr_channel: $title" ".include $header" ".include $netlist" \
         ".include $root/spice/phr_channel.spice"]
-    if {$include_core} {
-        lappend lines ".include $root/spice/phr_core.spice"
-    }
     lappend lines ".include $root/benches/fixture.spice" ".model sensor phr_isfet" ".temp $temp"
     lappend lines "" "* gates float: hold-bench gmin and abstol" ".options gmin=1e-18 abstol=1e-16 method=gear"
     lappend lines "" "vsupply vdd 0 pwl([dict get $points supply])" \
@@ -142,9 +161,9 @@ proc deck {title temp points ic stop reads sweep floors {step ""}} {
         "velectrode electrode 0 pwl([dict get $points electrode])" \
         "vph ph 0 pwl([dict get $points ph])"
     lappend lines "" "* threshold replicas of the op-amp input devices" {*}[replica_lines $devices]
-    lappend lines "" ".ic v(fgs)=[format %.9g [lindex $ic 0]] v(xdut.xcore.fgr)=[format %.9g [lindex $ic 1]]"
+    lappend lines "" ".ic v(fgs)=[format %.9g [lindex $ic 0]] v(xdut.xpair.fgr)=[format %.9g [lindex $ic 1]]"
 
-    set nodes {fgs xdut.xcore.fgr shs xdut.xcore.outr vout psi vdd refe xdut.vrst}
+    set nodes {fgs xdut.xpair.fgr shs xdut.outr vout psi vdd refe xdut.vrst}
     set index 0
     foreach device $devices {
         lassign $device name type drain gate source bulk
@@ -163,7 +182,7 @@ proc deck {title temp points ic stop reads sweep floors {step ""}} {
         lappend lines "meas tran $name min v($node) from=$from to=$to" {*}[print $name]
     }
     if {$sweep} {
-        lappend lines "wrdata sweep.txt v(fgs) v(shs) v(xdut.xcore.fgr) v(xdut.xcore.outr)"
+        lappend lines "wrdata sweep.txt v(fgs) v(shs) v(xdut.xpair.fgr) v(xdut.outr)"
     }
     lappend lines ".endc" ".end"
     return [list [join $lines \n] $nodes]
@@ -192,13 +211,13 @@ proc read_nodes {values read nodes} {
 proc calibrate {name temp vdd} {
     set points [calibration_points 0 $vdd]
     lassign [deck "calibration at $temp C and $vdd V" $temp $points [list [expr {$vdd / 2}] [expr {$vdd / 2}]] \
-        $::calibration_stop {cal 95e-6 sleep 990e-6} 0 {cal_floor_s fgs 32.5e-6 100e-6 cal_floor_r xdut.xcore.fgr 32.5e-6 100e-6}] \
+        $::calibration_stop {cal 95e-6 sleep 990e-6} 0 {cal_floor_s fgs 32.5e-6 100e-6 cal_floor_r xdut.xpair.fgr 32.5e-6 100e-6}] \
         text nodes
     set values [simulate $name $text]
     set awake [read_nodes $values cal $nodes]
     set asleep [read_nodes $values sleep $nodes]
     set ratios {}
-    foreach {gate out} {fgs shs xdut.xcore.fgr xdut.xcore.outr} {
+    foreach {gate out} {fgs shs xdut.xpair.fgr xdut.outr} {
         set step [expr {[dict get $asleep $out] - [dict get $awake $out]}]
         if {abs($step) < 0.05} {
             error "runs: $out did not park in sleep in $name"
@@ -245,7 +264,7 @@ proc judge {name values nodes calibration folder} {
         lappend windows $window
     }
     set margins {}
-    foreach out {shs xdut.xcore.outr} window $windows {
+    foreach out {shs xdut.outr} window $windows {
         set levels {}
         foreach {read time} $::reads {
             lappend levels [dict get $result $read $out]
@@ -268,13 +287,13 @@ proc judge {name values nodes calibration folder} {
     }
 
     set awake [dict get $calibration awake]
-    set shift [expr {1000 * (([dict get $r0 shs] - [dict get $r0 xdut.xcore.outr]) \
-        - ([dict get $awake shs] - [dict get $awake xdut.xcore.outr]))}]
+    set shift [expr {1000 * (([dict get $r0 shs] - [dict get $r0 xdut.outr]) \
+        - ([dict get $awake shs] - [dict get $awake xdut.outr]))}]
     set floor [expr {min([held::value $values floor_s], [held::value $values floor_r], [dict get $calibration floor])}]
 
     dict create gains [list $gain_up $gain_down] \
         margins $margins windows $windows pair [held::least $pair] floor $floor shift $shift reads $result \
-        common [expr {([dict get $r0 fgs] + [dict get $r0 xdut.xcore.fgr]) / 2}]
+        common [expr {([dict get $r0 fgs] + [dict get $r0 xdut.xpair.fgr]) / 2}]
 }
 
 # The read run starts from the calibration's sleep gate voltages, moved by the awake loss
@@ -282,7 +301,7 @@ proc judge {name values nodes calibration folder} {
 proc read_run {name calibration temp vdd loss t0 calibration_points_too {charges {0 0}}} {
     set asleep [dict get $calibration asleep]
     set ic {}
-    foreach gate {fgs xdut.xcore.fgr} ratio [dict get $calibration ratios] charge $charges {
+    foreach gate {fgs xdut.xpair.fgr} ratio [dict get $calibration ratios] charge $charges {
         set awake [expr {$loss + $charge / $::unbootstrapped}]
         lappend ic [expr {[dict get $asleep $gate] + [held::sleep_shift $awake $ratio]}]
     }
@@ -294,11 +313,11 @@ proc read_run {name calibration temp vdd loss t0 calibration_points_too {charges
     }
     set awake_from [format %.9g [expr {$base + 302e-6}]]
     set awake_to [format %.9g [expr {$base + 520e-6}]]
-    set floors [list floor_s fgs $awake_from $awake_to floor_r xdut.xcore.fgr $awake_from $awake_to]
+    set floors [list floor_s fgs $awake_from $awake_to floor_r xdut.xpair.fgr $awake_from $awake_to]
     set stop [format %.9g [expr {$base + [held::number $::read_stop]}]]
     if {$calibration_points_too} {
         set points [join_points [calibration_points 0 [dict get $calibration vdd]] $points]
-        lappend floors cal_floor_s fgs 32.5e-6 100e-6 cal_floor_r xdut.xcore.fgr 32.5e-6 100e-6
+        lappend floors cal_floor_s fgs 32.5e-6 100e-6 cal_floor_r xdut.xpair.fgr 32.5e-6 100e-6
     }
     lassign [deck "read at $temp C and $vdd V" $temp $points $ic $stop $reads 1 $floors] text nodes
     set values [simulate $name $text]
@@ -320,7 +339,7 @@ proc gate_charges {name calibration read_temp} {
     if {[held::has_subckt $cells phr_follower]} {
         set found [held::gate_devices $cells phr_follower G]
     } else {
-        set found [held::gate_devices $cells phr_core FGS]
+        set found [held::gate_devices $cells phr_pair FGS]
     }
 
     # every pfet on the gate, so that an extracted M1 counts all its fingers
@@ -338,7 +357,7 @@ proc gate_charges {name calibration read_temp} {
     set lines [list "phr_channel: gate charge of M1 in sleep" ".include $header" ".include $::netlist" ".temp [dict get $calibration temp]"]
     lappend lines ".subckt held_gate top g" {*}$body ".ends"
     set index 0
-    foreach level [list [dict get $calibration asleep fgs] [dict get $calibration asleep xdut.xcore.fgr]] {
+    foreach level [list [dict get $calibration asleep fgs] [dict get $calibration asleep xdut.xpair.fgr]] {
         lappend lines "xgate$index top$index gate$index held_gate" "vtop$index top$index 0 $vdd" \
             "vgate$index gate$index 0 pwl(0 $vdd 10u [format %.9g $level])"
         incr index
@@ -360,7 +379,7 @@ proc gate_charges {name calibration read_temp} {
 
 # settings of the run, the cells and the op-amp's input devices; ngspice then starts in the run folder
 proc prepare {} {
-    global root folder header netlist process corner_temp corner_vdd cells include_core devices
+    global root folder header netlist process corner_temp corner_vdd cells devices
     set root [pwd]
     set folder [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
@@ -369,7 +388,7 @@ proc prepare {} {
     set corner_temp [setting SIGNOFF_TEMP]
     set corner_vdd [setting SIGNOFF_VDD]
     set cells [read_text $netlist]
-    foreach cell {phr_bias phr_opamp phr_resetgate phr_refcap phr_rarray} {
+    foreach cell {phr_pair phr_diffamp phr_bias} {
         if {![held::has_subckt $cells $cell]} {
             error "runs: $netlist lacks $cell, so the bench's cell list must name it"
         }
@@ -379,12 +398,8 @@ proc prepare {} {
         error "runs: no compiled sensor model $osdi"
     }
 
-    # the core is included until it is a listed, extracted cell
-    set include_core [expr {![held::has_subckt $cells phr_core]}]
-    if {$include_core && ![held::has_subckt $cells phr_follower]} {
-        error "runs: $netlist has neither phr_core nor phr_follower"
-    }
-    set devices [pair_devices $cells [read_text [file join $root spice phr_channel.spice]]]
+    set devices [pair_devices $cells [read_text [file join $root spice phr_channel.spice]] \
+        [read_text [file join $root benches fixture.spice]]]
 
     cd $folder
     write_text .spiceinit [join [list \

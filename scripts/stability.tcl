@@ -1,5 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
-source [file join [file dirname [info script]] loopgain.tcl]
+source [file join [file dirname [info script]] held.tcl]
 
 # gate offsets from vrst: common-mode extremes of the planned gate excursion, then the
 # output extremes at ph 4 and 10 (114 mV on the surface, 0.95 of it on the sensing gate)
@@ -17,41 +17,31 @@ set loops {
     reference reference_x reference_gate
 }
 set sweep "dec 20 1 1g"
-set reported {vrst fgs fgr shs outr p n vout}
-set cell_names {phr_bias phr_follower phr_resetgate phr_refcap phr_rarray phr_opamp}
+set reported {vrst vrst fgs fgs fgr fgr shs shs outr outr p xamp.p n xamp.n vout vout}
+set cell_names {phr_bias phr_diffamp phr_follower phr_resetgate phr_refcap phr_sink}
 
 # op-amp input pair, judged at the common-mode extremes
-set pair {XM1 XM2}
 set extremes {cm_high cm_low}
 
 namespace import measure::setting measure::read_text measure::write_text
 
-# flat ngspice names of the op-amp's pair devices, which the kit wraps in subcircuits
+# Flat ngspice names of the op-amp's input devices, which the kit wraps in subcircuits:
+# in the extracted diffamp those gated by P and N, on the schematic M1 and M2 of phr_opamp.
 proc pair_paths {cells} {
-    set paths {}
-    set inside 0
-    foreach line [loopgain::logical_lines $cells] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] phr_opamp]
-            continue
-        }
-        if {!$inside} continue
-        foreach device $::pair {
-            if {[string equal -nocase $first $device]} {
-                set model [lsearch -inline -regexp $words {^sky130_fd_pr__\w+$}]
-                if {$model eq ""} {
-                    error "stability: $device of phr_opamp names no kit device"
-                }
-                dict set paths $device "m.xamp.[string tolower $device].m[string tolower $model]"
-            }
-        }
+    if {[held::has_subckt $cells phr_opamp]} {
+        set devices [held::gate_devices $cells phr_opamp {INP INN}]
+        set prefix xamp.xamp
+    } else {
+        set devices [held::gate_devices $cells phr_diffamp {P N}]
+        set prefix xamp
     }
-    foreach device $::pair {
-        if {![dict exists $paths $device]} {
-            error "stability: phr_opamp has no device $device"
+    set paths {}
+    foreach device $devices {
+        lassign $device name type drain gate source bulk model
+        if {![regexp {^sky130_fd_pr__\w+$} $model]} {
+            error "stability: $name of the op-amp names no kit device"
         }
+        dict set paths $name "m.$prefix.[string tolower $name].m[string tolower $model]"
     }
     return $paths
 }
@@ -68,14 +58,15 @@ proc deck_lines {header netlist probe offsets analyses} {
 .options gmin=1e-18 abstol=1e-16 itl1=1000
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 en iref vrst ibs ibr iba phr_bias
+xbias vdd 0 en iref vrst nbias ncas iba phr_bias
 xfs vdd 0 en fgs shs ibs shd sensing_x sensing_gate phr_follower_probe
+xls ibs en ncas nbias 0 phr_sink
 xrs vdd 0 fg_rst vrst fgs phr_resetgate
 xfr vdd 0 en fgr outr ibr dr reference_x reference_gate phr_follower_probe
+xlr ibr en ncas nbias 0 phr_sink
 xrr vdd 0 fg_rst vrst fgr phr_resetgate
 xcr refe fgr dr 0 phr_refcap
-xra vdd 0 en shs outr p n vout phr_rarray
-xamp vdd 0 en iba p n drive phr_opamp
+xamp vdd 0 en iba shs outr drive vout phr_diffamp
 
 * bench loads
 nsensor refe fgs shd ph psi sensor
@@ -111,9 +102,9 @@ rreference fgr reference_hold 1e12 noisy=0
     foreach {case sensing reference} $offsets {
         lappend deck "" "* $case" "alter vsensing dc = [format %.6f $sensing]" "alter vreference dc = [format %.6f $reference]" "op"
         set report "point $case"
-        foreach node $::reported {
-            lappend deck "let point_$node = v($node)"
-            append report " $node \$&point_$node"
+        foreach {name node} $::reported {
+            lappend deck "let point_$name = v($node)"
+            append report " $name \$&point_$name"
         }
         lappend deck "echo \"$report\""
         set report "pair $case"
@@ -150,7 +141,7 @@ proc simulate {deck} {
 proc gate_errors {log targets} {
     set errors {}
     foreach {case sensing reference} $targets {
-        if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != 2 * [llength $::reported]} {
+        if {![regexp -line "^point $case (.*)$" $log -> fields] || [llength $fields] != [llength $::reported]} {
             error "stability: no operating point for case $case"
         }
         set point [dict create {*}$fields]
@@ -272,7 +263,7 @@ try {
     # input pair of the op-amp at the common-mode extremes
     set margins {}
     foreach case $extremes {
-        if {![regexp -line "^pair $case (.*)$" $log -> fields] || [llength $fields] != 3 * [llength $pair]} {
+        if {![regexp -line "^pair $case (.*)$" $log -> fields] || [llength $fields] != 3 * [dict size $pair_paths]} {
             error "stability: no pair operating point for case $case"
         }
         set devices {}

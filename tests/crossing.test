@@ -216,10 +216,22 @@ XM2 MIRROR INN TAIL VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=2
 XM3 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=48 nf=12
 .ends
 }
-set channel {.subckt phr_channel VDD VSS IREF EN FG_RST FGS SHS REFE VOUT
-xamp VDD VSS EN IBA P N VOUT phr_opamp
+set diffamp {.subckt phr_diffamp VDD VSS EN IBA S R AOUT FB
+xra VDD VSS EN S R P N FB phr_rarray
+xamp VDD VSS EN IBA P N AOUT phr_opamp
+.ends
+}
+set extracted {.subckt phr_diffamp VDD VSS EN IBA S R AOUT FB
+X0 xamp_STAGE1 P xamp_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+X1 xamp_MIRROR N xamp_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+X2 xamp_TAIL xamp_IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+.ends
+}
+set channel {.subckt phr_channel VDD VSS IREF EN FG_RST FGS SHS SHD REFE VOUT
+xamp VDD VSS EN IBA SHS OUTR VOUT VOUT phr_diffamp
 .ends phr_channel
 }
+set fixture {xdut vdd 0 iref en fg_rst fgs shs shd refe vout phr_channel}
 
 test gate-devices {the pair is found by its gates, continuation lines joined} -body {
     set devices [held::gate_devices $opamp phr_opamp {INP INN}]
@@ -242,6 +254,36 @@ test has-subckt {a cell is found by name only} -body {
     list [held::has_subckt $opamp phr_opamp] [held::has_subckt $opamp phr_op]
 } -result {1 0}
 
+set pair_netlist {.subckt phr_pair VDD FGS
+X1 FGS xrs_rstb VRST VDD sky130_fd_pr__pfet_01v8 ad=0.1386 pd=1.5 as=0.1218 ps=1.42 w=0.42 l=8
+X2 VRST xrr_rstb fgr VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42
++ as=0.1386 ps=1.5 w=0.42 l=8
+X3 FGS rst VRST VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=2
+.ends
+.subckt phr_resetgate VDD VSS RST VRST FG
+XM2 FG RSTB VRST VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 ad='1.058 * W * 0.29' pd='1.058 * 2 * (W + 0.29)' as=0.1 ps=1
+.ends
+}
+
+test scale-junctions-extracted {a drain or a source on a held gate is scaled, the other end and the nfet are not} -body {
+    lassign [held::scale_junctions $pair_netlist phr_pair {FGS FGR} 0.8] text count
+    set lines [split $text \n]
+    list $count [lrange [lindex $lines 1] 6 9] [lrange [lindex $lines 2] 6 9] [lrange [lindex $lines 3] 6 9]
+} -result {4 {ad='0.8*(0.1386)' pd='0.8*(1.5)' as=0.1218 ps=1.42} {ad=0.1218 pd=1.42 as='0.8*(0.1386)' ps='0.8*(1.5)'} {ad=0.1 pd=1 as=0.1 ps=1}}
+
+test scale-junctions-schematic {a quoted expression is scaled whole} -body {
+    lassign [held::scale_junctions $pair_netlist phr_resetgate {FG} 1.2] text count
+    list $count [regexp {ad='1.2\*\(1.058 \* W \* 0.29\)' pd='1.2\*\(1.058 \* 2 \* \(W \+ 0.29\)\)' as=0.1 ps=1} $text]
+} -result {2 1}
+
+test scale-junctions-none {a cell with no pfet on the nets fails} -body {
+    held::scale_junctions $pair_netlist phr_pair {SHS} 0.8
+} -returnCodes error -match glob -result {*no pfet*}
+
+test scale-junctions-ratio {a ratio that is not a positive number fails} -body {
+    held::scale_junctions $pair_netlist phr_pair {FGS} 0.8x
+} -returnCodes error -match glob -result {*not a positive number*}
+
 test device-ratio {W over L, with and without scales} -body {
     list [held::device_ratio {L=4 W=10 nf=2}] [held::device_ratio {w=2u l=0.5u}]
 } -result {2.5 4.0}
@@ -259,14 +301,23 @@ test number-garbled {text that is not a number fails} -body {
     held::number 9x5
 } -returnCodes error -match glob -result {*not a number*}
 
-test pair-nodes {pair terminals map to the channel's nets and the op-amp's own} -body {
-    set devices [pair_devices $opamp $channel]
+test pair-nodes {on the schematic, pair terminals map through the diffamp to the op-amp's own nets} -body {
+    set devices [pair_devices "$opamp$diffamp" $channel $fixture]
     list [lrange [lindex $devices 0] 0 5] [lrange [lindex $devices 1] 0 5]
-} -result {{XM1 nfet xdut.xamp.stage1 xdut.p xdut.xamp.tail 0} {XM2 nfet xdut.xamp.mirror xdut.n xdut.xamp.tail 0}}
+} -result {{XM1 nfet xdut.xamp.xamp.stage1 xdut.xamp.p xdut.xamp.xamp.tail 0} {XM2 nfet xdut.xamp.xamp.mirror xdut.xamp.n xdut.xamp.xamp.tail 0}}
 
-test pair-no-opamp {a channel without the op-amp fails} -body {
-    pair_devices $opamp ".subckt phr_channel VDD VSS\n.ends\n"
-} -returnCodes error -match glob -result {*no phr_opamp*}
+test pair-nodes-extracted {in the flat extracted diffamp the pair is the devices gated by P and N} -body {
+    set devices [pair_devices $extracted $channel $fixture]
+    list [llength $devices] [lrange [lindex $devices 0] 0 5] [lrange [lindex $devices 1] 0 5]
+} -result {2 {X0 nfet xdut.xamp.xamp_stage1 xdut.xamp.p xdut.xamp.xamp_tail 0} {X1 nfet xdut.xamp.xamp_mirror xdut.xamp.n xdut.xamp.xamp_tail 0}}
+
+test pair-no-diffamp {a channel without the diffamp fails} -body {
+    pair_devices $extracted ".subckt phr_channel VDD VSS\n.ends\n" $fixture
+} -returnCodes error -match glob -result {*no instance of phr_diffamp*}
+
+test pair-no-fixture {a fixture without the channel fails} -body {
+    pair_devices $extracted $channel "rload vout 0 1k"
+} -returnCodes error -match glob -result {*no instance of phr_channel*}
 
 test replica-current {an nfet replica of W/L 2.5 is fed 250 nA from VDD, a pfet's is drawn to ground} -body {
     set lines [replica_lines [list {XM1 nfet d g s 0 sky130_fd_pr__nfet_01v8 {L=4 W=10}} {XM5 pfet d g s vdd sky130_fd_pr__pfet_01v8 {L=1 W=4}}]]
@@ -329,7 +380,7 @@ test hold-garbled-electrode {the hold bench with a garbled electrode level exits
     list $code [string match {*SIGNOFF_REFE*} $message]
 } -result {1 1}
 
-test crossing-missing-cell {a netlist without the op-amp makes the crossing bench exit non-zero} -body {
+test crossing-missing-cell {a netlist without the pair makes the crossing bench exit non-zero} -body {
     set folder [makeDirectory crossing_cells]
     set cells [makeFile ".subckt phr_bias VDD\n.ends\n" cells.spice $folder]
     set saved [array get ::env SIGNOFF_*]
@@ -338,7 +389,7 @@ test crossing-missing-cell {a netlist without the op-amp makes the crossing benc
     set code [catch {exec tclsh [file join $root scripts crossing.tcl] 2>@1} message]
     foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
     array set ::env $saved
-    list $code [string match {*lacks phr_opamp*} $message]
+    list $code [string match {*lacks phr_pair*} $message]
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
