@@ -31,6 +31,8 @@ proc run_values {} {
         hold_t_cal,ff refe=1.2 temp=70,40,s,schematic
         hold_differential_loss,tt refe=1.2 temp=37,0.2,mV,schematic
         hold_differential_loss,ff refe=1.2 temp=70,-0.3,mV,schematic
+        hold_differential_per_wake,tt refe=0.6 temp=37,0.001,mV,schematic
+        hold_differential_per_wake,ff refe=0.6 temp=70,-0.002,mV,schematic
     }]
 }
 
@@ -103,7 +105,7 @@ test terms-run {every term from a known run} -body {
         lappend found [format %.4g $surface]
     }
     set found
-} -result {0.2121 5.7 1.14 0.5 -1.5 2 6 -9}
+} -result {0.2121 5.7 1.14 0.5 -1.5 2 6 -9 -0.06}
 
 test terms-drift-missing {a run without the 37 C hold fails} -body {
     budget::terms [budget::read_values [string trim {
