@@ -82,7 +82,8 @@ crossings: all
 
 # datasheet curves, error budget and results page from the last whole run of each
 # configuration; the curves need rsvg-convert
-RUN = signoff run on signoff/phr_channel.toml and signoff/phr_core.toml at $$(git describe --always --dirty)
+CONFIGS := phr_channel phr_pair phr_diffamp phr_bias
+RUN = signoff run on $(CONFIGS:%=signoff/%.toml) at $$(git describe --always --dirty)
 
 .PHONY: plots
 plots:
@@ -92,7 +93,7 @@ plots:
 reports:
 	tclsh scripts/error_budget.tcl build/signoff/phr_channel/spec/values.csv "$(RUN)" doc/error_budget.rst
 	tclsh scripts/results_doc.tcl "$(RUN)" doc/results.rst \
-		phr_channel build/signoff/phr_channel/spec/table.md phr_core build/signoff/phr_core/spec/table.md
+		$(foreach config,$(CONFIGS),$(config) build/signoff/$(config)/spec/table.md)
 
 # channel model records outside CI: results, failures too, go to doc/model_records.rst
 RECORDS_HOLD := signoff sim signoff/phr_channel.toml hold --corner tt -j 1 --out build/records/hold

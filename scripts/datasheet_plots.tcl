@@ -17,7 +17,7 @@ foreach row $rows {
     lappend points [list [expr {1000.0 * ($surface - $middle)}] $output]
 }
 plot::png [plot::svg [list [dict create points $points colour "#1f4e9c" name "" dots 1]] \
-    title "Transfer, extracted core, $corner" \
+    title "Transfer, extracted leaves, $corner" \
     xlabel "surface potential from mid-span (mV)" ylabel "VOUT (V)"] \
     [file join $folder transfer.png]
 
@@ -36,7 +36,7 @@ foreach row [measure::read_columns [file join $runs wake $corner wake.txt] 4] {
 }
 set ready [measure::first_rise $times $readies 0.5 $wake]
 plot::png [plot::svg [list [dict create points $points colour "#1f4e9c" name ""]] \
-    title "Ordinary wake, extracted core, $corner" \
+    title "Ordinary wake, extracted leaves, $corner" \
     xlabel "time from WAKE (us)" ylabel "VOUT (V)" \
     markers [list [expr {1e6 * ($ready - $wake)}] READY]] \
     [file join $folder wake.png]

@@ -181,6 +181,8 @@ try {
     }
 
     set pair_paths [pair_paths $cells]
+    puts "stability: the op-amp loop is broken between AOUT and FB of phr_diffamp as the netlist has it;\
+        the follower loops are broken inside the follower's schematic"
 
     # the shunt transistor's gate is cut from node x inside a copy of the follower
     set probe [file join $folder probe.spice]

@@ -243,11 +243,11 @@ test gate-devices-none {a cell with no device on the nets fails} -body {
 } -returnCodes error -match glob -result {*no device*}
 
 test subckt-missing {a missing cell fails} -body {
-    held::subckt_lines $opamp phr_core
+    held::subckt_lines $opamp phr_pair
 } -returnCodes error -match glob -result {*no subcircuit*}
 
 test subckt-open {a cell without .ends fails} -body {
-    held::subckt_lines ".subckt phr_core A B\nr1 A B 1k\n" phr_core
+    held::subckt_lines ".subckt phr_pair A B\nr1 A B 1k\n" phr_pair
 } -returnCodes error -match glob -result {*no .ends*}
 
 test has-subckt {a cell is found by name only} -body {
