@@ -357,7 +357,10 @@ set low_width [lindex [build_row $bottom_row 0.0 $low_edge up] 1]
 set drawing 1
 set low_start [expr {$axis - $low_width / 2.0}]
 lassign [build_row $bottom_row $low_start $low_edge up] low_slots low_end low_far
-set channel_low [build_channel $low_slots $low_edge up {}]
+
+# the gate lines take the far tracks beside VSS, away from the followers' moving nets
+set low_order [concat [lsearch -all -inline -not -regexp [row_nets $bottom_row] {^(VSS|NCAS|NBIAS)$}] VSS NCAS NBIAS]
+set channel_low [build_channel $low_slots $low_edge up $low_order]
 
 # links between channels, sensing nets on the left, the rest on the right
 set channels [list $channel_up $channel_low]
@@ -367,14 +370,14 @@ set left_x [expr {min(0.0, $low_start) - 1.0}]
 set hw [expr {$stub_w / 2.0}]
 foreach t [lindex $channel_up 0] {
     lassign $t net y_up
-    set low [lsearch -inline -index 0 [lindex $channel_low 0] $net]
-    if {[string index $net 0] eq "+" || $low eq ""} continue
+    set twin [lsearch -inline -index 0 [lindex $channel_low 0] $net]
+    if {[string index $net 0] eq "+" || $twin eq ""} continue
     if {[regexp {_S$|^SHS$|^SHD$|^FGS$|^IBS$} $net]} {
         set x $left_x; set left_x [expr {$left_x - $track_pitch}]
     } else {
         set x $right_x; set right_x [expr {$right_x + $track_pitch}]
     }
-    set y_low [lindex $low 1]
+    set y_low [lindex $twin 1]
     rect m3 [expr {$x - $hw}] $y_low [expr {$x + $hw}] $y_up
     foreach index {0 1} y [list $y_up $y_low] {
         via2 $x $y
@@ -410,7 +413,6 @@ foreach channel $channels extent $extents {
 set tracks [lindex $channel_up 0]
 set extent [lindex $extents 0]
 foreach {gate out} {FGS SHS FGR OUTR} {
-    set gy [lindex [lsearch -inline -index 0 $tracks $gate] 1]
     set oy [lindex [lsearch -inline -index 0 $tracks $out] 1]
     set sy [lindex [lsearch -inline -index 0 $tracks +$out] 1]
     lassign [dict get $extent $gate] a b
