@@ -58,16 +58,17 @@ proc sensor_run {} {
 }
 
 # Capacitance on the sensing gate, from the charge that a source driving it supplies over
-# the gate's excursion, with the followers awake and the sensor on the plate. Bootstrapped
-# parts count only by what the follower fails to follow. The floating reference gate's
-# share of the excursion (crosstalk through the routes) is taken from the same run.
+# the gate's excursion, with the drawn pair awake, the array's schematic as its load and
+# the sensor on the plate. Bootstrapped parts count only by what the follower fails to
+# follow. The floating reference gate's share of the excursion (crosstalk through the
+# routes) is taken from the same run.
 proc gate_run {} {
     set swing $::gate_swing
     set lines [opening "capacitance on the sensing gate, drawn pair"]
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
         "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
-        "xamp vdd 0 en iba shs outr vout vout phr_diffamp" \
+        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" \
         "nsensor refe fgs shd ph psi sensor" {*}[drive_lines 0] \
         "vreset reset_drive 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)" "rreset reset_drive fg_rst 1k" \
         "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 7" \
@@ -227,7 +228,7 @@ proc amplifier_run {sensing reference} {
     dict create asleep $asleep awake $awake wake $wake settle $settle tau $tau closed_loop [expr {$step / 0.01}]
 }
 
-# Wake of the drawn follower pair with its bias and sensor, loaded by the difference amplifier:
+# Wake of the drawn follower pair with its bias and sensor, the array's schematic as its load:
 # a calibration at ph 7, 0.2 ms of sleep, then an ordinary wake at ph 10 as in the wake
 # bench. Returns the times from the wake's enable and SHS - OUTR.
 proc pair_run {} {
@@ -235,7 +236,7 @@ proc pair_run {} {
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
         "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
-        "xamp vdd 0 en iba shs outr vout vout phr_diffamp" "cadc vout 0 2p" \
+        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" \
         "nsensor refe fgs shd ph psi sensor" "vsupply vdd 0 {vdd}" "ren en_drive en 1k" "rref iref 0 1g" \
         "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0 302u 0 302.002u {vdd})" \
         "iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 302u 0 302.002u 1u)" \

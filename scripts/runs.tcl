@@ -75,7 +75,7 @@ proc subckt_ports {text cell} {
 proc instance_in {lines cell} {
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words end] $cell]} {
+        if {[string match -nocase x* [lindex $words 0]] && [string equal -nocase [lindex $words end] $cell]} {
             return $words
         }
     }

@@ -231,7 +231,8 @@ set channel {.subckt phr_channel VDD VSS IREF EN FG_RST FGS SHS SHD REFE VOUT
 xamp VDD VSS EN IBA SHS OUTR VOUT VOUT phr_diffamp
 .ends phr_channel
 }
-set fixture {xdut vdd 0 iref en fg_rst fgs shs shd refe vout phr_channel}
+set fixture {* sensor and loads around phr_channel
+xdut vdd 0 iref en fg_rst fgs shs shd refe vout phr_channel}
 
 test gate-devices {the pair is found by its gates, continuation lines joined} -body {
     set devices [held::gate_devices $opamp phr_opamp {INP INN}]
