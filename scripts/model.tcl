@@ -7,6 +7,9 @@ namespace import measure::setting measure::read_text measure::write_text
 set gate_swing 0.108
 set band 0.005
 
+# the op-amp's bias diode, IBA's load where the op-amp is left out
+set iba_load [list "xiba iba iba 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
 # model netlist capacitors and the reset's time constant
 set c_hold 1e-12
 set t_reset 1e-6
@@ -68,7 +71,7 @@ proc gate_run {} {
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
         "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
-        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" \
+        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" {*}$::iba_load \
         "nsensor refe fgs shd ph psi sensor" {*}[drive_lines 0] \
         "vreset reset_drive 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)" "rreset reset_drive fg_rst 1k" \
         "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 7" \
@@ -236,7 +239,7 @@ proc pair_run {} {
     lappend lines ".model sensor phr_isfet" ".options gmin=1e-18 abstol=1e-16 method=gear" \
         "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
-        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" \
+        "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" {*}$::iba_load \
         "nsensor refe fgs shd ph psi sensor" "vsupply vdd 0 {vdd}" "ren en_drive en 1k" "rref iref 0 1g" \
         "ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 100u {vdd} 100.002u 0 302u 0 302.002u {vdd})" \
         "iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0 302u 0 302.002u 1u)" \
