@@ -11,14 +11,6 @@ N 500 -720 1020 -720 {lab=VDD}
 N 1020 -720 1260 -720 {lab=VDD}
 N 1260 -720 1540 -720 {lab=VDD}
 N -940 300 -800 300 {lab=VSS}
-N -800 300 -520 300 {lab=VSS}
-N -520 300 -320 300 {lab=VSS}
-N -320 300 20 300 {lab=VSS}
-N 20 300 260 300 {lab=VSS}
-N 260 300 500 300 {lab=VSS}
-N 500 300 800 300 {lab=VSS}
-N 800 300 1020 300 {lab=VSS}
-N 1020 300 1640 300 {lab=VSS}
 N -800 -150 -800 -720 {lab=VDD}
 N 320 -510 320 -720 {lab=VDD}
 N 500 -650 500 -720 {lab=VDD}
@@ -26,10 +18,6 @@ N 1020 -650 1020 -720 {lab=VDD}
 N 1260 -650 1260 -720 {lab=VDD}
 N 1540 -630 1540 -720 {lab=VDD}
 N -800 70 -800 300 {lab=VSS}
-N -520 130 -520 300 {lab=VSS}
-N -320 130 -320 300 {lab=VSS}
-N 20 130 20 300 {lab=VSS}
-N 260 130 260 300 {lab=VSS}
 N 500 130 500 300 {lab=VSS}
 N 1020 130 1020 300 {lab=VSS}
 N 800 210 800 300 {lab=VSS}
@@ -42,47 +30,8 @@ N -860 40 -840 40 {lab=EN}
 N -800 -90 -800 -40 {lab=SLEEP}
 N -800 -40 -800 10 {lab=SLEEP}
 N -800 -40 -680 -40 {lab=SLEEP}
-N -680 -40 -680 100 {lab=SLEEP}
-N -680 100 -560 100 {lab=SLEEP}
-N -600 -160 -520 -160 {lab=IREF}
-N -520 -160 -320 -160 {lab=IREF}
-N -320 -160 -260 -160 {lab=IREF}
-N -520 70 -520 -160 {lab=IREF}
-N -320 -90 -320 -160 {lab=IREF}
-N -260 -160 -260 -60 {lab=IREF}
-N -260 -60 -260 20 {lab=IREF}
-N -260 20 -260 100 {lab=IREF}
-N -260 100 -280 100 {lab=IREF}
-N -280 -60 -260 -60 {lab=IREF}
-N -320 -30 -320 70 {lab=CASREF}
-N 20 -30 20 70 {lab=CASS}
-N -20 -60 -40 -60 {lab=IREF}
-N -40 -60 -40 20 {lab=IREF}
-N -40 20 -40 100 {lab=IREF}
-N -40 100 -20 100 {lab=IREF}
-N 260 -30 260 70 {lab=CASR}
-N 220 -60 200 -60 {lab=IREF}
-N 200 -60 200 20 {lab=IREF}
-N 200 20 200 100 {lab=IREF}
-N 200 100 220 100 {lab=IREF}
 N 500 -30 500 70 {lab=CASP}
-N 460 -60 440 -60 {lab=IREF}
-N 440 -60 440 20 {lab=IREF}
-N 440 20 440 100 {lab=IREF}
-N 440 100 460 100 {lab=IREF}
 N 1020 -30 1020 70 {lab=CASV}
-N 980 -60 960 -60 {lab=IREF}
-N 960 -60 960 20 {lab=IREF}
-N 960 20 960 100 {lab=IREF}
-N 960 100 980 100 {lab=IREF}
-N -260 20 -40 20 {lab=IREF}
-N -40 20 200 20 {lab=IREF}
-N 200 20 440 20 {lab=IREF}
-N 440 20 960 20 {lab=IREF}
-N 20 -90 20 -200 {lab=IBS}
-N 20 -200 100 -200 {lab=IBS}
-N 260 -90 260 -200 {lab=IBR}
-N 260 -200 340 -200 {lab=IBR}
 N 500 -90 500 -360 {lab=PGATE}
 N 500 -360 500 -400 {lab=PGATE}
 N 500 -400 500 -450 {lab=PGATE}
@@ -166,6 +115,58 @@ N 1640 -20 1640 10 {lab=KN}
 N 1600 40 1580 40 {lab=KN}
 N 1580 40 1580 -20 {lab=KN}
 N 1580 -20 1640 -20 {lab=KN}
+N -940 300 -800 300 {lab=VSS}
+N -800 300 -520 300 {lab=VSS}
+N -520 300 -440 300 {lab=VSS}
+N -440 300 -320 300 {lab=VSS}
+N -320 300 500 300 {lab=VSS}
+N 500 300 800 300 {lab=VSS}
+N 800 300 1020 300 {lab=VSS}
+N 1020 300 1640 300 {lab=VSS}
+N -520 -300 -520 300 {lab=VSS}
+N -440 -90 -440 300 {lab=VSS}
+N -320 130 -320 300 {lab=VSS}
+N -680 -40 -680 -120 {lab=SLEEP}
+N -680 -120 -680 -330 {lab=SLEEP}
+N -680 -120 -480 -120 {lab=SLEEP}
+N -680 -330 -560 -330 {lab=SLEEP}
+N -600 -400 -520 -400 {lab=IREF}
+N -520 -400 -320 -400 {lab=IREF}
+N -520 -400 -520 -360 {lab=IREF}
+N -320 -400 -320 -350 {lab=IREF}
+N -320 -290 -320 -260 {lab=NCAS}
+N -320 -260 -320 -230 {lab=NCAS}
+N -320 -260 -200 -260 {lab=NCAS}
+N -200 -260 -200 -60 {lab=NCAS}
+N -200 -60 -200 0 {lab=NCAS}
+N -280 -60 -200 -60 {lab=NCAS}
+N -200 0 100 0 {lab=NCAS}
+N 100 0 440 0 {lab=NCAS}
+N 100 0 100 -200 {lab=NCAS}
+N 100 -200 160 -200 {lab=NCAS}
+N 440 0 960 0 {lab=NCAS}
+N 440 0 440 -60 {lab=NCAS}
+N 440 -60 460 -60 {lab=NCAS}
+N 960 0 960 -60 {lab=NCAS}
+N 960 -60 980 -60 {lab=NCAS}
+N -320 -170 -320 -150 {lab=NBIAS}
+N -320 -150 -320 -130 {lab=NBIAS}
+N -320 -130 -320 -90 {lab=NBIAS}
+N -440 -150 -320 -150 {lab=NBIAS}
+N -320 -130 -240 -130 {lab=NBIAS}
+N -240 -130 -240 40 {lab=NBIAS}
+N -240 40 -240 100 {lab=NBIAS}
+N -280 100 -240 100 {lab=NBIAS}
+N -240 40 160 40 {lab=NBIAS}
+N 160 40 440 40 {lab=NBIAS}
+N 160 40 160 200 {lab=NBIAS}
+N 160 200 220 200 {lab=NBIAS}
+N 440 40 960 40 {lab=NBIAS}
+N 440 40 440 100 {lab=NBIAS}
+N 440 100 460 100 {lab=NBIAS}
+N 960 40 960 100 {lab=NBIAS}
+N 960 100 980 100 {lab=NBIAS}
+N -320 -30 -320 70 {lab=CASREF}
 C {sky130_fd_pr/pfet_01v8.sym} -820 -120 0 0 {name=MPI
 W=0.42
 L=1
@@ -194,7 +195,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -540 100 0 0 {name=MSN
+C {sky130_fd_pr/nfet_01v8.sym} -540 -330 0 0 {name=MSN
 W=0.42
 L=0.5
 nf=1
@@ -223,62 +224,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 1 {name=MNREF
-W=10
-L=8
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MCS
-W=20
-L=1
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNS
-W=10
-L=8
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MCR
-W=20
-L=1
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=MNR
 W=10
 L=8
 nf=5
@@ -572,21 +517,54 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -320 0 1 {name=MEN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po_0p35.sym} -320 -200 0 0 {name=RC
+L=130
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} -460 -120 0 0 {name=MSB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {iopin.sym} -940 -720 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -940 300 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -940 -40 0 0 {name=p3 lab=EN}
-C {ipin.sym} -600 -160 0 0 {name=p4 lab=IREF}
+C {ipin.sym} -600 -400 0 0 {name=p4 lab=IREF}
 C {opin.sym} 1760 -200 0 0 {name=p5 lab=VRST}
-C {opin.sym} 100 -200 0 0 {name=p6 lab=IBS}
-C {opin.sym} 340 -200 0 0 {name=p7 lab=IBR}
+C {opin.sym} 220 200 0 0 {name=p6 lab=NBIAS}
+C {opin.sym} 160 -200 0 0 {name=p7 lab=NCAS}
 C {opin.sym} 1340 -400 0 0 {name=p8 lab=IBA}
 C {lab_wire.sym} 900 -400 0 0 {name=l1 lab=MID}
 C {lab_pin.sym} -800 40 2 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -520 100 2 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -60 2 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 20 100 2 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 260 -60 2 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 260 100 2 0 {name=l7 lab=VSS}
+C {lab_pin.sym} -520 -330 2 0 {name=l3 lab=VSS}
+C {lab_pin.sym} -320 -320 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} -280 -320 2 0 {name=l5 lab=EN}
+C {lab_pin.sym} -340 -200 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} -440 -120 2 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 500 -60 2 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 500 100 2 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 1020 -60 2 0 {name=l10 lab=VSS}
@@ -612,25 +590,11 @@ C {lab_pin.sym} 760 180 0 0 {name=l29 lab=EN}
 C {lab_pin.sym} 1500 -600 0 0 {name=l30 lab=EN}
 T {enable inverter,
 long for leakage} -780 90 0 0 0.2 0.2 {}
-T {sinks off
-in sleep} -560 150 0 0 0.2 0.2 {}
-T {reference 1 ua,
-long for flicker noise} -400 150 0 0 0.2 0.2 {}
-T {mcref, mcs, mcr, mcp, mcv:
-self-cascode upper, wide} -160 -130 0 0 0.2 0.2 {}
-T {sink 1 ua, long:
-its flicker sets the
-sensing follower
-current} 0 150 0 0 0.2 0.2 {}
-T {sink 1 ua, long:
-its flicker sets the
-reference follower
-current} 240 150 0 0 0.2 0.2 {}
 T {pfet branch 1 ua,
 long as the
 other sinks} 480 150 0 0 0.2 0.2 {}
 T {replica sink 0.4 ua,
-fingers as mns} 1000 150 0 0 0.2 0.2 {}
+fingers as mnref} 1000 150 0 0 0.2 0.2 {}
 T {sources off
 in sleep} 260 -430 0 0 0.2 0.2 {}
 T {pfet diode 1 ua,
@@ -659,3 +623,17 @@ vrst near the gates' sleep
 level, 0.65 to 0.98 v} 1760 -140 0 0 0.2 0.2 {}
 T {keeper nfet diode, long,
 under 5 na at ff, 70 c} 1760 30 0 0 0.2 0.2 {}
+T {reference switch, lvt so that
+it passes 1 ua near 0.8 v
+at ss, 0 c, 1.62 v} -260 -380 0 0 0.2 0.2 {}
+T {reference input
+to vss in sleep} -760 -420 0 0 0.2 0.2 {}
+T {ncas 130 mv over nbias:
+mn at 0.16 to 0.2 v, in
+saturation with mc above it} -440 -240 0 1 0.2 0.2 {}
+T {gate lines to vss
+in sleep} -640 -190 0 0 0.2 0.2 {}
+T {reference 1 ua,
+long for flicker noise} -420 150 0 0 0.2 0.2 {}
+T {mcref, mcp, mcv: cascodes
+on ncas, wide} -180 -110 0 0 0.2 0.2 {}
