@@ -1,4 +1,4 @@
-phr_diffamp loop gain: broken between AOUT and FB, two injections combined
+phr_diffamp loop gain: broken between AOUT and FB, voltage and current injections
 vsupply vdd 0 {vdd}
 xdut vdd 0 en iba s r aout fb phr_diffamp
 
@@ -23,63 +23,27 @@ ibreak 0 fb dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
 
-* bottom of the input common mode, voltage then current injection
-alterparam pick = 0
-reset
-alter vbreak acmag = 1
-ac dec 40 10 1g
-alter vbreak acmag = 0
-alter ibreak acmag = 1
-ac dec 40 10 1g
-let voltage_ratio = -ac1.v(aout) / ac1.v(fb)
-let current_ratio = i(vbreak) / (1 - i(vbreak))
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_db = db(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac unity_gain_low_hz when loop_db = 0 fall = 1
-meas ac phase_low_deg find loop_phase when loop_db = 0 fall = 1
-meas ac loop_gain_low_db find loop_db at = 10
-let low_margin = 180 + phase_low_deg
+* bottom (low) and top (high) of the input common mode, voltage then current
+* injection at each; the post script combines them into the loop gain
+foreach pick 0 1
+  set side = low
+  if $pick > 0
+    set side = high
+  end
+  alterparam pick = $pick
+  reset
 
-* The phase is unwrapped from 10 Hz, so a loop whose phase climbs instead of
-* falling meets its crossing above 0 deg. Such a margin over 180 deg is folded
-* back to the negative one that it is.
-while low_margin > 180
-  let low_margin = low_margin - 360
+  alter vbreak acmag = 1
+  alter ibreak acmag = 0
+  ac dec 40 10 1g
+  wrdata {$side}_voltage.txt v(aout) v(fb)
+
+  alter vbreak acmag = 0
+  alter ibreak acmag = 1
+  ac dec 40 10 1g
+  wrdata {$side}_current.txt i(vbreak)
 end
-let low_unity = unity_gain_low_hz
-
-* top of the input common mode
-alterparam pick = 1
-reset
-alter vbreak acmag = 1
-ac dec 40 10 1g
-alter vbreak acmag = 0
-alter ibreak acmag = 1
-ac dec 40 10 1g
-let voltage_ratio = -ac3.v(aout) / ac3.v(fb)
-let current_ratio = i(vbreak) / (1 - i(vbreak))
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_db = db(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac unity_gain_high_hz when loop_db = 0 fall = 1
-meas ac phase_high_deg find loop_phase when loop_db = 0 fall = 1
-meas ac loop_gain_high_db find loop_db at = 10
-let high_margin = 180 + phase_high_deg
-while high_margin > 180
-  let high_margin = high_margin - 360
-end
-
-let margin = high_margin
-let unity = unity_gain_high_hz
-if ac2.low_margin < high_margin
-  let margin = ac2.low_margin
-  let unity = ac2.low_unity
-end
-echo "phase_margin_low_deg = $&ac2.low_margin"
-echo "phase_margin_high_deg = $&high_margin"
-echo "phase_margin_deg = $&margin"
-echo "unity_gain_hz = $&unity"
 .endc
 .end

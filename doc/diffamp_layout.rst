@@ -78,7 +78,7 @@ Verification
 
 signoff/phr_diffamp.toml judges the drawn block at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). ``signoff run signoff/phr_diffamp.toml -j 2`` at revision 5d77433, with this block's files not yet committed, ended SIGNOFF PASS. It gave zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the rows below on the extracted block. Mismatch was not simulated.
 
-Both benches feed S and R from one level at the bottom (0.9 V) or the top (VDD - 0.22 V) of the followers' window, with 1 uA into IBA, EN through 1 kohm and 2 pF on VOUT. The followers' source impedance comes from a DC and an AC run of the follower schematic with its sink, its bias and the array as load (ngspice with the kit's combined library): 210 to 255 ohm at DC and 4.0 to 4.7 kohm at 1 MHz. benches/diffamp.sp joins AOUT to FB, drives S and R 50 mV apart either way behind 255 ohm and takes the gain from the pins. benches/diffamp_loop.sp breaks the loop between AOUT and FB with a 0 V source and a 0 A current source, which keep the operating point, and combines a voltage and a current injection by Middlebrook's method, with the inputs behind 4.7 kohm.
+Both benches feed S and R from one level at the bottom (0.9 V) or the top (VDD - 0.22 V) of the followers' window, with 1 uA into IBA, EN through 1 kohm and 2 pF on VOUT. The followers' source impedance comes from a DC and an AC run of the follower schematic with its sink, its bias and the array as load (ngspice with the kit's combined library): 210 to 255 ohm at DC and 4.0 to 4.7 kohm at 1 MHz. benches/diffamp.sp joins AOUT to FB, drives S and R 50 mV apart either way behind 255 ohm and takes the gain from the pins. benches/diffamp_loop.sp breaks the loop between AOUT and FB with a 0 V source and a 0 A current source, which keep the operating point, and writes a voltage and a current injection at each end of the window, with the inputs behind 4.7 kohm. Its post script, scripts/diffamp_loop.tcl, combines the two injections by Middlebrook's method and finds the crossing and its phase with the procedures that the stability bench uses. A loop whose phase climbs to its crossing is given the negative margin that it has, never one above 180 deg.
 
 =============================================  ==============  =======  =======  =======
 Row                                            Limit           tt       ss       ff

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export setting read_text write_text read_columns values table ngspice osdi_lines endpoint_inl settle_time first_rise unity_crossing phase_margin saturation_margin run_folder figure
+    namespace export setting read_text write_text read_columns values table ngspice osdi_lines endpoint_inl settle_time first_rise unity_crossing phase_margin folded_margin saturation_margin run_folder figure
 }
 
 # environment setting that a bench must have
@@ -290,6 +290,21 @@ proc measure::unity_crossing {frequencies reals imaginaries} {
 
 proc measure::phase_margin {frequencies reals imaginaries} {
     return [expr {180 + [lindex [unity_crossing $frequencies $reals $imaginaries] 1]}]
+}
+
+# margin from the phase at a crossing, never above 180 deg
+proc measure::folded_margin {phase} {
+    if {![string is double -strict $phase] || [string tolower $phase] in {nan -nan inf -inf}} {
+        error "measure: phase '$phase' is not a number"
+    }
+
+    # A loop whose phase climbs to its crossing reads above 0 deg there, the same angle as a
+    # phase past -180 deg, so a margin above 180 deg loses whole turns and comes out negative.
+    set margin [expr {180.0 + $phase}]
+    if {$margin > 180} {
+        set margin [expr {$margin - 360 * ceil(($margin - 180) / 360.0)}]
+    }
+    return $margin
 }
 
 # least V_DS - V_DSAT of a list of {name vds vdsat}, as {margin name}; a pfet gives both negative

@@ -200,6 +200,74 @@ test margin-below-one {a loop below one from the start fails} -body {
     measure::phase_margin {1 10 100} {0.5 0.4 0.3} {0 0 0}
 } -returnCodes error -match glob -result {*below one*}
 
+# folded margin
+
+# gain over a product of (1 + j f / p), 100 points a decade from 1 Hz to 100 MHz; a negative
+# p is a right-half-plane pole, whose phase climbs
+proc pole_gain {gain poles frequency} {
+    set real 1.0
+    set imaginary 0.0
+    foreach pole $poles {
+        set ratio [expr {$frequency / $pole}]
+        lassign [list [expr {$real - $imaginary * $ratio}] [expr {$imaginary + $real * $ratio}]] real imaginary
+    }
+    set size [expr {$real * $real + $imaginary * $imaginary}]
+    list [expr {$gain * $real / $size}] [expr {-$gain * $imaginary / $size}]
+}
+
+proc pole_loop {gain poles} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set step 0} {$step <= 800} {incr step} {
+        set frequency [expr {10 ** ($step / 100.0)}]
+        lassign [pole_gain $gain $poles $frequency] real imaginary
+        lappend frequencies $frequency
+        lappend reals $real
+        lappend imaginaries $imaginary
+    }
+    list $frequencies $reals $imaginaries
+}
+
+proc degrees {radians} {
+    expr {$radians * 180 / acos(-1)}
+}
+
+test folded-single-pole {A = 100, pole 1 kHz: crossing at 99.995 kHz, margin 90.57 deg} -body {
+    lassign [measure::unity_crossing {*}[pole_loop 100 {1e3}]] unity phase
+    list [near [expr {$unity / (1e3 * sqrt(9999.0))}] 1 0.001] \
+        [near [measure::folded_margin $phase] [expr {180 - [degrees [expr {atan(sqrt(9999.0))}]]}] 0.05]
+} -result {1 1}
+
+test folded-past {three poles at 1 kHz, A = 100: the phase is -232.7 deg at 4.53 kHz, margin -52.7 deg} -body {
+    set ratio [expr {sqrt(pow(100, 2 / 3.0) - 1)}]
+    lassign [measure::unity_crossing {*}[pole_loop 100 {1e3 1e3 1e3}]] unity phase
+    list [near [expr {$unity / (1e3 * $ratio)}] 1 0.001] \
+        [near [measure::folded_margin $phase] [expr {180 - 3 * [degrees [expr {atan($ratio)}]]}] 0.05]
+} -result {1 1}
+
+test folded-climbing {two right-half-plane poles at 1 kHz, A = 100: the phase climbs to +168.5 deg, margin -11.5 deg} -body {
+    lassign [measure::unity_crossing {*}[pole_loop 100 {-1e3 -1e3}]] unity phase
+    list [near [expr {$unity / (1e3 * sqrt(99.0))}] 1 0.001] [near $phase 168.52 0.05] \
+        [near [measure::folded_margin $phase] [expr {2 * [degrees [expr {atan(sqrt(99.0))}]] - 180}] 0.05]
+} -result {1 1 1}
+
+test folded-known {phases of +102, -200, 0 and -420 deg give margins of -78, -20, 180 and -240 deg} -body {
+    list [measure::folded_margin 102] [measure::folded_margin -200] [measure::folded_margin 0] [measure::folded_margin -420]
+} -result {-78.0 -20.0 180.0 -240.0}
+
+test folded-garbled {a phase that is no number fails} -body {
+    measure::folded_margin abc
+} -returnCodes error -match glob -result {*not a number*}
+
+test folded-empty {an empty phase fails} -body {
+    measure::folded_margin {}
+} -returnCodes error -match glob -result {*not a number*}
+
+test folded-nan {a phase of nan fails} -body {
+    measure::folded_margin nan
+} -returnCodes error -match glob -result {*not a number*}
+
 # saturation margin
 
 test saturation-hand {the pair's least V_DS - V_DSAT and its device} -body {
@@ -318,6 +386,74 @@ test wake-garbled {a waveform without its ready and en columns fails} -body {
 test wake-never-ready {a run whose ready never rises after the wake fails} -body {
     run_script wake.tcl [wake_run wake_stuck 10e-6 12e-6 1 2e-6 0.5 1.0 12e-6 100e-6]
 } -returnCodes error -match glob -result {*never rises*}
+
+# A diffamp loop run: node values of both injections at each end of the input window. Voltage
+# and current ratios that both equal 2T + 1 combine to T, so the load side of the voltage run
+# is 1 / (2T + 2) and the current that flows on into the drive side is one less it.
+proc loop_run {name ends} {
+    set folder [makeDirectory $name]
+    foreach {side gain poles} $ends {
+        set voltage_rows {}
+        set current_rows {}
+        foreach frequency [lindex [pole_loop $gain $poles] 0] {
+            lassign [pole_gain $gain $poles $frequency] real imaginary
+            set a [expr {2 * $real + 2}]
+            set b [expr {2 * $imaginary}]
+            set size [expr {$a * $a + $b * $b}]
+            set load_real [expr {$a / $size}]
+            set load_imaginary [expr {-$b / $size}]
+            lappend voltage_rows [format "%.10e %.10e %.10e %.10e %.10e" $frequency \
+                [expr {$load_real - 1}] $load_imaginary $load_real $load_imaginary]
+            lappend current_rows [format "%.10e %.10e %.10e" $frequency [expr {1 - $load_real}] [expr {-$load_imaginary}]]
+        }
+        write_table $name/${side}_voltage.txt $voltage_rows
+        write_table $name/${side}_current.txt $current_rows
+    }
+    return $folder
+}
+
+proc loop_failure {folder} {
+    list [catch {run_script diffamp_loop.tcl $folder} message] [lindex $::errorCode 0] $message
+}
+
+# single pole: 90.57 deg at 99.995 kHz; two climbing poles: -11.48 deg at 9.95 kHz
+set single_margin [expr {180 - [degrees [expr {atan(sqrt(9999.0))}]]}]
+set climbing_margin [expr {2 * [degrees [expr {atan(sqrt(99.0))}]] - 180}]
+
+test diffamp-loop-high-worse {a climbing phase at the top is reported negative and is the worse} -body {
+    set text [run_script diffamp_loop.tcl [loop_run loop_high {low 100 {1e3} high 100 {-1e3 -1e3}}]]
+    list [near [printed $text phase_margin_low_deg] $single_margin 0.05] \
+        [near [printed $text phase_margin_high_deg] $climbing_margin 0.05] \
+        [near [printed $text phase_margin_deg] $climbing_margin 0.05] \
+        [near [expr {[printed $text unity_gain_hz] / (1e3 * sqrt(99.0))}] 1 0.001] \
+        [near [printed $text loop_gain_low_db] 40 0.001]
+} -result {1 1 1 1 1}
+
+test diffamp-loop-low-worse {the same ends swapped give the same worse end} -body {
+    set text [run_script diffamp_loop.tcl [loop_run loop_low {low 100 {-1e3 -1e3} high 100 {1e3}}]]
+    list [near [printed $text phase_margin_low_deg] $climbing_margin 0.05] \
+        [near [printed $text phase_margin_high_deg] $single_margin 0.05] \
+        [near [printed $text phase_margin_deg] $climbing_margin 0.05] \
+        [near [expr {[printed $text unity_gain_hz] / (1e3 * sqrt(99.0))}] 1 0.001]
+} -result {1 1 1 1}
+
+test diffamp-loop-missing {a run without the top end's files exits non-zero} -body {
+    set folder [loop_run loop_missing {low 100 {1e3}}]
+    lassign [loop_failure $folder] failed how message
+    list $failed $how [string match {*no file*high_voltage.txt*} $message]
+} -result {1 CHILDSTATUS 1}
+
+test diffamp-loop-garbled {a current line with a field missing exits non-zero} -body {
+    set folder [loop_run loop_garbled {low 100 {1e3} high 100 {1e3}}]
+    write_table loop_garbled/low_current.txt {{1 0.99 0} {10 0.98}}
+    lassign [loop_failure $folder] failed how message
+    list $failed $how [string match {*line 2 has 2 fields*} $message]
+} -result {1 CHILDSTATUS 1}
+
+test diffamp-loop-no-crossing {a loop still above one at 100 MHz exits non-zero} -body {
+    lassign [loop_failure [loop_run loop_high_gain {low 100 {1e3} high 1e6 {1e3}}]] failed how message
+    list $failed $how [string match {*never falls*} $message]
+} -result {1 CHILDSTATUS 1}
 
 # first rise
 
