@@ -64,7 +64,8 @@ proc sensor_run {} {
 # the gate's excursion, with the drawn pair awake, the array's schematic as its load and
 # the sensor on the plate. Bootstrapped parts count only by what the follower fails to
 # follow. The floating reference gate's share of the excursion (crosstalk through the
-# routes) is taken from the same run.
+# routes) is taken from the same run. The channel wakes at 2 us, because an operating point
+# with the followers awake and a floating gate does not converge at ss.
 proc gate_run {} {
     set swing $::gate_swing
     set lines [opening "capacitance on the sensing gate, drawn pair"]
@@ -72,8 +73,8 @@ proc gate_run {} {
         "xbias vdd 0 en iref vrst nbias ncas iba phr_bias" \
         "xpair vdd 0 en fg_rst vrst nbias ncas refe fgs shs shd outr phr_pair" \
         "xra vdd 0 en shs outr p n out phr_rarray" "vout out 0 {vdd/2}" {*}$::iba_load \
-        "nsensor refe fgs shd ph psi sensor" {*}[drive_lines 0] \
-        "vreset reset_drive 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)" "rreset reset_drive fg_rst 1k" \
+        "nsensor refe fgs shd ph psi sensor" {*}[drive_lines 1] \
+        "vreset reset_drive 0 pwl(0 0 12u 0 12.002u {vdd} 19u {vdd} 19.002u 0)" "rreset reset_drive fg_rst 1k" \
         "velectrode electrode 0 0.9" "relectrode electrode refe 10k" "vph ph 0 7" \
         "vgate fgs gate_drive 0" "egate gate_drive step vrst 0 1" \
         "vstep step 0 pwl(0 0 20u 0 25u -$swing 35u -$swing 45u $swing 55u $swing)" \

@@ -115,9 +115,32 @@ proc pair_devices {cells channel_text fixture_text} {
         set cell phr_diffamp
         set inputs {P N}
     }
+    # The tail is the terminal that every input device shares, and it is each one's source:
+    # an extracted finger may have its drain and source exchanged.
+    set found [held::gate_devices $cells $cell $inputs]
+    set tail {}
+    foreach net [concat {*}[lmap device $found { lrange $device 2 4 }]] {
+        set shared 1
+        foreach device $found {
+            lassign $device name type drain gate source
+            if {![string equal -nocase $net $drain] && ![string equal -nocase $net $source]} {
+                set shared 0
+            }
+        }
+        if {$shared && [lsearch -nocase -exact $inputs $net] < 0} {
+            set tail $net
+            break
+        }
+    }
+    if {$tail eq ""} {
+        error "runs: the op-amp's input devices share no tail"
+    }
     set devices {}
-    foreach device [held::gate_devices $cells $cell $inputs] {
+    foreach device $found {
         lassign $device name type drain gate source bulk model parameters
+        if {[string equal -nocase $drain $tail]} {
+            lassign [list $source $drain] drain source
+        }
         set nodes [lmap net [list $drain $gate $source $bulk] { net_path $chain $net }]
         lappend devices [list $name $type {*}$nodes $model $parameters]
     }

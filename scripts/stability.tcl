@@ -123,13 +123,14 @@ rreference fgr reference_hold 1e12 noisy=0
     return [join $deck \n]
 }
 
+# ngspice's notes go to their own file, because they can land inside a printed line
 proc simulate {deck} {
     write_text stability.sp $deck
-    if {[catch {exec ngspice -b stability.sp >& stability.log} message]} {
+    if {[catch {exec ngspice -b stability.sp > stability.log 2> stability.notes} message]} {
         error "stability: ngspice failed ($message), see [file join [pwd] stability.log]"
     }
     set log [read_text stability.log]
-    foreach line [split $log \n] {
+    foreach line [split "$log\n[read_text stability.notes]" \n] {
         if {[regexp -nocase {^\s*error|\merror:|aborted|singular matrix|no such vector|not found|timestep too small} $line]} {
             error "stability: ngspice reported '[string trim $line]', see [file join [pwd] stability.log]"
         }
@@ -268,8 +269,12 @@ try {
         if {![regexp -line "^pair $case (.*)$" $log -> fields] || [llength $fields] != 3 * [dict size $pair_paths]} {
             error "stability: no pair operating point for case $case"
         }
+        # an extracted finger may have its drain and source exchanged, which turns V_DS round
         set devices {}
         foreach {device vds vdsat} $fields {
+            if {[string is double -strict $vds] && [string is double -strict $vdsat] && $vds * $vdsat < 0} {
+                set vds [expr {-$vds}]
+            }
             lappend devices [list $device $vds $vdsat]
         }
         lassign [measure::saturation_margin $devices] margin device

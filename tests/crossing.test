@@ -223,7 +223,7 @@ xamp VDD VSS EN IBA P N AOUT phr_opamp
 }
 set extracted {.subckt phr_diffamp VDD VSS EN IBA S R AOUT FB
 X0 xamp_STAGE1 P xamp_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4
-X1 xamp_MIRROR N xamp_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+X1 xamp_TAIL N xamp_MIRROR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4
 X2 xamp_TAIL xamp_IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 .ends
 }
@@ -307,7 +307,7 @@ test pair-nodes {on the schematic, pair terminals map through the diffamp to the
     list [lrange [lindex $devices 0] 0 5] [lrange [lindex $devices 1] 0 5]
 } -result {{XM1 nfet xdut.xamp.xamp.stage1 xdut.xamp.p xdut.xamp.xamp.tail 0} {XM2 nfet xdut.xamp.xamp.mirror xdut.xamp.n xdut.xamp.xamp.tail 0}}
 
-test pair-nodes-extracted {in the flat extracted diffamp the pair is the devices gated by P and N} -body {
+test pair-nodes-extracted {in the flat extracted diffamp the pair is the devices gated by P and N, each with the shared tail as its source} -body {
     set devices [pair_devices $extracted $channel $fixture]
     list [llength $devices] [lrange [lindex $devices 0] 0 5] [lrange [lindex $devices 1] 0 5]
 } -result {2 {X0 nfet xdut.xamp.xamp_stage1 xdut.xamp.p xdut.xamp.xamp_tail 0} {X1 nfet xdut.xamp.xamp_mirror xdut.xamp.n xdut.xamp.xamp_tail 0}}
@@ -315,6 +315,11 @@ test pair-nodes-extracted {in the flat extracted diffamp the pair is the devices
 test pair-no-diffamp {a channel without the diffamp fails} -body {
     pair_devices $extracted ".subckt phr_channel VDD VSS\n.ends\n" $fixture
 } -returnCodes error -match glob -result {*no instance of phr_diffamp*}
+
+test pair-no-tail {input devices with no terminal in common fail} -body {
+    set split [string map {"N xamp_MIRROR" "N xamp_OTHER"} [string map {"xamp_TAIL N" "xamp_MIRROR N"} $extracted]]
+    pair_devices $split $channel $fixture
+} -returnCodes error -match glob -result {*share no tail*}
 
 test pair-no-fixture {a fixture without the channel fails} -body {
     pair_devices $extracted $channel "rload vout 0 1k"
