@@ -54,8 +54,10 @@ proc deck_lines {header netlist probe offsets analyses} {
 .model sensor phr_isfet r_leak=1e30 i_leak=0
 
 * The gates float, so gmin and abstol are lowered as in the hold benches. The operating
-* point at ss, 0 C, 1.8 V needs more than the default 100 iterations.
-.options gmin=1e-18 abstol=1e-16 itl1=1000
+* point at ss, 0 C, 1.8 V needs more than the default 100 iterations, and with gmin this
+* low it converges only at ngspice's default reltol, not at the configuration's 1e-4.
+* Nothing is held in a transient here.
+.options gmin=1e-18 abstol=1e-16 itl1=1000 reltol=1e-3
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 en iref vrst nbias ncas iba phr_bias
