@@ -68,14 +68,15 @@ Each block run is a deck of its own, and only the last two decks hold the model 
 Run          Blocks                                                           Figures
 ============ ================================================================ ==================================================
 sensor       phr_isfet alone, plate stepped by 0.2 V                           series stack of passivation and sensing dielectric
-gate         phr_bias, phr_core (extracted), phr_isfet, FGS driven from VRST   whole capacitance on FGS, share of FGS on FGR
+gate         phr_bias, phr_pair (extracted), phr_rarray, phr_isfet, FGS from   whole capacitance on FGS, share of FGS on FGR
+             VRST
 follower     phr_bias, both phr_follower, phr_rarray as load                   chord gain over +-108 mV, bend, output resistance
 array        phr_rarray, S and R behind the followers' output resistance       shares of S in P, of R and OUT in N
 opamp        phr_bias, phr_opamp, phr_rarray and 2 pF as load                  open-loop gain at 1 Hz, input offset
 amplifier    phr_bias, phr_opamp, phr_rarray, 2 pF                            wake from sleep, settling of a 10 mV step
-pair         phr_bias, phr_core (extracted), phr_isfet, no op-amp              wake of SHS - OUTR at ph 10 after a calibration
+pair         phr_bias, phr_pair (extracted), phr_rarray, phr_isfet, no op-amp wake of SHS - OUTR at ph 10 after a calibration
 model        phr_channel_model, phr_isfet                                     gain of the model on the gain bench's drive
-transistors  phr_channel (extracted core), phr_isfet, fixture                 gain on the gain bench's drive
+transistors  phr_channel (extracted leaves), phr_isfet, fixture               gain on the gain bench's drive
 ============ ================================================================ ==================================================
 
 The coupling is the stack over the whole capacitance on FGS, which holds every bootstrapped part by what the follower fails to follow.
