@@ -31,8 +31,9 @@ proc value {values name} {
     fit::number $name [held::value $values $name]
 }
 
+# An operating point with the drawn bias awake needs more than the default 100 iterations.
 proc opening {title} {
-    list "phr_channel model: $title" ".include $::header" ".include $::netlist"
+    list "phr_channel model: $title" ".include $::header" ".include $::netlist" ".options itl1=1000"
 }
 
 # bench drive of the bias: enable and reference current, both from the start or at 2 us
