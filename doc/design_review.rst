@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of phr_channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The plan was fixed, and each fault is kept below with the case that broke it, its severity, the fix and the run that covers it. A second reading of the plan and the specification found four more cases, and a review of the first cut and of the change to the held gates found eleven more faults. Each follows in its own table. Every run named here is a bench of signoff/phr_channel.toml unless it says otherwise.
+The plan of phr_channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The plan was fixed, and each fault is kept below with the case that broke it, its severity, the fix and the run that covers it. A second reading of the plan and the specification found four more cases, a review of the first cut and of the change to the held gates found eleven more faults, and a review of the built channel and of the plan for the drawn leaves and the eight-channel version found eleven more. Each follows in its own table. Every run named here is a bench of signoff/phr_channel.toml unless it says otherwise.
 
 Faults found in the plan
 ------------------------
@@ -217,3 +217,85 @@ Each case was run in the shortest simulation that could show it. The figures com
      - CLK must run until EN is low (doc/sequencer.rst). The seq bench stops CLK at the edge that takes EN low after an ordinary wake and after a calibration cut during its reset, and checks that EN and FG_RST stay low.
      - seq bench (clock_stop cases)
      - fixed
+
+Faults found in the built channel and in the plan for the drawn leaves and eight channels
+-----------------------------------------------------------------------------------------
+
+The built single channel was read as netlists, runs and cases kept outside the project, and the plan gained the drawn leaves and the eight-channel version. One reviewer with no part in the change worked cases by hand. Nothing was simulated in that reading except a ten-line deck for DR-26, copies of the channel, drift and hold benches for DR-27, and a transmission-gate sweep for DR-33. DR-26 to DR-28 concern the single channel and are closed here. DR-29 to DR-36 concern the eight-channel version, which is not built yet, and each is marked for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Run exists
+   * - DR-26
+     - serious
+     - ngspice folds the d_cosim path to lower case, so a clone under a folder with a capital letter cannot open the sequencer's image, the co-simulation runs with no ports, and a long bench was seen to hang.
+     - benches/sequencer.spice links the image into each run folder under a lower-case name in a control section of its own, which runs before any analysis, and quits with status 1 when the link cannot be read. The seq bench copies the image into its run folder (doc/notes/cosim-path-case.rst).
+     - tests/cosim_path.test, from a folder whose name holds capitals, with and without the image; CI runs from such a folder
+     - yes
+   * - DR-27
+     - serious
+     - Ten ordinary wakes at the default reltol moved VOUT by about 0.9 mV at tt and ff, mostly the solver's charge error on the held gates, and no bench showed that its figure had converged.
+     - Every bench runs at reltol of 1e-4 from the configuration, and ``make convergence`` runs every bench that holds a gate at tt at 1e-4 and at 5e-5 and records the change of each figure (doc/notes/solver-convergence.rst). The hold bench prints the differential change per ordinary wake from ten wakes 1 ms apart and the differential loss per second apart, and the error budget carries the change per wake at one sample a second over T_cal.
+     - hold bench (hold_differential_per_wake), ``make convergence``, error budget
+     - RUN_DR27
+   * - DR-28
+     - serious
+     - T_cal rests on the reset gate's n and p drain junctions cancelling, and the kit's models never move junction leakage with process, so no corner shows a ratio error of silicon.
+     - ``make junction`` runs the hold bench at ff with the reset pfet drain's junction on the held gates scaled to 0.8 and 1.2 of the drawn one, and doc/junction_ratio.rst records T_cal at 70 C and at 37 C for each. The datasheet states T_cal against that ratio and that the models do not corner junction leakage.
+     - ``make junction``, outside CI
+     - RUN_DR28
+   * - DR-29
+     - serious
+     - Eight steps of twice the pair's wake miss the 100 us scan, two pairs woken ahead draw over 60 uA, and legs switched at their gates share charge with the bias lines.
+     - The legs are now switched in their drain path inside phr_pair (phr_sink), and phr_bias hands out gate lines only. The scan's timing is for the eight-channel work.
+     - eight-channel scan bench, not built yet
+     - eight channels
+   * - DR-30
+     - serious
+     - One CAL_OK bit cannot say which channels hold a calibration.
+     - CAL_OK gets one bit a channel in the eight-channel sequencer.
+     - eight-channel sequencer bench, not built yet
+     - eight channels
+   * - DR-31
+     - serious
+     - The edge that ends READY also moves SEL and drops ENP, so a sample taken at READY's fall races the mux.
+     - READY falls one cycle before SEL moves.
+     - eight-channel scan bench, not built yet
+     - eight channels
+   * - DR-32
+     - minor
+     - ENP falling with WAKE while a reset finishes sets the gate at the parked level.
+     - RST only while ENP is high, and ENP held until a started reset ends.
+     - eight-channel sequencer bench, not built yet
+     - eight channels
+   * - DR-33
+     - minor
+     - A plain transmission gate has a dead band near 1.0 V at ss, 0 C, 1.62 V.
+     - lvt or boosted pass devices in phr_mux8, R_on over each corner's own window from a DC sweep.
+     - phr_mux8's own row, not built yet
+     - eight channels
+   * - DR-34
+     - minor
+     - A calibration scan takes about 0.32 ms and cannot meet a 100 us row.
+     - The scan row names the ordinary scan, and the calibration scan's time is printed.
+     - eight-channel scan bench, not built yet
+     - eight channels
+   * - DR-35
+     - minor
+     - 0.1 % of a 114 mV step is near what the default reltol resolves.
+     - Crosstalk decks run at reltol of 1e-4, as every bench now does, with a control scan without the step.
+     - eight-channel crosstalk bench, not built yet
+     - eight channels
+   * - DR-36
+     - minor
+     - The single channel's 20-sample mismatch plan on eight channels would take 45 to 50 min of CI.
+     - Eight draws in one run, three samples at tt and one at ss and ff.
+     - CI time, eight channels
+     - eight channels

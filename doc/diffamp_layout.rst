@@ -29,7 +29,7 @@ The pfet row is wired downward and the nfet row upward into the op-amp channel, 
 Matching
 --------
 
-The array is drawn as in phr_core. Every unit is 435 um of res_high_po_0p69 drawn as twelve 36.25 um stripes in series, with both ends at the top, in this order:
+The array is drawn as the earlier single core drew it. Every unit is 435 um of res_high_po_0p69 drawn as twelve 36.25 um stripes in series, with both ends at the top, in this order:
 
 ==========  =====================================================
 Position    Unit

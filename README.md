@@ -3,12 +3,13 @@
 phr_channel is a differential floating-gate pH readout channel in SKY130 for a duty-cycled implantable pH monitor. The sensing floating gate (FGS) is the met5 plate under the passivation of the pH-sensitive surface, and a reference floating gate (FGR) is coupled to the same reference electrode through a cap_mim_m3_1 capacitor of the passivation's value. On a calibration wake in a pH 7 buffer both gates are reset to VRST and then left floating, so every later wake reads the change of surface potential since calibration. Each gate drives a pfet_01v8 source follower held at constant drain current and drain-source voltage with its well at its source, so the gate capacitance of M1 is bootstrapped. The sensing plate's met1 shield is driven at the gate's own level (SHD, the follower output less the V_SG of a replica of M1), and FGR carries an equal dummy and load driven the same way, so both gates see the same structure and a change of V_SG after calibration reaches the held level only through M1's own 44 fF. A two-stage Miller op-amp in a res_high_po difference amplifier of gain 4 subtracts the two followers, so the reference-electrode and bulk potential cancel. Everything analog except the VRST keeper is off between samples.
 
 ```
-REFE ─┬─ electrolyte ─ surface ─ passivation 201f ─ FGS ─┬─ follower S ─┬─ SHS ─ R array ─ op-amp ─ VOUT (gain 4)
-      │                       met1 shield 74.5f to FGS ──┼──────────────┴─ SHD (gate level)
-      └─ cap_mim_m3_1 200f ─────────────────────── FGR ─┼─ follower R ─┬─ OUTR ─ R array
-                              dummy 74.4f to FGR ───────┼──────────────┴─ DR (gate level)
-                               VRST (kept in sleep) ── reset gates (FG_RST)
-IREF ─ phr_bias (cascoded mirror, VRST from VSS, EN) ─ bias currents
+        phr_isfet (bench)                      phr_pair (drawn)                       phr_diffamp (drawn)
+REFE ─┬─ electrolyte ─ surface ─ passivation 201f ─ FGS ─┬─ follower S ─┬─ SHS ─────── R array ─ op-amp ─ AOUT ─┬─ VOUT (gain 4)
+      │                       met1 shield 74.5f to FGS ──┼──────────────┴─ SHD          (FB) ─────────────────┘
+      └─ cap_mim_m3_1 200f ─────────────────────── FGR ─┼─ follower R ─┬─ OUTR ────── R array
+                              dummy 74.4f to FGR ───────┼──────────────┴─ DR
+                                reset gates (RST) ─ VRST      bias legs (ENP) ─ NBIAS, NCAS
+IREF ─ phr_bias (drawn: cascoded mirror, VRST from VSS, keeper, EN) ─ NBIAS, NCAS, VRST, IBA
 ```
 
 ## Blocks
@@ -18,15 +19,17 @@ IREF ─ phr_bias (cascoded mirror, VRST from VSS, EN) ─ bias currents
 | phr_follower | xschem/phr_follower.sch | pfet_01v8 follower M1 (29/0.18 um, 44 fF gate), cascode holding its V_SD, nfet shunt loop, gate-level shield drive (replica of M1 at its density), output and shield drive parked at VDD in sleep |
 | phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices, its pfet's gate pulled up to VRST in hold, VRST to the gate |
 | phr_refcap | xschem/phr_refcap.sch | cap_mim_m3_1 from REFE to FGR, a 74.4 fF dummy from FGR to DR and a 253 fF load on DR, equal to the sensing plate's shield |
+| phr_sink | xschem/phr_sink.sch | a follower's bias leg: cascoded nfet sink on NBIAS and NCAS, switched in its drain path by ENP |
 | phr_rarray | xschem/phr_rarray.sch | res_high_po_0p69 units of L = 435 um, gain 4, Thevenin legs to VDD and VSS, power-down switches |
-| phr_bias | xschem/phr_bias.sch | cascoded mirror from IREF, VRST as two nfet diodes less a replica of M1 (referred to VSS), sleep keeper, EN power-down |
 | phr_opamp | xschem/phr_opamp.sch | two-stage Miller op-amp, nfet_01v8_lvt input pair under a pfet_01v8_lvt mirror |
-| phr_core | spice/phr_core.spice, layout/phr_core.tcl | followers, reset gates, reference capacitor and array, drawn in Magic (doc/core_layout.rst) |
-| phr_channel | spice/phr_channel.spice | core, bias and op-amp |
+| phr_bias | xschem/phr_bias.sch, layout/phr_bias.tcl | wide-swing cascoded mirror from IREF handing out NBIAS and NCAS, VRST as two nfet diodes less a replica of M1 (referred to VSS), sleep keeper, EN power-down (doc/bias.rst) |
+| phr_pair | spice/phr_pair.spice, layout/phr_pair.tcl | both followers, both reset gates, the reference capacitor and the two bias legs (doc/pair_layout.rst) |
+| phr_diffamp | spice/phr_diffamp.spice, layout/phr_diffamp.tcl | the array and the op-amp, with AOUT and FB as separate pins (doc/diffamp_layout.rst) |
+| phr_channel | spice/phr_channel.spice | phr_pair, phr_diffamp and phr_bias, ENP tied to EN, AOUT and FB joined as VOUT, estimated loads of the routes between them |
 | phr_isfet | model/phr_isfet.va | bench model of the sensor with its plate and met1 shield (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
 | phr_channel_model | model/phr_channel_model.va | channel model of gain, offset, wake settling and floating-gate drift, fitted from block runs, see doc/channel_model.rst |
 
-No block is self-biased. The mirror is driven from IREF, VRST is set awake by a diode stack and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench, which breaks them in place.
+No block is self-biased. The mirror is driven from IREF, whose one branch also sets NCAS through a resistor, VRST is set awake by a diode stack and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench. It breaks the op-amp loop between AOUT and FB of the extracted difference amplifier, and each follower loop inside the follower's schematic, because the shunt loop closes inside the leaf.
 
 ## Ports
 
@@ -54,9 +57,21 @@ The wake sequencer phr_seq (rtl/phr_seq.sv, with CLK, RST_N, WAKE and CAL in, EN
 
 ## Layout
 
-![phr_core](doc/phr_core.png)
+Every analog block of the channel is drawn, each by its own short script from the kit's device generators in Magic, with layout/draw.tcl holding the rectangles, vias and generator calls that the three scripts share. `make layout` writes build/layout/NAME.gds, and `make render` draws the images below from them.
 
-phr_core is drawn by layout/phr_core.tcl from the kit's device generators in Magic. The two M1 devices are split into halves placed common-centroid, the reference side is the flipped image of the sensing side about the core's axis, and the resistor array interleaves the sensing and reference units with a dummy at each end. signoff/phr_core.toml judges it on its own (DRC, LVS and the follower pair's gain on the extracted core), and signoff/phr_channel.toml simulates the extracted core in every bench.
+![phr_pair](doc/phr_pair.png)
+
+phr_pair (layout/phr_pair.tcl, doc/pair_layout.rst) keeps the core's common-centroid halves of both M1 (S R R S), draws the reference side as the flipped image of the sensing side about the pair's axis, runs each gate track between two tracks of its own follower output, and places each bias leg under the follower that it feeds.
+
+![phr_diffamp](doc/phr_diffamp.png)
+
+phr_diffamp (layout/phr_diffamp.tcl, doc/diffamp_layout.rst) interleaves the sensing and reference units of the array with a dummy at each end, and draws the op-amp's input pair common-centroid in one diffusion and its mirror interdigitated.
+
+![phr_bias](doc/phr_bias.png)
+
+phr_bias (layout/phr_bias.tcl, doc/bias.rst) stands the reference and the sinks that copy it side by side with matching fingers, the pfet mirror's legs likewise, and draws the VRST replica as the follower's M1.
+
+Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml): DRC in KLayout and in Magic, LVS against its schematic, and its own rows on the block alone. signoff/phr_channel.toml lists the three leaves with their layouts, so every bench simulates their extracted netlists.
 
 ## Results
 
@@ -106,13 +121,13 @@ The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in 
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits on the extracted core and holds each figure to the specification. `signoff run signoff/phr_core.toml` checks the drawn core's DRC and LVS and its own rows. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
+The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits on the extracted leaves and holds each figure to the specification. `signoff run signoff/phr_pair.toml`, `signoff/phr_diffamp.toml` and `signoff/phr_bias.toml` check each drawn leaf's DRC and LVS and its own rows on the block alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
 
 ## Use
 
 The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/.
 
-Build the netlists, both Verilog-A models, the sequencer's co-simulation image and the drawn core, then run the whole channel at typical:
+Build the netlists, both Verilog-A models, the sequencer's co-simulation image and the three drawn leaves, then run the whole channel at typical:
 
     make all
     make channel
@@ -121,4 +136,4 @@ Pass the tests of the measurement scripts:
 
     make test
 
-`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_core.png from the built layout, `make records` runs the channel model's long records (linearity, drift over T_cal and a day of samples) outside CI and writes doc/model_records.rst, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. After a whole sign-off run, `make reports` writes doc/error_budget.rst and doc/results.rst from its tables, and `make plots` draws the datasheet's curves from its bench output (this needs rsvg-convert, which CI does not install). Design notes are in doc/notes/, and the design review in doc/design_review.rst.
+`make isfet` runs the sensor model's own bench, `make render` draws doc/phr_pair.png, doc/phr_diffamp.png and doc/phr_bias.png from the built layouts, `make records` runs the channel model's long records (linearity, drift over T_cal and a day of samples) outside CI and writes doc/model_records.rst, and `make crossings` runs the short benches at the crossings of process, supply, temperature and passives outside CI and writes doc/crossings.rst. `make convergence` runs every bench that holds a gate at tt at the configuration's reltol and at half of it and writes doc/notes/solver-convergence.rst, and `make junction` runs the hold bench at ff with the reset pfet drain's junction current scaled to 0.8 and 1.2 and writes doc/junction_ratio.rst. After a whole sign-off run, `make reports` writes doc/error_budget.rst and doc/results.rst from its tables, and `make plots` draws the datasheet's curves from its bench output (this needs rsvg-convert, which CI does not install). Design notes are in doc/notes/, and the design review in doc/design_review.rst.
