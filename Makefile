@@ -113,7 +113,7 @@ records: all
 RELTOL := 1e-4
 HALF_RELTOL := 5e-5
 HELD_BENCHES := channel gain rejection linearity wake supply sleep supply_step drift crossing hold model
-CONVERGENCE = signoff sim signoff/phr_channel.toml $(HELD_BENCHES) --corner tt --samples 1 -j 4
+CONVERGENCE = signoff sim signoff/phr_channel.toml $(HELD_BENCHES) --corner tt --samples 2 -j 4
 
 .PHONY: convergence
 convergence: all

@@ -75,49 +75,54 @@ Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml,
 
 ## Results
 
-Every figure below is from one whole sign-off run at revision 4e0ae5a (`signoff run` on signoff/phr_channel.toml and then on signoff/phr_core.toml, 5 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The core is the extracted layout in every bench, and the bias and the op-amp are schematics with junction areas and estimated wire loads. The stability bench breaks the follower loops in the follower's schematic. Both verdicts are SIGNOFF PASS, and signoff/pending is empty. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
+Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS, and signoff/pending lists only the eight-channel parts not built yet. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.723 V/V | tt | met |
-| function, whole-channel gain | 3.496 to 4.104 V/V | 3.703 V/V | ff | met |
-| gain, surface to output | 3.496 to 4.104 V/V | 3.702 V/V | ff | met |
-| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 54.9 dB | tt, 0 C, 1.98 V, sample 14 | met |
-| rejection, ss and ff, 20 samples | at least 30 dB | 43.3 dB | ss, sample 14 | met |
-| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.038 % | ff | met |
-| wake, from WAKE, later of READY and 0.5 % settling, sequencer co-simulated | at most 50 us | 19.5 us (READY) | every corner | met |
-| supply_active | at most 60 uA | 30.3 uA | tt | met |
-| supply_sleep, clock stopped | at most 0.5 uA | 0.0062 uA | ff | met |
-| model_gain, channel model against transistors | at most 2 % | 0.083 % | ff | met |
-| opamp_pm, gain-4 loop | at least 45 deg | 68.1 deg | ff | met |
-| follower_pm, worse follower | at least 45 deg | 74.4 deg | ff | met |
-| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -9.7 to 9.9 mV | tt | measured |
-| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.097 mV | ff | met |
-| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 44.2 uV rms | ff | met |
+| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.723 V/V | tt | met, extracted |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.703 V/V | ff | met, extracted |
+| gain, surface to output | 3.496 to 4.104 V/V | 3.702 V/V | ff | met, extracted |
+| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 54.6 dB | tt, 0 C, 1.98 V, sample 15 | met, extracted |
+| rejection, ss and ff, 20 samples | at least 30 dB | 43.2 dB | ss, sample 15 | met, extracted |
+| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.037 % | ff | met, extracted |
+| wake, from WAKE, later of READY and 0.5 % settling, sequencer co-simulated | at most 50 us | 19.5 us (READY) | every corner | met, extracted |
+| supply_active | at most 60 uA | 30.2 uA | tt | met, extracted |
+| supply_sleep, clock stopped | at most 0.5 uA | 0.0063 uA | ff | met, extracted |
+| model_gain, channel model against transistors | at most 2 % | 0.066 % | ff | met, schematic block runs |
+| opamp_pm, gain-4 loop | at least 45 deg | 63.1 deg | ff | met, op-amp extracted |
+| follower_pm, worse follower | at least 45 deg | 74.9 deg | ff | met, follower schematic |
+| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -14.2 to 13.0 mV | tt | measured, extracted |
+| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.132 mV | ff | met, extracted |
+| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 45.0 uV rms | ff | met, extracted |
 | seq_bench, sequencer bench failures (32 cases) | 0 | 0 | one corner | met |
 | seq_reset, outputs unknown after reset in Icarus | 0 | 0 | one corner | met |
 | flow_drc, routing violations of the stock flow | 0 | 0 | | met |
 | flow_setup, setup slack at the slow and fast libraries, 5 % derate | at least 0 ns | 797.5 ns | | met |
 | flow_hold, hold slack at the slow and fast libraries, 5 % derate | at least 0 ns | 0.102 ns | | met |
 | model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.705 V/V | ff | met |
-| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.71 mV | ff | met |
-| opamp_pair_margin, input pair V_DS - V_DSAT (own row) | at least 0 V | 0.231 V | ss | met |
-| gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.361 V | ss | met |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.64 mV | ff | met |
+| opamp_pair_margin, input pair V_DS - V_DSAT (own row) | at least 0 V | 0.240 V | ss | met |
+| gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.359 V | ss | met |
 | crossing_gain, calibration and read at opposite ends of 0 to 70 C and 1.62 to 1.98 V (own row) | 3.496 to 4.104 V/V | 3.688 V/V | ff | met |
-| crossing_top_margin, crossing_bottom_margin (own rows) | at least 0 V | 27 mV top, 31 mV bottom | ss, ff | met |
-| crossing_pair_margin, crossing_gate_floor (own rows) | at least 0 V | 0.162 V, 0.262 V | ss | met |
-| crossing_control, split runs against one run (own row) | at most 1 mV | 0.29 mV | ss | met |
-| crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.8 to 6.0 mV | ff | measured |
-| hold_differential_loss, per 1 s sleep at the surface (stretch) | at most 1 mV | 0.27 mV | ff, 70 C, REFE 1.2 V | met |
-| hold_t_cal, T_cal at ff and 70 C (stretch) | none | 29.1 s | ff, REFE 0.6 V | measured |
-| hold_interval_37, interval at 37 C (stretch) | none | 57 to 108 s | tt, ss, ff | measured |
-| hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 63 mV at the bottom | ff | met |
-| phr_core follower_gain, gates to SHS - OUTR (core's own row) | 0.99 to 1.0 V/V | 0.9959 V/V | ff | met |
-| phr_core area | none | 60,903 um2 | | measured |
+| crossing_top_margin, crossing_bottom_margin (own rows) | at least 0 V | 26 mV top, 35 mV bottom | ss, ff | met |
+| crossing_pair_margin, crossing_gate_floor (own rows) | at least 0 V | 0.172 V, 0.261 V | ss | met |
+| crossing_control, split runs against one run (own row) | at most 1 mV | 0.37 mV | ss | met |
+| crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.7 to 6.0 mV | tt, ff | measured |
+| hold_differential_loss, per 1 s sleep at the surface (stretch) | at most 1 mV | 0.28 mV | ff, 70 C, REFE 1.2 V | met |
+| hold_differential_per_wake, per ordinary wake at the surface (stretch) | none | -0.0005 to -0.0101 mV | tt, REFE 0.6 V, 37 C | measured |
+| hold_t_cal, T_cal at ff and 70 C (stretch) | none | 29.3 s | ff, REFE 0.6 V | measured |
+| hold_interval_37, interval at 37 C (stretch) | none | 59 to 115 s | tt, ss, ff | measured |
+| hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 65 mV at the bottom | ff | met |
+| phr_pair follower_gain, gates to SHS - OUTR (pair's own row) | 0.99 to 1.0 V/V | 0.9948 V/V | ff | met, extracted |
+| phr_diffamp closed_loop_gain, S - R to VOUT (own row) | 3.96 to 4.04 V/V | 3.993 V/V | ff | met, extracted |
+| phr_diffamp phase_margin, loop broken between AOUT and FB (own row) | at least 45 deg | 60.9 deg | ff | met, extracted |
+| phr_bias leg_current, a phr_sink leg into a follower's current diode (own row) | 0.9 to 1.1 uA | 0.971 uA | ff, 0 C | met, extracted |
+| phr_bias VRST awake and in sleep (own rows) | 0.47 to 0.57 V awake, 0.5 to 1.1 V in sleep | 0.478 V, 0.984 V | ss, ff | met, extracted |
+| Areas of phr_pair, phr_diffamp and phr_bias | none | 38,377, 33,728 and 11,337 um2 | | measured |
 
-The four planted faults are caught in the same run: the followers' wells tied to VDD in the drawn core (gain), a feedback unit left out of the array's schematic (the model's fitted gain), M1's well tied to VDD in the layout (LVS of phr_core) and the sequencer's reset cut short when WAKE falls (seq_bench).
+Five planted faults are caught in the same run: the followers' wells tied to VDD in the drawn pair (the channel's gain), a feedback unit left out of the array's schematic (the model's fitted gain), the sequencer's reset cut short when WAKE falls (seq_bench), M1's well tied to VDD in the pair's layout (LVS of phr_pair), and the compensation capacitor's top plate landed on the op-amp's mirror node in the diffamp's layout (its phase margin, -74.6 to -80.5 deg).
 
-The extracted core's gain is about 5 % below the schematic's (3.90 V/V at tt in the same benches with `--schematic`), because the gate routes carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/core_layout.rst). T_cal is about half the schematic's, because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst). The error budget's largest terms are the differential drift over T_cal (up to 7.9 mV at the surface, 0.21 pH) and the offset that a crossing of temperature and supply leaves at the capacitor corners (6.4 mV, 0.17 pH). The crossings outside CI are recorded in doc/crossings.rst, and the model's long records in doc/model_records.rst.
+The extracted channel's gain is about 5 % below the schematics', because the gate routes in the pair carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/pair_layout.rst). T_cal is about half the schematics', because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst), and doc/junction_ratio.rst states it against the ratio of the n and p junction currents, which the kit's models do not corner. The untrimmed offset at the surface widened from 9.9 mV to 14.2 mV (3 sigma at tt) with the bias legs in the pair and the new cascode line. The calibration removes it, so it enters no error term. The error budget's largest terms are the differential drift over T_cal (up to 8.3 mV at the surface, 0.22 pH) and the offset that a crossing of temperature and supply leaves at the capacitor corners (6.4 mV, 0.17 pH). The crossings outside CI are recorded in doc/crossings.rst, the solver's convergence in doc/notes/solver-convergence.rst, and the model's long records in doc/model_records.rst.
 
 ## Sign-off
 
