@@ -87,28 +87,27 @@ The bench prints gain_error_pct, the model's gain as gain_vv, every fitted param
 Results
 -------
 
-The figures below are from ``signoff sim signoff/phr_channel.toml model --corner C -j 1 --out build/sim/final_C`` at each corner.
-The core is the extracted layout in the gate and transistor runs, and the other blocks are schematics.
-A run takes 14 to 16 s of one core.
+The figures below are from the model bench of the whole sign-off run at 4779f36 (``signoff run signoff/phr_channel.toml``).
+The pair is the extracted layout in the gate, pair and transistor runs, the whole channel is extracted in the transistor run, and the other block runs use the leaf schematics.
 
 ============================== ======= ======= =======
 Figure                         tt      ss      ff
 ============================== ======= ======= =======
-gain_error_pct (%)             0.013   0.013   0.083
-model gain (V/V)               3.7232  3.7325  3.7053
-transistor gain (V/V)          3.7227  3.7330  3.7022
+gain_error_pct (%)             0.011   0.006   0.066
+model gain (V/V)               3.7230  3.7326  3.7047
+transistor gain (V/V)          3.7226  3.7329  3.7022
 coupling                       0.9478  0.9480  0.9472
-crosstalk onto FGR             0.0128  0.0114  0.0144
+crosstalk onto FGR             0.0128  0.0114  0.0145
 follower gain                  0.9968  0.9976  0.9951
-difference-amplifier gain      3.9918  3.9924  3.9885
-op-amp open-loop gain (dB)     73.8    73.8    70.7
+difference-amplifier gain      3.9918  3.9926  3.9882
+op-amp open-loop gain (dB)     73.7    73.8    70.7
 offset at VOUT (mV)            1.23    1.20    1.57
-transistor offset at VOUT (mV) -2.65   -6.59   7.14
-tau (us)                       0.125   0.152   0.146
-tau_start (us)                 1.38    1.33    1.42
-amplifier wake (us)            1.85    2.12    1.53
-pair wake (us)                 7.89    8.12    7.63
-model wake (us)                7.87    8.08    7.66
+transistor offset at VOUT (mV) -2.26   -5.96   6.14
+tau (us)                       0.126   0.152   0.147
+tau_start (us)                 1.31    1.28    1.38
+amplifier wake (us)            1.48    1.76    1.14
+pair wake (us)                 7.52    7.77    7.42
+model wake (us)                7.51    7.74    7.45
 ============================== ======= ======= =======
 
 The records of linearity, drift over T_cal and a day of samples are in doc/model_records.rst.
@@ -117,5 +116,5 @@ Limits of the model
 -------------------
 
 The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 9 mV at the output. That difference was not traced to its source and is not in the model.
-The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt (``signoff sim signoff/phr_channel.toml wake --corner tt``, build/sim/wake_tt) gives 10.76 us from WAKE, which is 8.76 us from the enable, against the model's 7.87 us, and the difference was not traced.
+The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt in the same whole run gives the output settled 10.67 us after WAKE, which is 8.16 us after the enable, against the model's 7.51 us, and the difference was not traced.
 The drift is a constant rate per second of sleep, taken at one temperature and electrode level, and the model has no temperature of its own.
