@@ -115,6 +115,6 @@ The records of linearity, drift over T_cal and a day of samples are in doc/model
 Limits of the model
 -------------------
 
-The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 9 mV at the output. That difference was not traced to its source and is not in the model.
+The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 7.2 mV at the output (ss). That difference was not traced to its source and is not in the model.
 The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt in the same whole run gives the output settled 10.67 us after WAKE, which is 8.16 us after the enable, against the model's 7.51 us, and the difference was not traced.
 The drift is a constant rate per second of sleep, taken at one temperature and electrode level, and the model has no temperature of its own.
