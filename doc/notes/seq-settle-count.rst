@@ -24,3 +24,5 @@ phr_seq raises READY N_SETTLE clock cycles after EN, and N_SETTLE must give twic
      - 10.54 us
 
 The worst is 8.07 us at ss, so 16 cycles give 1.98 times the settling and fall just short of the rule. The fix is N_SETTLE = 17, which is now the sequencer's default and gives 2.1 times the worst settling. The wake row is met with either count, because READY at 18.5 us after WAKE already comes later than the settled output. EN follows WAKE after 2 to 3 cycles of the synchroniser, depending on the phase of WAKE to the clock, so the settled output lies 10.1 to 11.1 us after WAKE at worst.
+
+With the follower legs moved into the drawn pair and every leaf extracted, the wake bench of the whole run at 4779f36 settles 8.16, 8.26 and 7.99 us after EN at tt, ss and ff (ordinary wake at pH 10). The worst, 8.26 us at ss, still fits twice into 17 cycles (2.06 times), so N_SETTLE stays at 17.
