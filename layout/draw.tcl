@@ -92,6 +92,36 @@ proc mos_params {kind w l nf} {
     return [list $type [list w $finger l $l nf $nf m 1 guard 1 viagr 100 full_metal 1]]
 }
 
+# painting inside a device is queued until its origin is known
+set later {}
+proc rect_later {layer x1 y1 x2 y2} { lappend ::later [list $layer $x1 $y1 $x2 $y2] }
+
+# Terminals of a generated MOS in its own coordinates: the x of each source and drain
+# stripe from the left, the gate contacts that wiring reaches {x y}, the y of the top gate
+# bar and the x of the body ring's right side. Each gate bar gets a met1 pad, and the
+# bottom bar is reached only where the top bar leaves fingers out.
+proc mos_terminals {rects nf} {
+    set stripes [lsort -real [lmap r [rects_of $rects {pdiffc ndiffc}] {
+        lassign $r a b c d; expr {($a + $c) / 2.0} }]]
+    set top {}; set bottom {}
+    foreach r [rects_of $rects polycont] {
+        if {[lindex $r 1] > 0} { lappend top $r } else { lappend bottom $r }
+    }
+    set gates {}
+    foreach bar [list $top $bottom] used [list 1 [expr {[llength $top] < $nf}]] {
+        if {$bar eq {}} continue
+        lassign [bounds $bar] a b c d
+        set grow [expr {max(0.06, (0.42 - ($c - $a)) / 2.0)}]
+        rect_later m1 [expr {$a - $grow}] [expr {$b - 0.03}] [expr {$c + $grow}] [expr {$d + 0.03}]
+        if {!$used} continue
+        lassign [lindex [lsort -real -index 0 $bar] 0] fa - fc
+        lappend gates [list [expr {($fa + $fc) / 2.0}] [expr {($b + $d) / 2.0}]]
+    }
+    lassign [bounds $top] - b - d
+    lassign [lindex [lsort -real -index 2 [rects_of $rects {nsubdiffcont psubdiffcont}]] end] ra - rc
+    return [list $stripes $gates [expr {($b + $d) / 2.0}] [expr {($ra + $rc) / 2.0}]]
+}
+
 # a label on metal at a box; a port when asked
 proc pin {net layer x1 y1 x2 y2 {port 1}} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]

@@ -29,9 +29,6 @@ proc footprint {device} {
     return [list $gen [bounds $all]]
 }
 
-# painting inside a device is queued until its origin is known
-proc rect_later {layer x1 y1 x2 y2} { lappend ::later [list $layer $x1 $y1 $x2 $y2] }
-
 # anchors in device coordinates: {net side x y}, each on metal1
 proc anchors {device rects} {
     lassign $device name kind params nets
@@ -57,10 +54,9 @@ proc anchors {device rects} {
     lassign $params w l nf
     lassign $nets dnet gnet snet bnet
     set finger [expr {$w / double($nf)}]
-    set stripes [lsort -real [lmap r [rects_of $rects {pdiffc ndiffc}] {
-        lassign $r a b c d; expr {($a + $c) / 2.0} }]]
+    lassign [mos_terminals $rects $nf] stripes gates top_y ring_x
     # narrow fingers take the body at the gate bar's height, clear of the drain
-    set ys 0.0; set yd 0.0; set yb {}
+    set ys 0.0; set yd 0.0; set yb $top_y
     if {$nf > 1} { set ys [expr {-$finger / 4.0}]; set yd [expr {$finger / 4.0}] }
     if {$finger >= 2.0} {
         set ys [expr {-$finger / 4.0}]; set yd [expr {$finger / 4.0}]; set yb 0.0
@@ -75,28 +71,10 @@ proc anchors {device rects} {
         }
         incr index
     }
-
-    # gate contacts in a top and a bottom bar; the bottom one is reached only
-    # where the top bar leaves fingers out
-    set top {}; set bottom {}
-    foreach r [rects_of $rects polycont] {
-        if {[lindex $r 1] > 0} { lappend top $r } else { lappend bottom $r }
+    foreach gate $gates {
+        lappend found [list $gnet left {*}$gate]
     }
-    foreach bar [list $top $bottom] used [list 1 [expr {[llength $top] < $nf}]] {
-        if {$bar eq {}} continue
-        lassign [bounds $bar] a b c d
-        set grow [expr {max(0.06, (0.42 - ($c - $a)) / 2.0)}]
-        rect_later m1 [expr {$a - $grow}] [expr {$b - 0.03}] [expr {$c + $grow}] [expr {$d + 0.03}]
-        if {!$used} continue
-        lassign [lindex [lsort -real -index 0 $bar] 0] fa - fc
-        lappend found [list $gnet left [expr {($fa + $fc) / 2.0}] [expr {($b + $d) / 2.0}]]
-    }
-    set ring [lindex [lsort -real -index 2 [rects_of $rects {nsubdiffcont psubdiffcont}]] end]
-    if {$yb eq {}} {
-        lassign [bounds $top] a b c d
-        set yb [expr {($b + $d) / 2.0}]
-    }
-    lappend found [list $bnet right [expr {([lindex $ring 0] + [lindex $ring 2]) / 2.0}] $yb]
+    lappend found [list $bnet right $ring_x $yb]
     return $found
 }
 

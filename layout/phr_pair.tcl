@@ -34,9 +34,6 @@ proc measure {device} {
     return [list $gen [bounds $all]]
 }
 
-# painting inside a device is queued until its origin is known
-proc rect_later {layer x1 y1 x2 y2} { lappend ::later [list $layer $x1 $y1 $x2 $y2] }
-
 # anchors in device coordinates: {net side layer x y}
 proc anchors {device rects} {
     lassign $device name kind params nets drain_grow
@@ -50,12 +47,11 @@ proc anchors {device rects} {
     lassign $params w l nf
     lassign $nets dnet gnet snet bnet
     set finger [expr {$w / double($nf)}]
-    set stripes [lsort -real [lmap r [rects_of $rects {pdiffc ndiffc}] {
-        lassign $r a b c d; expr {($a + $c) / 2.0} }]]
+    lassign [mos_terminals $rects $nf] stripes gates top_y ring_x
     if {$nf > 1 || $finger >= 2.0} {
         set ys [expr {-$finger / 4.0}]; set yd [expr {$finger / 4.0}]; set yb 0.0
     } else {
-        set ys 0.0; set yd 0.0; set yb {}
+        set ys 0.0; set yd 0.0; set yb $top_y
     }
 
     # a longer drain where the schematic draws a larger junction
@@ -80,25 +76,10 @@ proc anchors {device rects} {
         }
         incr index
     }
-    set top {}; set bottom {}
-    foreach r [rects_of $rects polycont] {
-        if {[lindex $r 1] > 0} { lappend top $r } else { lappend bottom $r }
+    foreach gate $gates {
+        lappend found [list $gnet left m1 {*}$gate]
     }
-    foreach bar [list $top $bottom] used [list 1 [expr {[llength $top] < $nf}]] {
-        if {$bar eq {}} continue
-        lassign [bounds $bar] a b c d
-        set grow [expr {max(0.06, (0.42 - ($c - $a)) / 2.0)}]
-        rect_later m1 [expr {$a - $grow}] [expr {$b - 0.03}] [expr {$c + $grow}] [expr {$d + 0.03}]
-        if {!$used} continue
-        lassign [lindex [lsort -real -index 0 $bar] 0] fa - fc
-        lappend found [list $gnet left m1 [expr {($fa + $fc) / 2.0}] [expr {($b + $d) / 2.0}]]
-    }
-    lassign [lindex [lsort -real -index 2 [rects_of $rects {nsubdiffcont psubdiffcont}]] end] ra - rc
-    if {$yb eq {}} {
-        lassign [bounds $top] - b - d
-        set yb [expr {($b + $d) / 2.0}]
-    }
-    lappend found [list $bnet right m1 [expr {($ra + $rc) / 2.0}] $yb]
+    lappend found [list $bnet right m1 $ring_x $yb]
     return $found
 }
 
