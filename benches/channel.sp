@@ -5,7 +5,8 @@ phr_channel function: calibration at ph 7, 1 s sleep, wakes at ph 4 and ph 10
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* hold bench: gmin and abstol low enough that the gates keep their charge for 1 s
+* hold bench: gmin and abstol low enough that the gates keep their charge for 1 s,
+* reltol the configuration's 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us, wake a (ph 4) after 1 s of sleep, wake b (ph 10) 1.1 ms later

@@ -4,7 +4,8 @@ phr_channel drift: 1 s hold between two wakes at ph 7, with an ideal-capacitor c
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* hold bench: gmin and abstol low enough that the gates keep their charge for 1 s
+* hold bench: gmin and abstol low enough that the gates keep their charge for 1 s,
+* reltol the configuration's 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * wake a at 1 ms reads ph 7 and ph 8 for the gain, wake b reads ph 7 after 1 s

@@ -5,7 +5,7 @@ phr_channel gain: reset at ph 7, then surface steps to ph 4 and ph 10 in one wak
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to the end of the run

@@ -5,7 +5,7 @@ phr_channel linearity: 13 surface levels over 228 mV in one wake
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to the end of the run

@@ -5,7 +5,8 @@ phr_channel rejection: reference electrode step of 50 mV, then a surface step of
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset; no seed here, so the mismatch samples differ
+* gates float after reset, at the configuration's reltol of 1e-4; no seed here,
+* so the mismatch samples differ
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to the end of the run

@@ -5,7 +5,7 @@ phr_channel sleep: idle current 5 to 10 ms after a calibration wake, clock stopp
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to 100 us

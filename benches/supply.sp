@@ -5,7 +5,7 @@ phr_channel supply: active current after a calibration, reference current includ
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to the end of the run

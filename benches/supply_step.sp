@@ -4,7 +4,7 @@ phr_channel supply step: calibration at 1.98 V, ordinary wake at 1.62 V, both at
 .include $ROOT/benches/sequencer.spice
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * the battery sags by 0.36 V in sleep; the system reads vout against vdd/2

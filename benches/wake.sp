@@ -5,7 +5,7 @@ phr_channel wake: ordinary wake at ph 10 after a calibration wake and 1 ms of sl
 vsupply vdd 0 {vdd}
 .model sensor phr_isfet
 
-* gates float after reset
+* gates float after reset, at the configuration's reltol of 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
 * calibration wake from 1 us to 100 us, ordinary wake from tw

@@ -176,7 +176,7 @@ proc deck {title temp points ic stop reads sweep floors {step ""}} {
     set lines [list "phr_channel: $title" ".include $header" ".include $netlist" \
         ".include $root/spice/phr_channel.spice"]
     lappend lines ".include $root/benches/fixture.spice" ".model sensor phr_isfet" ".temp $temp"
-    lappend lines "" "* gates float: hold-bench gmin and abstol" ".options gmin=1e-18 abstol=1e-16 method=gear"
+    lappend lines "" "* gates float: hold-bench gmin and abstol, the configuration's reltol" ".options gmin=1e-18 abstol=1e-16 method=gear"
     lappend lines "" "vsupply vdd 0 pwl([dict get $points supply])" \
         "ven en_drive 0 pwl([dict get $points en])" \
         "vrst rst_drive 0 pwl([dict get $points rst])" \
