@@ -125,9 +125,9 @@ if {[info script] eq $::argv0} {
                     set values [expr {[file exists $path] ? [compare::run_values [measure::read_text $path]] : {}}]
                     lappend runs $label $status $values
                 }
-                set intro "T_cal rests on the reset gate's n and p drain junctions cancelling on each held gate, and the kit's models do not move junction leakage with process. The hold bench is run at ff with the reset pfet drain's junction area and perimeter on the held gates scaled to 0.8 and 1.2 of the drawn ones, which scales its leakage current and, by as much, its small capacitance."
+                set intro "T_cal rests on the reset gate's n and p drain junctions cancelling on each held gate, and the kit's models do not move junction leakage with process. The hold bench is run at ff with the reset pfet drain's junction area and perimeter on the held gates scaled to 0.8 and 1.2 of the drawn ones, which scales its leakage current and, by as much, its small capacitance. hold_cm_loss is the common-mode move of the held gates awake after 1 s of sleep in mV, and hold_t_cal (70 C) and hold_interval_37 (37 C) are the intervals in s that keep that move within 35 mV."
                 measure::write_text $out [compare::ratio_page "T_cal against the junction ratio" $intro $runs \
-                    {hold_t_cal hold_interval_37 hold_cm_loss hold_differential_loss} $command $revision]
+                    {hold_t_cal hold_interval_37 hold_cm_loss} $command $revision]
             }
             default {
                 error "compare: mode '$mode' is neither convergence nor junction"
