@@ -248,9 +248,9 @@ The built single channel was read as netlists, runs and cases kept outside the p
    * - DR-28
      - serious
      - T_cal rests on the reset gate's n and p drain junctions cancelling, and the kit's models never move junction leakage with process, so no corner shows a ratio error of silicon.
-     - ``make junction`` runs the hold bench at ff with the reset pfet drain's junction on the held gates scaled to 0.8 and 1.2 of the drawn one, and doc/junction_ratio.rst records T_cal at 70 C and at 37 C for each. The datasheet states T_cal against that ratio and that the models do not corner junction leakage.
+     - ``make junction`` runs the hold bench at ff with the reset pfet drain's junction on the held gates scaled to 0.8 and 1.2 of the drawn one, and doc/junction_ratio.rst records T_cal at 70 C and at 37 C for each. At either ratio T_cal at ff and 70 C falls from 29 s to 0.36 s, and at 37 C from 59 s to 10 to 16 s, as the failing case foresaw. The datasheet states T_cal against that ratio and that the models do not corner junction leakage. A reset switch whose leakage does not rest on that balance remains the fix, and it is not built.
      - ``make junction``, outside CI
-     - RUN_DR28
+     - yes
    * - DR-29
      - serious
      - Eight steps of twice the pair's wake miss the 100 us scan, two pairs woken ahead draw over 60 uA, and legs switched at their gates share charge with the bias lines.
