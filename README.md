@@ -31,6 +31,8 @@ IREF ─ phr_bias (drawn: cascoded mirror, VRST from VSS, keeper, EN) ─ NBIAS,
 
 No block is self-biased. The mirror is driven from IREF, whose one branch also sets NCAS through a resistor, VRST is set awake by a diode stack and a replica of M1, and in sleep it is held by a passive diode stack, so no start-up circuit is needed. The two loops (the op-amp in its gain-4 network and each follower's shunt loop) are shown stable by the stability bench. It breaks the op-amp loop between AOUT and FB of the extracted difference amplifier, and each follower loop inside the follower's schematic, because the shunt loop closes inside the leaf.
 
+The cut into the three drawn leaves left phr_follower, phr_resetgate, phr_refcap, phr_rarray and phr_opamp as they were (their schematics are the same files as before the cut, so their netlists hold the same devices and nets). The follower legs moved from phr_bias into phr_pair as phr_sink, and phr_bias now hands out NBIAS and NCAS. With the legs in the pair, the whole run's wake bench settles 8.0 to 8.3 us after EN, the follower loops keep 74.9 deg or more of phase margin and the op-amp loop 63.1 deg or more.
+
 ## Ports
 
 | Port | Direction | Description |
