@@ -40,7 +40,7 @@ A calibration whose reset has started runs the reset to its end before EN falls,
 Co-simulation
 -------------
 
-ngspice's d_cosim reorders separate ports, so rtl/phr_seq_cosim.sv packs CLK, RST_N, WAKE and CAL into seq_in[3:0] and EN, FG_RST, READY and CAL_OK into seq_out[3:0]. d_cosim takes each vector in its instance line most significant bit first. `make cosim` builds build/seq/phr_seq_cosim.vvp with Icarus Verilog.
+ngspice's d_cosim reorders separate ports, so rtl/phr_seq_cosim.sv packs CLK, RST_N, WAKE and CAL into seq_in[3:0] and EN, FG_RST, READY and CAL_OK into seq_out[3:0]. d_cosim takes each vector in its instance line most significant bit first. `make cosim` builds build/seq/phr_seq_cosim.vvp with Icarus Verilog. ngspice folds the model line to lower case, path and all, so benches/sequencer.spice links the image into each run folder under a lower-case name before the analysis starts and names it there without a folder, and a deck whose link cannot be read quits with status 1 at once (doc/notes/cosim-path-case.rst). The seq bench copies the image into its run folder for the same reason.
 
 Verification
 ------------
