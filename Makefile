@@ -108,22 +108,27 @@ records: all
 	tclsh scripts/records.tcl build/records "$$(git describe --always --dirty)" "$(RECORDS_HOLD)" $$hold \
 		"$(RECORDS_MODEL)" $$model build/records/model/spec/model/tt/parameters.txt doc/model_records.rst
 
-# solver convergence outside CI: every bench that holds a gate at tt, at the configuration's
-# reltol and at half of it; the comparison, failures too, goes to doc/notes/solver-convergence.rst
+# solver convergence outside CI: every bench that holds a gate at the configuration's reltol
+# and at half of it, at tt, or at ff for the rows that only ff judges, with two samples for
+# the rejection bench; the comparison, failures too, goes to doc/notes/solver-convergence.rst
 RELTOL := 1e-4
 HALF_RELTOL := 5e-5
-HELD_BENCHES := channel gain rejection linearity wake supply sleep supply_step drift crossing hold model
-CONVERGENCE = signoff sim signoff/phr_channel.toml $(HELD_BENCHES) --corner tt --samples 2 -j 4
+CONVERGENCE := signoff sim signoff/phr_channel.toml
+CONVERGENCE_RUNS := tt:channel,gain,linearity,wake,supply,supply_step,crossing,hold,model:0 \
+	ff:sleep,drift:0 tt:rejection:2
 
 .PHONY: convergence
 convergence: all
 	@rm -rf build/convergence && mkdir -p build/convergence
-	@$(CONVERGENCE) -D reltol=$(RELTOL) --out build/convergence/base > build/convergence/base.log 2>&1 \
-		|| { tail -20 build/convergence/base.log; exit 1; }
-	@$(CONVERGENCE) -D reltol=$(HALF_RELTOL) --out build/convergence/half > build/convergence/half.log 2>&1 \
-		|| { tail -20 build/convergence/half.log; exit 1; }
-	tclsh scripts/compare_doc.tcl convergence build/convergence/base/spec/values.csv \
-		build/convergence/half/spec/values.csv $(RELTOL) "make convergence" "$$(git describe --always --dirty)" \
+	@for reltol in $(RELTOL) $(HALF_RELTOL); do for run in $(CONVERGENCE_RUNS); do \
+		corner=$${run%%:*}; rest=$${run#*:}; benches=$${rest%%:*}; samples=$${rest#*:}; \
+		out=build/convergence/$$reltol/$$corner-$$samples; mkdir -p build/convergence/$$reltol; \
+		$(CONVERGENCE) $$(echo $$benches | tr , ' ') --corner $$corner --samples $$samples -j 4 \
+			-D reltol=$$reltol --out $$out > $$out.log 2>&1 || { tail -20 $$out.log; exit 1; }; \
+		done; { echo row,where,value,unit,netlist; for values in build/convergence/$$reltol/*/spec/values.csv; do \
+		tail -n +2 $$values; done; } > build/convergence/$$reltol/values.csv; done
+	tclsh scripts/compare_doc.tcl convergence build/convergence/$(RELTOL)/values.csv \
+		build/convergence/$(HALF_RELTOL)/values.csv $(RELTOL) "make convergence" "$$(git describe --always --dirty)" \
 		doc/notes/solver-convergence.rst
 
 # T_cal against the reset pfet drain's junction current outside CI: the hold bench at ff with
