@@ -25,13 +25,16 @@ proc hold_run {name temp vdd} {
     }
     dict lappend points ph [at $ta 66u] 7 [at $ta 67u] 8 [at $ta 0.5m] 8 [at $ta 0.501m] 7
     set stop [at [lindex $train end] 100u]
-    set reads [list a [at $ta 60u] gain [at $ta 95u] asleep [at $ta 0.5] b [at $tb 60u] c [at $tc 60u] \
-        first [at [lindex $train 0] 60u] last [at [lindex $train end] 60u]]
+    set reads [list a [at $ta 60u] gain [at $ta 95u] asleep [at $ta 0.5] b [at $tb 60u] c [at $tc 60u]]
+    set differences [list first_outputs [at [lindex $train 0] 60u] last_outputs [at [lindex $train end] 60u]]
     lassign [deck "1 s hold at $temp C and $vdd V" $temp $points [list [expr {$vdd / 2}] [expr {$vdd / 2}]] \
-        $stop $reads 0 {} "1u $stop 0 1m"] text nodes
+        $stop $reads 0 {} "1u $stop 0 1m" $differences] text nodes
     set values [simulate $name $text]
     foreach {read time} $reads {
         dict set result $read [read_nodes $values $read $nodes]
+    }
+    foreach {difference time} $differences {
+        dict set result $difference [held::value $values $difference]
     }
     return $result
 }
@@ -83,10 +86,8 @@ try {
     measure::figure cm_loss_per_second_mv $per_second
 
     # differential change per ordinary wake and per second, at the surface
-    set first [dict get $hold first]
-    set last [dict get $hold last]
-    set differential_per_wake [expr {1000 * (([dict get $last shs] - [dict get $last xdut.outr]) \
-        - ([dict get $first shs] - [dict get $first xdut.outr])) / ($wake_count - 1) / $coupling}]
+    set differential_per_wake [expr {1000 * ([dict get $hold last_outputs] - [dict get $hold first_outputs]) \
+        / ($wake_count - 1) / $coupling}]
     set differential_short [expr {1000 * (([dict get $c shs] - [dict get $c xdut.outr]) \
         - ([dict get $b shs] - [dict get $b xdut.outr])) / $coupling}]
     measure::figure differential_per_wake_mv $differential_per_wake

@@ -168,7 +168,9 @@ proc replica_lines {devices} {
     return $lines
 }
 
-proc deck {title temp points ic stop reads sweep floors {step ""}} {
+# differences are {name time}: SHS - OUTR at that time, measured on the difference itself,
+# because ngspice keeps a measured value to seven digits only
+proc deck {title temp points ic stop reads sweep floors {step ""} {differences {}}} {
     global header netlist root devices
     if {$step eq ""} {
         set step "0.1u $stop 0 0.2u"
@@ -203,6 +205,12 @@ proc deck {title temp points ic stop reads sweep floors {step ""}} {
     }
     foreach {name node from to} $floors {
         lappend lines "meas tran $name min v($node) from=$from to=$to" {*}[print $name]
+    }
+    if {[llength $differences] > 0} {
+        lappend lines "let outputs = v(shs) - v(xdut.outr)"
+    }
+    foreach {name time} $differences {
+        lappend lines "meas tran $name find outputs at=$time" {*}[print $name]
     }
     if {$sweep} {
         lappend lines "wrdata sweep.txt v(fgs) v(shs) v(xdut.xpair.fgr) v(xdut.outr)"
