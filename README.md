@@ -77,7 +77,7 @@ Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml,
 
 ## Results
 
-Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS, and signoff/pending lists only the eight-channel parts not built yet. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
+Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS. signoff/pending lists the eight-channel parts not built yet and the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ Every figure below is from one whole sign-off run at revision 4779f36 (`signoff 
 | crossing_control, split runs against one run (own row) | at most 1 mV | 0.37 mV | ss | met |
 | crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.7 to 6.0 mV | tt, ff | measured |
 | hold_differential_loss, per 1 s sleep at the surface (stretch) | at most 1 mV | 0.28 mV | ff, 70 C, REFE 1.2 V | met |
-| hold_differential_per_wake, per ordinary wake at the surface (stretch) | none | -0.0005 to -0.0101 mV | tt, REFE 0.6 V, 37 C | measured |
+| hold_differential_per_wake, per ordinary wake at the surface (stretch) | none | -0.0005 to -0.0101 mV | tt, REFE 0.6 V, 37 C | measured, the solver's error at this reltol (doc/notes/hold-per-wake-resolution.rst) |
 | hold_t_cal, T_cal at ff and 70 C (stretch) | none | 29.3 s | ff, REFE 0.6 V | measured |
 | hold_interval_37, interval at 37 C (stretch) | none | 59 to 115 s | tt, ss, ff | measured |
 | hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 65 mV at the bottom | ff | met |
