@@ -14,8 +14,9 @@ vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
 vwake wake 0 pwl(0 0 1u 0 1.002u {vdd})
 vcal cal 0 pwl(0 0 1u 0 1.002u {vdd})
 
-* 1 MHz clock
-vclock clk 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u 140)
+* 1 MHz clock through the sequencer's 47 counts, then stopped
+* with its outputs held; the edges set most of the run's steps
+vclock clk 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u 60)
 
 velectrode electrode 0 pwl(0 0.9 55u 0.9 56u 0.95)
 vph ph 0 pwl(0 7 100u 7 101u 6)
@@ -26,7 +27,7 @@ vph ph 0 pwl(0 7 100u 7 101u 6)
 .control
 set num_threads=1
 save v(vout) v(psi) v(refe) v(vdd)
-tran 0.1u 140u
+tran 0.5u 140u
 
 meas tran vout_cal find v(vout) at=50u
 meas tran vout_common find v(vout) at=95u

@@ -132,7 +132,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 ## Use
 
-The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/.
+The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/, all four at once, printing each log when all have ended (doc/notes/ci-time.rst says why).
 
 Build the netlists, both Verilog-A models, the sequencer's co-simulation image and the three drawn leaves, then run the whole channel at typical:
 
