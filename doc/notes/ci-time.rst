@@ -6,3 +6,5 @@ On a clean clone at revision 2927ae9, with an empty HOME, ``.ci/run`` passed wit
 Cause. The benches run at reltol of 1e-4 since the held gates need it (see the note on solver convergence). In the rejection deck the 1 MHz clock ran to the end of the 140 us run, and its 2 ns edges set most of the run's 5362 time points, although the sequencer's counts (N_LEAD + N_RST + N_SETTLE = 47 cycles) end at 48.5 us and its outputs then hold. The leaf configurations ran one after another around the channel's and took about 3 minutes.
 
 Fix. The rejection deck's clock stops after 60 cycles and its print step is 0.5 us. One rejection run at tt, sample 1, then took 9.2 s alone with 2603 points, and its figures were the same to every printed digit: common gain -0.007242, differential gain 3.72819, rejection 54.2328 dB, offset 0.0957032 mV. ``signoff sim signoff/phr_channel.toml rejection --corner tt --samples 2`` after the change gave the same rejection at every supply and temperature and both samples as the convergence page at reltol 1e-4 (62.474 to 66.485 dB) and the same 3-sigma offset (15.338 mV); the same run at reltol 5e-5 moved no rejection figure by more than 0.15 % (66.027 against 65.934 dB at 70 C and 1.98 V, sample 2) and the offset by 0.01 %. ``.ci/run`` now starts the four configurations at once and prints each log when all have ended. The hold and crossing benches are unchanged.
+
+Result. ``.ci/run`` on a clean clone at revision 289d7f3, with an empty HOME, passed with every configuration at SIGNOFF PASS and printed ``ci: 24 min``; the channel's rows took 1398 s. Its worst rejection figures, 54.588 dB at tt (0 C, 1.98 V, sample 15) and 43.188 dB at ss (sample 15), and its offset of -14.158 and 12.997 mV (3 sigma at tt) are those of the whole run at 4779f36.
