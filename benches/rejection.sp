@@ -14,8 +14,8 @@ vrst_n rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
 vwake wake 0 pwl(0 0 1u 0 1.002u {vdd})
 vcal cal 0 pwl(0 0 1u 0 1.002u {vdd})
 
-* 1 MHz clock through the sequencer's 47 counts, then stopped
-* with its outputs held; the edges set most of the run's steps
+* 1 MHz clock for 60 cycles: the sequencer is awake (READY) at 52.5 us,
+* and with WAKE high its outputs then hold; the edges set most of the steps
 vclock clk 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u 60)
 
 velectrode electrode 0 pwl(0 0.9 55u 0.9 56u 0.95)

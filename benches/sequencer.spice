@@ -1,6 +1,7 @@
 * phr_seq in icarus between the bench's logic inputs and the channel's enables
 
-* the bench drives clk, rst_n, wake and cal from 0 to vdd; clk may stop only after en is low
+* the bench drives clk, rst_n, wake and cal from 0 to vdd; clk may stop after en is low,
+* or once ready is high with wake held high to the end
 ainputs [clk rst_n wake cal] [clk_d rst_n_d wake_d cal_d] seq_input
 .model seq_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 

@@ -3,7 +3,7 @@ CI time at reltol 1e-4
 
 On a clean clone at revision 2927ae9, with an empty HOME, ``.ci/run`` passed with every configuration at SIGNOFF PASS and printed ``ci: 30 min``. The channel's rows took 1734 s of it. That run's folders show where: the rejection bench's 140 runs (20 mismatch samples at seven corners) took 870 s, the hold bench's 16 runs 700 s and the crossing bench's 7 runs 867 s, with eight ngspice runs at a time. The machine gave about 3.6 runs' worth of throughput for 8 at once: one rejection run took 15.6 s alone and 31 to 38 s with seven others.
 
-Cause. The benches run at reltol of 1e-4 since the held gates need it (see the note on solver convergence). In the rejection deck the 1 MHz clock ran to the end of the 140 us run, and its 2 ns edges set most of the run's 5362 time points, although the sequencer's counts (N_LEAD + N_RST + N_SETTLE = 47 cycles) end at 48.5 us and its outputs then hold. The leaf configurations ran one after another around the channel's and took about 3 minutes.
+Cause. The benches run at reltol of 1e-4 since the held gates need it (see the note on solver convergence). In the rejection deck the 1 MHz clock ran to the end of the 140 us run, and its 2 ns edges set most of the run's 5362 time points, although the sequencer is awake after its synchronisers and its counts (N_LEAD + N_RST + N_SETTLE = 47 cycles), with READY high at 52.5 us (read from a copy of the tt sample 1 deck that also saved READY), and with WAKE held high its outputs then hold. The leaf configurations ran one after another around the channel's and took about 3 minutes.
 
 Fix. The rejection deck's clock stops after 60 cycles and its print step is 0.5 us. One rejection run at tt, sample 1, then took 9.2 s alone with 2603 points, and its figures were the same to every printed digit: common gain -0.007242, differential gain 3.72819, rejection 54.2328 dB, offset 0.0957032 mV. ``signoff sim signoff/phr_channel.toml rejection --corner tt --samples 2`` after the change gave the same rejection at every supply and temperature and both samples as the convergence page at reltol 1e-4 (62.474 to 66.485 dB) and the same 3-sigma offset (15.338 mV); the same run at reltol 5e-5 moved no rejection figure by more than 0.15 % (66.027 against 65.934 dB at 70 C and 1.98 V, sample 2) and the offset by 0.01 %. ``.ci/run`` now starts the four configurations at once and prints each log when all have ended. The hold and crossing benches are unchanged.
 
