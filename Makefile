@@ -114,7 +114,7 @@ records: all
 RELTOL := 1e-4
 HALF_RELTOL := 5e-5
 CONVERGENCE := signoff sim signoff/phr_channel.toml
-CONVERGENCE_RUNS := tt:channel,gain,linearity,wake,supply,supply_step,crossing,hold,model:0 \
+CONVERGENCE_RUNS := tt:channel,gain,linearity,wake,supply,supply_step,crossing,hold,hold_loss,model:0 \
 	ff:sleep,drift:0 tt:rejection:2
 
 .PHONY: convergence

@@ -20,6 +20,13 @@ if {![string is integer -strict $change] || $change < 10 || $change > 70} {
     puts stderr "crossing: temperature change '$change' is not a whole number of kelvin from 10 to 70"
     exit 1
 }
+# The second argument is the part: whole (when none is given) runs the crossing cases and
+# the control, cases runs the crossing cases alone, for the mismatch samples.
+set part [expr {$argc > 1 ? [lindex $argv 1] : "whole"}]
+if {$part ni {whole cases}} {
+    puts stderr "crossing: part '$part' is neither whole nor cases"
+    exit 1
+}
 set cold 0
 set hot 70
 set warm [expr {$cold + $change}]
@@ -62,13 +69,15 @@ try {
     }
 
     # control: the same split at one temperature and supply against one continuous run
-    set control_cal [calibrate control_cal $corner_temp $corner_vdd]
-    set split [read_run control_read $control_cal $corner_temp $corner_vdd 0 0 0]
-    set whole [read_run control_whole $control_cal $corner_temp $corner_vdd 0 $calibration_stop 1]
-    set differences {}
-    foreach {read time} $reads {
-        foreach node {vout shs xdut.outr} {
-            lappend differences [expr {1000 * abs([dict get $split reads $read $node] - [dict get $whole reads $read $node])}]
+    if {$part eq "whole"} {
+        set control_cal [calibrate control_cal $corner_temp $corner_vdd]
+        set split [read_run control_read $control_cal $corner_temp $corner_vdd 0 0 0]
+        set whole [read_run control_whole $control_cal $corner_temp $corner_vdd 0 $calibration_stop 1]
+        set differences {}
+        foreach {read time} $reads {
+            foreach node {vout shs xdut.outr} {
+                lappend differences [expr {1000 * abs([dict get $split reads $read $node] - [dict get $whole reads $read $node])}]
+            }
         }
     }
 
@@ -116,8 +125,10 @@ try {
     measure::figure follower_bottom_margin_v [held::least $bottoms]
     measure::figure opamp_pair_margin_v [held::least $pairs]
     measure::figure gate_floor_v [held::least $floors]
-    measure::figure control_mv [tcl::mathfunc::max {*}$differences]
-    measure::figure control_shift_mv [dict get $split shift]
+    if {$part eq "whole"} {
+        measure::figure control_mv [tcl::mathfunc::max {*}$differences]
+        measure::figure control_shift_mv [dict get $split shift]
+    }
     measure::figure shift_mv [held::largest_magnitude $shifts]
     measure::figure m1_charge_mv [held::largest_magnitude $charges]
     measure::figure m1_charge_differential_mv [held::largest_magnitude $differentials]

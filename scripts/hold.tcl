@@ -39,25 +39,9 @@ proc hold_run {name temp vdd} {
     return $result
 }
 
-try {
-    set refe [setting SIGNOFF_REFE]
-    if {![string is double -strict $refe]} {
-        error "hold: SIGNOFF_REFE is '$refe'"
-    }
-    prepare
-
-    # the reset pfet drain's junction on the held gates scaled, in the drawn pair or on the schematic
-    set ratio [expr {[llength $argv] > 0 ? [lindex $argv 0] : 1}]
-    if {$ratio != 1} {
-        if {[catch {held::scale_junctions $cells phr_pair {FGS FGR} $ratio} scaled]} {
-            set scaled [held::scale_junctions $cells phr_resetgate {FG} $ratio]
-        }
-        set netlist [file join $folder scaled.spice]
-        write_text $netlist [lindex $scaled 0]
-        puts "hold: [lindex $scaled 1] junction terms of the reset pfets scaled by $ratio"
-    }
-
-    # loss per sleep
+# loss per sleep, and the differential change per wake and per second
+proc sleep_part {} {
+    global corner_temp corner_vdd wake_count share_mv
     set hold [hold_run hold $corner_temp $corner_vdd]
     set a [dict get $hold a]
     set b [dict get $hold b]
@@ -93,8 +77,11 @@ try {
     measure::figure differential_per_wake_mv $differential_per_wake
     measure::figure differential_per_second_mv [expr {($differential - $differential_short) / 0.9}]
     measure::figure t_cal_s [held::interval $share_mv $common]
+}
 
-    # wakes with the loss of T_cal already on the gates, both signs
+# wakes with the loss of T_cal already on the gates, both signs
+proc loss_part {} {
+    global corner_temp corner_vdd gain_window
     set calibration [calibrate calibration $corner_temp $corner_vdd]
     set awake [dict get $calibration awake]
     set held_common [expr {([dict get $awake fgs] + [dict get $awake xdut.xpair.fgr]) / 2}]
@@ -120,6 +107,39 @@ try {
     measure::figure loss_bottom_margin_v [held::least $bottoms]
     measure::figure loss_pair_margin_v [held::least $pairs]
     measure::figure loss_gate_floor_v [held::least $floors]
+}
+
+# Arguments: the junction ratio (1 when none is given) and the part, sleep or loss. The
+# sleep part holds the gates through 1 s of sleep and a train of wakes; the loss part wakes
+# with the loss of T_cal already on the gates. Each bench runs one part, at the corners its
+# rows judge.
+try {
+    set refe [setting SIGNOFF_REFE]
+    if {![string is double -strict $refe]} {
+        error "hold: SIGNOFF_REFE is '$refe'"
+    }
+    set part [expr {[llength $argv] > 1 ? [lindex $argv 1] : "sleep"}]
+    if {$part ni {sleep loss}} {
+        error "hold: part '$part' is neither sleep nor loss"
+    }
+    prepare
+
+    # the reset pfet drain's junction on the held gates scaled, in the drawn pair or on the schematic
+    set ratio [expr {[llength $argv] > 0 ? [lindex $argv 0] : 1}]
+    if {$ratio != 1} {
+        if {[catch {held::scale_junctions $cells phr_pair {FGS FGR} $ratio} scaled]} {
+            set scaled [held::scale_junctions $cells phr_resetgate {FG} $ratio]
+        }
+        set netlist [file join $folder scaled.spice]
+        write_text $netlist [lindex $scaled 0]
+        puts "hold: [lindex $scaled 1] junction terms of the reset pfets scaled by $ratio"
+    }
+
+    if {$part eq "loss"} {
+        loss_part
+    } else {
+        sleep_part
+    }
 } on error {message} {
     puts stderr $message
     exit 1

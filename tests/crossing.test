@@ -386,6 +386,20 @@ test hold-garbled-electrode {the hold bench with a garbled electrode level exits
     list $code [string match {*SIGNOFF_REFE*} $message]
 } -result {1 1}
 
+test crossing-unknown-part {the crossing bench asked for a part it does not have exits non-zero} -body {
+    set code [catch {exec tclsh [file join $root scripts crossing.tcl] 70 nopart} message]
+    list $code [string match {*part 'nopart'*} $message]
+} -result {1 1}
+
+test hold-unknown-part {the hold bench asked for a part it does not have exits non-zero} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_REFE) 0.6
+    set code [catch {exec tclsh [file join $root scripts hold.tcl] 1 nopart} message]
+    unset ::env(SIGNOFF_REFE)
+    array set ::env $saved
+    list $code [string match {*part 'nopart'*} $message]
+} -result {1 1}
+
 test crossing-missing-cell {a netlist without the pair makes the crossing bench exit non-zero} -body {
     set folder [makeDirectory crossing_cells]
     set cells [makeFile ".subckt phr_bias VDD\n.ends\n" cells.spice $folder]

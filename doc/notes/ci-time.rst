@@ -8,3 +8,7 @@ Cause. The benches run at reltol of 1e-4 since the held gates need it (see the n
 Fix. The rejection deck's clock stops after 60 cycles and its print step is 0.5 us. One rejection run at tt, sample 1, then took 9.2 s alone with 2603 points, and its figures were the same to every printed digit: common gain -0.007242, differential gain 3.72819, rejection 54.2328 dB, offset 0.0957032 mV. ``signoff sim signoff/phr_channel.toml rejection --corner tt --samples 2`` after the change gave the same rejection at every supply and temperature and both samples as the convergence page at reltol 1e-4 (62.474 to 66.485 dB) and the same 3-sigma offset (15.338 mV); the same run at reltol 5e-5 moved no rejection figure by more than 0.15 % (66.027 against 65.934 dB at 70 C and 1.98 V, sample 2) and the offset by 0.01 %. ``.ci/run`` now starts the four configurations at once and prints each log when all have ended. The hold and crossing benches are unchanged.
 
 Result. ``.ci/run`` on a clean clone at revision 289d7f3, with an empty HOME, passed with every configuration at SIGNOFF PASS and printed ``ci: 24 min``; the channel's rows took 1398 s. Its worst rejection figures, 54.588 dB at tt (0 C, 1.98 V, sample 15) and 43.188 dB at ss (sample 15), and its offset of -14.158 and 12.997 mV (3 sigma at tt) are those of the whole run at 4779f36.
+
+Second cause. A third run, on a clean clone at revision 29bf4e2 whose benches were those of 289d7f3, printed ``ci: 31 min``, with 1801 s for the channel's rows: the same work took 29 % longer on the same machine later in the day. Each hold run did both of its parts wherever any of its rows was judged: the 1 s sleep with its train of wakes, which the rows at 37 and 70 C read, and a calibration with two wakes carrying the loss of T_cal, which only the loss rows at the ss and ff corners read. So 12 of its 16 runs made loss figures that no row read, and the 4 corner runs made sleep figures that no row read. Each crossing mismatch sample also ran the control (a calibration and two reads, about half of a crossing run), whose figures only the typical run's row reads.
+
+Second fix. The hold script takes its part as an argument, sleep or loss, and the configuration runs them as two benches, hold and hold_loss, each at the corners its rows judge. The crossing script takes whole or cases, and the mismatch samples run the cases alone as the bench crossing_mismatch. ``signoff sim signoff/phr_channel.toml hold hold_loss --corner ff`` gave the figures of the whole run at 4779f36 (differential loss 0.28269 mV, T_cal 29.258 s, loss gain 3.6948 V/V, loss bottom margin 0.06544 V) from 4 sleep runs and 2 loss runs, and ``signoff sim signoff/phr_channel.toml crossing_mismatch --corner tt --samples 4`` gave the same 0.2894457 mV (3 sigma) as before.
