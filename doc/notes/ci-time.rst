@@ -12,3 +12,5 @@ Result. ``.ci/run`` on a clean clone at revision 289d7f3, with an empty HOME, pa
 Second cause. A third run, on a clean clone at revision 29bf4e2 whose benches were those of 289d7f3, printed ``ci: 31 min``, with 1801 s for the channel's rows: the same work took 29 % longer on the same machine later in the day. Each hold run did both of its parts wherever any of its rows was judged: the 1 s sleep with its train of wakes, which the rows at 37 and 70 C read, and a calibration with two wakes carrying the loss of T_cal, which only the loss rows at the ss and ff corners read. So 12 of its 16 runs made loss figures that no row read, and the 4 corner runs made sleep figures that no row read. Each crossing mismatch sample also ran the control (a calibration and two reads, about half of a crossing run), whose figures only the typical run's row reads.
 
 Second fix. The hold script takes its part as an argument, sleep or loss, and the configuration runs them as two benches, hold and hold_loss, each at the corners its rows judge. The crossing script takes whole or cases, and the mismatch samples run the cases alone as the bench crossing_mismatch. ``signoff sim signoff/phr_channel.toml hold hold_loss --corner ff`` gave the figures of the whole run at 4779f36 (differential loss 0.28269 mV, T_cal 29.258 s, loss gain 3.6948 V/V, loss bottom margin 0.06544 V) from 4 sleep runs and 2 loss runs, and ``signoff sim signoff/phr_channel.toml crossing_mismatch --corner tt --samples 4`` gave the same 0.2894457 mV (3 sigma) as before.
+
+Result of the second fix. ``.ci/run`` on a clean clone at revision fa90d39, with an empty HOME, passed with every configuration at SIGNOFF PASS and printed ``ci: 21 min``; the channel's rows took 1216 s. Its worst figures of the loss rows (gain 3.6948 V/V, top margin 0.11793 V, bottom margin 0.06544 V, pair margin 0.23483 V, gate floor 0.3181 V), T_cal (29.258 s), the differential loss (0.28269 mV), the rejection rows and the crossing mismatch shift (0.2894 mV) are those of the whole run at 4779f36.
