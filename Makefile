@@ -2,15 +2,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK ?= sky130A
 
-LEAVES := phr_follower phr_resetgate phr_refcap phr_sink phr_rarray phr_bias phr_opamp
+LEAVES := phr_follower phr_resetgate phr_refcap phr_sink phr_rarray phr_bias phr_opamp phr_mux8
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/osdi/phr_isfet.osdi build/osdi/phr_channel_model.osdi
 RTL := rtl/phr_seq.sv
-COSIM := build/seq/phr_seq_cosim.vvp
+COSIM := build/seq/phr_seq_cosim.vvp build/seq/phr_seq8_cosim.vvp
 
 PAIR_LEAVES := phr_follower phr_resetgate phr_refcap phr_sink
 DIFFAMP_LEAVES := phr_rarray phr_opamp
-DRAWN := phr_pair phr_diffamp phr_bias
+DRAWN := phr_pair phr_diffamp phr_bias phr_mux8
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all netlists osdi cosim test channel clean layout render
@@ -53,9 +53,14 @@ build/osdi/%.osdi: model/%.va
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) rtl/phr_seq_cosim.sv
+build/seq/phr_seq_cosim.vvp: $(RTL) rtl/phr_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $^
+
+# the eight-channel ports are declared under PHR_SEQ_SCAN
+build/seq/phr_seq8_cosim.vvp: $(RTL) rtl/phr_seq8_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -DPHR_SEQ_SCAN -o $@ $^
 
 test:
 	@for t in tests/*.test; do tclsh $$t || exit 1; done

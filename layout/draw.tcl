@@ -87,7 +87,8 @@ proc place {def x y {flip 0}} {
 
 proc mos_params {kind w l nf} {
     set type [dict get {p sky130_fd_pr__pfet_01v8 plvt sky130_fd_pr__pfet_01v8_lvt
-        n sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt} $kind]
+        n sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt
+        nnat sky130_fd_pr__nfet_03v3_nvt} $kind]
     set finger [expr {$w / double($nf)}]
     return [list $type [list w $finger l $l nf $nf m 1 guard 1 viagr 100 full_metal 1]]
 }
@@ -101,7 +102,7 @@ proc rect_later {layer x1 y1 x2 y2} { lappend ::later [list $layer $x1 $y1 $x2 $
 # bar and the x of the body ring's right side. Each gate bar gets a met1 pad, and the
 # bottom bar is reached only where the top bar leaves fingers out.
 proc mos_terminals {rects nf} {
-    set stripes [lsort -real [lmap r [rects_of $rects {pdiffc ndiffc}] {
+    set stripes [lsort -real [lmap r [rects_of $rects {pdiffc ndiffc mvndiffc}] {
         lassign $r a b c d; expr {($a + $c) / 2.0} }]]
     set top {}; set bottom {}
     foreach r [rects_of $rects polycont] {
@@ -118,7 +119,7 @@ proc mos_terminals {rects nf} {
         lappend gates [list [expr {($fa + $fc) / 2.0}] [expr {($b + $d) / 2.0}]]
     }
     lassign [bounds $top] - b - d
-    lassign [lindex [lsort -real -index 2 [rects_of $rects {nsubdiffcont psubdiffcont}]] end] ra - rc
+    lassign [lindex [lsort -real -index 2 [rects_of $rects {nsubdiffcont psubdiffcont mvpsubdiffcont}]] end] ra - rc
     return [list $stripes $gates [expr {($b + $d) / 2.0}] [expr {($ra + $rc) / 2.0}]]
 }
 
