@@ -1,10 +1,16 @@
 Wake sequencer
 ==============
 
-phr_seq (rtl/phr_seq.sv) drives the channel's EN and FG_RST from the system's WAKE and CAL. It is a five-state machine (sleep, lead, reset, settle, awake) on the 1 MHz bench clock, with one counter shared by its three intervals (N_LEAD, N_RST and N_SETTLE). WAKE and CAL are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
+phr_seq (rtl/phr_seq.sv) drives the analog enables and floating-gate resets from the system's WAKE and CAL. It is one state machine on the 1 MHz bench clock, built for one channel (CHANNELS = 1, phr_channel) or for eight (CHANNELS = 8, phr_channel8). WAKE, CAL and, with eight channels, SCAN and CH_IN are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
+
+Three counters time the wake. The settle counter counts the cycles since the read pair woke or since its reset ended, a second one counts since the next pair woke, and the step counter counts since SEL last moved. Each saturates at the largest count, so the rules below hold for any setting of the parameters.
 
 Ports
 -----
+
+SystemVerilog cannot add or remove ports by parameter, so the port list is chosen by the define PHR_SEQ_SCAN. Without it the module has the single channel's ports, and with it the eight-channel ports, whose widths follow CHANNELS. An elaboration check stops any build in which the define and CHANNELS disagree (CHANNELS above 1 without the define, or 1 with it) or CHANNELS is not a power of two. The single channel's image, its reset test and its flow are built without the define, so CHANNELS = 1 keeps the port list below exactly.
+
+Single channel (CHANNELS = 1):
 
 ======  =========  ==================================================================
 Port    Direction  Description
@@ -19,33 +25,121 @@ READY   out        the output has settled and may be sampled
 CAL_OK  out        a calibration has completed since the last RST_N or cut calibration
 ======  =========  ==================================================================
 
+Eight channels (CHANNELS = 8, PHR_SEQ_SCAN defined):
+
+===========  =========  =============================================================
+Port         Direction  Description
+===========  =========  =============================================================
+CLK          in         1 MHz bench clock, rising edge
+RST_N        in         power-on reset, active low, asynchronous
+WAKE         in         wake request, asynchronous
+CAL          in         calibration request, sampled when WAKE is first seen
+SCAN         in         SCAN mode (all eight channels in turn) when high, SINGLE mode
+                        (the channel on CH_IN only) when low, sampled when WAKE is
+                        first seen
+CH_IN[2:0]   in         channel of SINGLE mode, sampled when WAKE is first seen
+EN           out        enable of the bias and the difference amplifier
+ENP[7:0]     out        enable of each follower pair
+RST[7:0]     out        floating-gate reset of each pair, only while its ENP is high
+SEL[2:0]     out        mux select of phr_mux8
+READY        out        VOUT has settled for channel CH and may be sampled
+CH[2:0]      out        the channel that READY reports, equal to SEL
+CAL_OK[7:0]  out        channel k holds a calibration that completed with its READY
+===========  =========  =============================================================
+
+The mode inputs pass through the same synchronisers as WAKE, and the system must hold CAL, SCAN and CH_IN steady from one clock cycle before WAKE rises until EN has risen. They are ignored for the rest of the wake.
+
 Parameters
 ----------
 
-========  =======  ===========================================================
+========  =======  =====================================================================
 Name      Default  Meaning
-========  =======  ===========================================================
-N_LEAD    10       cycles from EN to FG_RST, for the followers to settle
-N_RST     20       cycles of FG_RST
-N_SETTLE  17       cycles from the end of the reset, or from EN, to READY
-========  =======  ===========================================================
+========  =======  =====================================================================
+CHANNELS  1        1 or a power of two up to 8, with PHR_SEQ_SCAN defined above 1
+N_LEAD    10       cycles from a pair's enable to its reset, for the followers to settle
+N_RST     20       cycles of a reset
+N_SETTLE  17       cycles from a pair's enable, or from the end of its reset, to READY
+N_MUX     7        cycles from a move of SEL to READY (eight channels only)
+N_READ    2        cycles of READY in a scan step (eight channels only)
+========  =======  =====================================================================
 
-Operation
----------
+N_SETTLE covers twice the pair's wake, and N_MUX twice the difference amplifier's settling after a mux step and after the disturbance of the next pair's wake, which starts at the same edge. The transistor benches measure these settling times, and the counts follow from them. Every bench takes the counts from the reset test's print of the elaborated design.
 
-An ordinary wake raises EN and, N_SETTLE cycles later, READY. A calibration wake raises EN, then FG_RST after N_LEAD cycles for N_RST cycles, and N_SETTLE cycles after the reset raises READY and CAL_OK together. CAL_OK is cleared when a calibration starts, so a calibration that does not complete leaves it low. READY and EN fall on the third edge after WAKE falls.
+Operation, single channel
+-------------------------
+
+An ordinary wake raises EN and, N_SETTLE cycles later, READY. A calibration wake raises EN, then FG_RST after N_LEAD cycles for N_RST cycles, and N_SETTLE cycles after the reset raises READY and CAL_OK together. CAL_OK is cleared when a calibration wake starts, so a calibration that does not complete leaves it low. READY and EN fall on the third edge after WAKE falls.
 
 A calibration whose reset has started runs the reset to its end before EN falls, even if WAKE has fallen, so the held gates are never left tied to VRST in sleep. FG_RST is gated by EN as well, so it cannot be high while EN is low. RST_N clears every output, CAL_OK included, because calibration is lost with the supply. The system must keep CLK running until EN is low and may stop it at the first edge after which EN is low.
+
+Operation, eight channels
+-------------------------
+
+An ordinary SCAN wake reads the eight channels in eight steps. Step k has SEL = k, and ENP[k+1] rises at its start, so pair k+1 wakes a whole step before it is read. The first step raises EN, ENP[0] and ENP[1] together. READY for channel k rises on the first edge that is at least N_SETTLE cycles after ENP[k] rose and at least N_MUX cycles after SEL moved to k. It stays high for N_READ cycles and falls one cycle before the step ends. Only at the step's end do SEL move and ENP[k] fall, so VOUT is valid from READY's rise until one cycle after its fall. At most two pairs are awake at any time. After the eighth step EN and every ENP fall, and the sequencer waits for WAKE to fall before it accepts a new wake.
+
+With the default counts the first step takes 20 cycles and every later one 10 (N_MUX + N_READ + 1), because the pair read in a later step has been awake for the whole step before. The eighth READY rises 87 cycles after EN, 89.5 us after WAKE at 1 MHz.
+
+.. code-block:: text
+
+            |                |  |      |  |      |  | //     |      |  |
+   WAKE    ============================================ // ================__
+   EN      ___========================================= // ==============____
+   ENP[0]  ___====================_____________________ // __________________
+   ENP[1]  ___==============================___________ // __________________
+   ENP[2]  _______________________====================_ // __________________
+   ENP[3]  _________________________________=========== // __________________
+   ENP[7]  ____________________________________________ // ==============____
+   READY   ____________________==________==________==__ // _==________==_____
+   SEL, CH    0...................1.........2.........3 // 6...7.............
+   cycle      0                17 20     27 30     37 40       80     87 90
+
+A calibration SCAN wake (CAL high) calibrates the pairs one by one inside the scan. RST[k] rises one cycle after SEL has moved to k, or N_LEAD cycles after ENP[k] rose if that is later, and runs for N_RST cycles. READY for channel k then comes N_SETTLE cycles after the reset has ended (and at least N_MUX cycles after SEL moved). The first step takes N_LEAD + N_RST + N_SETTLE + N_READ + 1 cycles (50) and every later one 1 + N_RST + N_SETTLE + N_READ + 1 (41), so the eighth READY rises 334 cycles after EN, 336.5 us after WAKE.
+
+A SINGLE wake (SCAN low) raises EN and ENP[CH_IN] and sets SEL to CH_IN. READY comes N_SETTLE cycles after EN, or after the reset if CAL is high, and stays high until WAKE falls, as in the single channel.
+
+CAL_OK has one bit per channel. RST_N clears every bit. Bit k is cleared when pair k's reset starts and is set when that reset has completed and its READY has come, and ordinary reads keep it. A calibration cut before pair k's reset starts therefore leaves bit k as it was, and one cut after the reset but before READY leaves it low.
+
+When WAKE falls, READY, every ENP and EN fall within the synchroniser's delay. A started reset is the exception: it runs to its end with ENP[k] and EN held, whatever WAKE does, and the next pair's ENP falls at once. RST[k] is gated by ENP[k], so it cannot be high while pair k sleeps. If WAKE is high again when a started reset ends, the wake goes on, as in the single channel. The next pair then wakes again at the next step's start, and its READY waits N_SETTLE cycles from there. No bench drives this case yet.
 
 Co-simulation
 -------------
 
-ngspice's d_cosim reorders separate ports, so rtl/phr_seq_cosim.sv packs CLK, RST_N, WAKE and CAL into seq_in[3:0] and EN, FG_RST, READY and CAL_OK into seq_out[3:0]. d_cosim takes each vector in its instance line most significant bit first. `make cosim` builds build/seq/phr_seq_cosim.vvp with Icarus Verilog. ngspice folds the model line to lower case, path and all, so benches/sequencer.spice links the image into each run folder under a lower-case name before the analysis starts and names it there without a folder, and a deck whose link cannot be read quits with status 1 at once (doc/notes/cosim-path-case.rst). The seq bench copies the image into its run folder for the same reason.
+ngspice's d_cosim reorders separate ports, so rtl/phr_seq_cosim.sv packs CLK, RST_N, WAKE and CAL into seq_in[3:0] and EN, FG_RST, READY and CAL_OK into seq_out[3:0]. rtl/phr_seq8_cosim.sv sets CHANNELS = 8 and packs the eight-channel ports into two vectors.
+
+=============  ======================================================================
+Vector         Bits
+=============  ======================================================================
+seq_in[7:0]    CH_IN[2:0] SCAN CAL WAKE RST_N CLK, from bit 7 to bit 0
+seq_out[31:0]  CAL_OK[7:0] CH[2:0] READY SEL[2:0] RST[7:0] ENP[7:0] EN, from bit 31
+               to bit 0
+=============  ======================================================================
+
+d_cosim takes each vector in its instance line most significant bit first. `make cosim` builds build/seq/phr_seq_cosim.vvp and, with PHR_SEQ_SCAN defined, build/seq/phr_seq8_cosim.vvp with Icarus Verilog. ngspice folds the model line to lower case, path and all, so benches/sequencer.spice and benches/sequencer8.spice link the image into each run folder under a lower-case name before the analysis starts and name it there without a folder, and a deck whose link cannot be read quits with status 1 at once (doc/notes/cosim-path-case.rst). The seq bench copies the image into its run folder for the same reason.
+
+benches/sequencer8.spice is the include of every eight-channel bench. The bench drives its logic inputs from 0 to vdd, and the include provides the nodes below.
+
+=====================================================  ==============================================
+Nodes                                                  Signal
+=====================================================  ==============================================
+clk, rst_n, wake, cal, scan, ch_in0 to ch_in2          inputs, driven by the bench from 0 to vdd,
+                                                       threshold vdd/2
+en_drive                                               EN from 0 to vdd with 2 ns edges, into the
+                                                       fixture's 1 kohm
+enp_drive0 to enp_drive7                               ENP[7:0], as en_drive
+rst_drive0 to rst_drive7                               RST[7:0], as en_drive
+sel_drive0 to sel_drive2                               SEL[2:0], as en_drive
+ready, ch0 to ch2, cal_ok0 to cal_ok7                  logic levels from 0 to 1 V
+seq_en, seq_enp0 to 7, seq_rst0 to 7, seq_sel0 to 2    EN, ENP, RST and SEL as logic levels from 0 to
+                                                       1 V
+biref, from vdd to iref                                bench reference current of 1 uA, switched by EN
+=====================================================  ==============================================
+
+tests/seq8_path.test runs an ordinary scan through benches/sequencer8.spice (the deck tests/cases/seq8_path.sp) from a copy of the project under a folder whose name holds capitals, once with the image and once without it.
 
 Verification
 ------------
 
-The seq bench (scripts/seq.tcl, a command bench with no corners) runs the sequencer through d_cosim around the Verilog-A channel model (model/phr_channel_model.va with its default parameters). EN and FG_RST reach the model through dac_bridge outputs of 2 ns edges and 1 kohm, and VOUT carries the 2 pF sampling load. The bench clock is gated in the deck, so that in the clock-stop cases it stops at the edge that takes EN low. The checks read ngspice's wrdata output with the procedures of scripts/sequence.tcl and take N_LEAD, N_RST and N_SETTLE from the reset test, which prints them from the elaborated design. Each failing check is printed with its case, and their number is the figure failures.
+The seq bench (scripts/seq.tcl, a command bench with no corners) runs the single-channel sequencer through d_cosim around the Verilog-A channel model (model/phr_channel_model.va with its default parameters). EN and FG_RST reach the model through dac_bridge outputs of 2 ns edges and 1 kohm, and VOUT carries the 2 pF sampling load. The bench clock is gated in the deck, so that in the clock-stop cases it stops at the edge that takes EN low. The checks read ngspice's wrdata output with the procedures of scripts/sequence.tcl and take N_LEAD, N_RST and N_SETTLE from the reset test, which prints them from the elaborated design. Each failing check is printed with its case, and their number is the figure failures.
 
 =====================================  ===========================================================================
 Case                                   Checks
@@ -68,4 +162,68 @@ every case, and the whole run          FG_RST never high while EN is low for lon
 
 The reset test (benches/seq_reset.sv, run by the same bench in Icarus) holds RST_N low with the other inputs unknown, then with WAKE and CAL high and the clock running, then with the clock unknown, and finally releases it in sleep. It counts outputs that are X or Z at each of these four points, and their number is the figure unknown_outputs.
 
-In a run of the seq bench alone (`signoff sim signoff/phr_channel.toml seq -j 1`) all 32 cases passed with no unknown output, and READY came at least 8.05 us after VOUT had settled within 0.5 %, in the ordinary wake. The planted fault tests/faults/seq_reset_cut_short.patch, which ends the reset when WAKE falls, gave 20 failures in the same bench on a patched copy.
+The seq8 bench (scripts/seq8.tcl, a command bench with no corners) runs the eight-channel image through benches/sequencer8.spice around eight instances of the channel model (gain 3.72, offset 0), each woken by its own ENP and reset by its own RST through 1 kohm, with its own surface potential and its own held-gate capacitors. A behavioural selector passes the model chosen by SEL to the 2 pF sampling load while EN is high. The bench reads the sequencer's outputs as events from ngspice's value-change dump of the digital nodes, and VOUT from wrdata. It takes CHANNELS, N_LEAD, N_RST, N_SETTLE, N_MUX and N_READ from benches/seq8_reset.sv and checks every edge against the rules above from the edges before it, so a change of the counts moves the expected times with them. It follows the expected CAL_OK bits and held gate levels through the schedule, and checks CAL_OK[7:0] before and after every case and VOUT at the end of every valid interval against the selected channel's level within 2 mV.
+
+========================================  ===========================================================================
+Case                                      Checks
+========================================  ===========================================================================
+power_on                                  every output low and known after RST_N
+single_calibration (channel 5)            EN and ENP[5] only, SEL and CH at 5, RST[5] after N_LEAD for N_RST,
+                                          READY N_SETTLE later and held until WAKE falls, CAL_OK[5] with READY
+scan_ordinary                             every step's ENP, SEL, READY and CH edges, eight READY pulses, READY no
+                                          earlier than VOUT settling within 0.5 %, VOUT of the selected channel,
+                                          EN low after the scan while WAKE stays high, only CAL_OK[5] high
+single_ordinary (channel 2)               the mode changed between wakes: ENP[2] only, READY N_SETTLE after EN
+scan_calibration                          every pair's reset after its lead and inside its step, READY N_SETTLE
+                                          after the reset, CAL_OK[k] cleared by the reset and set with READY
+scan_read                                 calibrated read with SCAN and CH_IN moved while awake, which the wake
+                                          ignores
+cut_0_0 to cut_7_19                       WAKE dropped at every cycle of every pair's reset: the reset runs its
+                                          N_RST cycles with ENP[k] and EN held, the next pair sleeps within the
+                                          synchroniser's delay, no READY for pair k, CAL_OK[k] low, earlier bits set
+                                          and later ones kept
+cut_read, cut_settle                      WAKE dropped while pair 3 is read and in pair 2's settling after its reset:
+                                          EN, ENP and READY fall within the synchroniser's delay, CAL_OK[2] low
+cut_lead                                  SINGLE calibration of channel 3 cut before its reset: no RST, CAL_OK[3]
+                                          kept
+power_loss, scan_after_loss               RST_N in pair 1's reset: every output low, every CAL_OK bit cleared, and
+                                          an ordinary scan after it
+the whole run                             at most two ENP high, at most one RST, RST[k] only with ENP[k], ENP[k]
+                                          only with EN, no unknown output after reset, the number of READY pulses
+========================================  ===========================================================================
+
+The eight-channel reset test (benches/seq8_reset.sv) holds RST_N low as the single channel's does, with SCAN high as well, releases it in sleep and then clocks four edges with CAL, SCAN and CH_IN unknown while WAKE is low. It counts unknown outputs at these five points.
+
+Results
+-------
+
+In a run of the seq bench alone (`tclsh scripts/seq.tcl build/seq8/single`, with CHANNELS = 1) all 32 cases passed with no unknown output, READY came at least 7.45 us after VOUT had settled within 0.5 %, in the ordinary wake, and the traces were the same as those of the single-channel sequencer before the CHANNELS parameter. The planted fault tests/faults/seq_reset_cut_short.patch, which ends the reset when WAKE falls, gave 20 failures in the same bench on a patched copy.
+
+In a run of the seq8 bench alone (`signoff sim signoff/phr_channel8.toml seq8`, on the uncommitted tree above 4f9ef0c) all 171 cases passed with no unknown output. The run simulated 31.3 ms of bench time, ngspice took 118 s and the whole bench 2 min 49 s. READY came at least 6.99 us after VOUT had settled within 0.5 %, for channel 6 of the ordinary scan.
+
+=====================================  =========
+Figure                                 Value
+=====================================  =========
+failures                               0
+unknown_outputs                        0
+WAKE to the eighth READY, ordinary     89.50 us
+WAKE to the eighth READY, calibration  336.50 us
+=====================================  =========
+
+The planted fault tests/faults/seq_sel_with_ready.patch, which drops READY on the edge that moves SEL, gave 1488 failures in the same bench on a patched copy, in `tclsh scripts/seq8.tcl` and in the patched run of `signoff run signoff/phr_channel8.toml --only faults`. That run's comparison without the patch runs every row of the configuration and was stopped before its end.
+
+Flow
+----
+
+scripts/flow.tcl runs the stock OpenROAD flow on sky130_fd_sc_hd with flow/config.mk and flow/phr_seq.sdc for the single channel, or with the configuration and constraints given on its command line. flow/config8.mk defines PHR_SEQ_SCAN, sets CHANNELS = 8 as a top-level parameter and places the block on a 120 um square die, and flow/phr_seq8.sdc adds SCAN and CH_IN to the constrained inputs. Each configuration is timed at the slow and fast corners of the library, each alone, with the 5 % derate of its SDC.
+
+In runs of the flow benches alone (`signoff sim signoff/phr_channel8.toml flow8` and `tclsh scripts/flow.tcl` with SIGNOFF_DIR set, on the same tree) both configurations routed without violations.
+
+=============  ==========  ===================  ==================
+Configuration  Violations  Setup slack, slow    Hold slack, fast
+=============  ==========  ===================  ==================
+CHANNELS = 1   0           797.51 ns            0.098 ns
+CHANNELS = 8   0           795.88 ns            0.096 ns
+=============  ==========  ===================  ==================
+
+The eight-channel block placed 4144 um2 of cells at 42 % utilization. The single channel's netlist is not the same as before the CHANNELS parameter, so its slacks moved slightly (797.54 and 0.102 ns from the sequencer before the change, in a run of the same flow).

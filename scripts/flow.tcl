@@ -1,5 +1,6 @@
 # stock OpenROAD flow on phr_seq: routing violations and the worst slack at the
-# slow and fast corners, each timed alone with the SDC's derate
+# slow and fast corners, each timed alone with the SDC's derate; the single channel's
+# configuration unless another one and its constraints are given
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval flow {}
@@ -65,7 +66,8 @@ proc flow::run {command log} {
     }
 }
 
-proc flow::main {} {
+# the configuration and constraints are paths from the project's root
+proc flow::main {config constraints} {
     set root [pwd]
     set folder [file normalize [measure::setting SIGNOFF_DIR]]
     set flow_home [measure::setting FLOW_HOME]
@@ -78,7 +80,7 @@ proc flow::main {} {
     set ::env(PROJECT_ROOT) $root
     set cores [string trim [exec nproc]]
     flow::run [list make -C $work -f [file join $flow_home Makefile] \
-        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=$cores] \
+        DESIGN_CONFIG=[file join $root $config] WORK_HOME=$work NUM_CORES=$cores] \
         [file join $folder flow.log]
 
     set base [file join $work sky130hd phr_seq base]
@@ -94,7 +96,7 @@ proc flow::main {} {
         measure::write_text $script [join [list \
             "read_db [file join $work results sky130hd phr_seq base 6_final.odb]" \
             "read_liberty [file join $libraries $library]" \
-            "read_sdc [file join $root flow phr_seq.sdc]" \
+            "read_sdc [file join $root $constraints]" \
             "read_spef [file join $work results sky130hd phr_seq base 6_final.spef]" \
             "set_propagated_clock \[all_clocks\]" \
             "report_worst_slack -max -digits 4" \
@@ -116,5 +118,9 @@ proc flow::main {} {
 }
 
 if {[info script] eq $::argv0} {
-    flow::main
+    if {[llength $::argv] ni {0 2}} {
+        puts stderr "usage: tclsh scripts/flow.tcl \[CONFIG SDC\]"
+        exit 1
+    }
+    flow::main {*}[expr {[llength $::argv] ? $::argv : {flow/config.mk flow/phr_seq.sdc}}]
 }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sequence {
-    namespace export traces edges first_edge last_rise high_intervals overlap longest extremes level_at parameters printed
+    namespace export traces edges first_edge last_rise high_intervals overlap longest extremes level_at parameters printed vcd value_at event_edges event_intervals most_high
 }
 
 proc sequence::check_trace {times values} {
@@ -232,4 +232,137 @@ proc sequence::ready_margin {times values enable ready final_time fraction} {
     }
     set final [level_at $times $values $final_time]
     return [expr {$ready - $enable - [measure::settle_time $window_times $window_values $final $fraction $enable]}]
+}
+
+# one-bit nets of a value-change dump as a dict of name {{time value} ...}, times in us
+proc sequence::vcd {text} {
+    set scales {s 1e6 ms 1e3 us 1 ns 1e-3 ps 1e-6 fs 1e-9}
+    set scale {}
+    set names [dict create]
+    set result [dict create]
+    set time {}
+    set header 1
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$header} {
+            if {[regexp {^\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end$} $line -> factor unit]} {
+                set scale [expr {$factor * [dict get $scales $unit]}]
+            } elseif {[regexp {^\$var\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\$end$} $line -> width code name]} {
+                if {$width != 1} {
+                    error "sequence: $name is $width bits wide, not one"
+                }
+                dict set names $code $name
+                dict set result $name {}
+            } elseif {$line eq {$enddefinitions $end}} {
+                set header 0
+            }
+            continue
+        }
+        if {$line in {$dumpvars $end}} continue
+        if {[regexp {^#([0-9]+)$} $line -> stamp]} {
+            if {$scale eq ""} {
+                error "sequence: the dump has no timescale"
+            }
+            set stamp [expr {$stamp * $scale}]
+            if {$time ne "" && $stamp < $time} {
+                error "sequence: the dump's time runs backwards at $stamp us"
+            }
+            set time $stamp
+        } elseif {[regexp {^([01xXzZ])(\S+)$} $line -> value code] && [dict exists $names $code]} {
+            dict lappend result [dict get $names $code] [list [expr {$time eq "" ? 0.0 : $time}] [string tolower $value]]
+        } else {
+            error "sequence: unread line in the dump: $line"
+        }
+    }
+    if {$header} {
+        error "sequence: the dump has no definitions"
+    }
+    dict for {name events} $result {
+        if {[llength $events] == 0} {
+            error "sequence: $name has no value in the dump"
+        }
+    }
+    return $result
+}
+
+# value of an event list at a time, the last event at or before it counting
+proc sequence::value_at {events time} {
+    set value {}
+    foreach event $events {
+        lassign $event at level
+        if {$at > $time} break
+        set value $level
+    }
+    if {$value eq ""} {
+        error "sequence: no value at $time, before the first event"
+    }
+    return $value
+}
+
+# an event list's rises to 1 and falls from 1, as edges
+proc sequence::event_edges {events} {
+    set edges {}
+    set previous {}
+    foreach event $events {
+        lassign $event time value
+        if {$previous ne "" && $value ne $previous} {
+            if {$value eq "1"} {
+                lappend edges [list $time rise]
+            } elseif {$previous eq "1"} {
+                lappend edges [list $time fall]
+            }
+        }
+        set previous $value
+    }
+    return $edges
+}
+
+# intervals in which an event list holds a level, an open one closed at end
+proc sequence::event_intervals {events end {level 1}} {
+    set intervals {}
+    set start {}
+    foreach event $events {
+        lassign $event time value
+        if {$value eq $level && $start eq ""} {
+            set start $time
+        } elseif {$value ne $level && $start ne ""} {
+            lappend intervals [list $start $time]
+            set start {}
+        }
+    }
+    if {$start ne "" && $end > $start} {
+        lappend intervals [list $start $end]
+    }
+    return $intervals
+}
+
+# most lists of intervals that hold at once for longer than shortest, as {count start}
+proc sequence::most_high {lists shortest} {
+    set changes {}
+    foreach intervals $lists {
+        foreach interval $intervals {
+            lassign $interval start end
+            if {$end < $start} {
+                error "sequence: interval $interval ends before it starts"
+            }
+            lappend changes [list $start 1] [list $end -1]
+        }
+    }
+    set changes [lsort -real -index 0 $changes]
+    set count 0
+    set worst [list 0 {}]
+    set index 0
+    set total [llength $changes]
+    while {$index < $total} {
+        set time [lindex $changes $index 0]
+        while {$index < $total && [lindex $changes $index 0] == $time} {
+            incr count [lindex $changes $index 1]
+            incr index
+        }
+        if {$index < $total && $count > [lindex $worst 0] && [lindex $changes $index 0] - $time > $shortest} {
+            set worst [list $count $time]
+        }
+    }
+    return $worst
 }

@@ -282,6 +282,119 @@ test last-rise-none {no rise inside the window gives nothing} -body {
     sequence::last_rise {{1.0 rise} {1.5 fall}} 1.2 3.0
 } -result {}
 
+# value-change dumps
+
+set dump [join {
+    {$date December 1 $end}
+    {$timescale 1 ps $end}
+    {$var wire 1 ! en_d $end}
+    {$var wire 1 " ready_d $end}
+    {$enddefinitions $end}
+    {$dumpvars}
+    {0!}
+    {x"}
+    {$end}
+    {#2000000}
+    {1!}
+    {0"}
+    {#19500000}
+    {1"}
+    {#21500000}
+    {0"}
+    {0!}
+} \n]
+
+test vcd-read {two nets of a dump, in us from ps} -body {
+    set events [sequence::vcd $dump]
+    list [dict get $events en_d] [dict get $events ready_d]
+} -result {{{0.0 0} {2.0 1} {21.5 0}} {{0.0 x} {2.0 0} {19.5 1} {21.5 0}}}
+
+test vcd-scale {a timescale of 1 ns makes the same stamps a thousand times longer} -body {
+    set events [sequence::vcd [string map {{1 ps} {1 ns}} $dump]]
+    lindex [dict get $events en_d] 1
+} -result {2000.0 1}
+
+test vcd-garbled {an unread line fails} -body {
+    sequence::vcd "$dump\nsegmentation fault"
+} -returnCodes error -result {sequence: unread line in the dump: segmentation fault}
+
+test vcd-unknown-code {a change of a net that is not defined fails} -body {
+    sequence::vcd "$dump\n#22000000\n1#"
+} -returnCodes error -result {sequence: unread line in the dump: 1#}
+
+test vcd-no-timescale {a dump without a timescale fails} -body {
+    sequence::vcd [string map {{$timescale 1 ps $end} {}} $dump]
+} -returnCodes error -result {sequence: the dump has no timescale}
+
+test vcd-wide {a net of more than one bit fails} -body {
+    sequence::vcd [string map {{wire 1 "} {wire 3 "}} $dump]
+} -returnCodes error -result {sequence: ready_d is 3 bits wide, not one}
+
+test vcd-truncated {a dump cut inside its header fails} -body {
+    sequence::vcd [join [lrange [split $dump \n] 0 3] \n]
+} -returnCodes error -result {sequence: the dump has no definitions}
+
+test vcd-no-value {a net that never takes a value fails} -body {
+    sequence::vcd [string map {{x"} {}} [join [lrange [split $dump \n] 0 8] \n]]
+} -returnCodes error -result {sequence: ready_d has no value in the dump}
+
+test vcd-backwards {time running backwards fails} -body {
+    sequence::vcd "$dump\n#1000000\n1!"
+} -returnCodes error -result {sequence: the dump's time runs backwards at 1.0 us}
+
+# event lists
+
+set ready_events {{0.0 x} {2.0 0} {19.5 1} {21.5 0} {30.0 1}}
+
+test value-at-known {the last event at or before a time holds} -body {
+    list [sequence::value_at $ready_events 0.5] [sequence::value_at $ready_events 19.5] \
+        [sequence::value_at $ready_events 21.4] [sequence::value_at $ready_events 40]
+} -result {x 1 1 1}
+
+test value-at-before {a time before the first event fails} -body {
+    sequence::value_at {{2.0 0}} 1.0
+} -returnCodes error -result {sequence: no value at 1.0, before the first event}
+
+test event-edges-known {rises to 1 and falls from 1, x to 0 no edge} -body {
+    sequence::event_edges $ready_events
+} -result {{19.5 rise} {21.5 fall} {30.0 rise}}
+
+test event-edges-unknown {x to 1 is a rise and 1 to x a fall} -body {
+    sequence::event_edges {{0 x} {1 1} {2 x} {3 0}}
+} -result {{1 rise} {2 fall}}
+
+test event-intervals-high {high intervals, the open one closed at the end} -body {
+    sequence::event_intervals $ready_events 40
+} -result {{19.5 21.5} {30.0 40}}
+
+test event-intervals-low {low intervals leave the unknown start out} -body {
+    sequence::event_intervals $ready_events 40 0
+} -result {{2.0 19.5} {21.5 30.0}}
+
+test most-high-known {three lists, two of them high at once from 3 to 4 and three from 5 to 6} -body {
+    sequence::most_high {{{1 4} {5 9}} {{3 6}} {{5 6}}} 0.001
+} -result {3 5}
+
+test most-high-either-order {the same lists in the other order give the same} -body {
+    sequence::most_high {{{5 6}} {{3 6}} {{1 4} {5 9}}} 0.001
+} -result {3 5}
+
+test most-high-touching {an interval that ends where another starts is not counted with it} -body {
+    sequence::most_high {{{1 3}} {{3 5}}} 0.001
+} -result {1 1}
+
+test most-high-short {an overlap no longer than the shortest counted is left out} -body {
+    sequence::most_high {{{1 3}} {{2.9995 5}}} 0.001
+} -result {1 1}
+
+test most-high-none {no intervals give zero} -body {
+    sequence::most_high {{} {}} 0.001
+} -result {0 {}}
+
+test most-high-backwards {an interval that ends before it starts fails} -body {
+    sequence::most_high {{{3 1}}} 0.001
+} -returnCodes error -result {sequence: interval 3 1 ends before it starts}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
