@@ -51,18 +51,21 @@ Testbench
 
 benches/mux8.sp drives EN and SEL through 1 kohm and holds two copies of the mux on the same inputs. The selected pair's two inputs sweep the follower window in a DC sweep of 51 points, and the other inputs are parked at VDD. In the first copy S and R each go through a 435 um res_high_po_0p69 unit to mid-supply, as the difference amplifier loads them, and carry a 10 uA test current to VSS, so the switch current never crosses zero. R_on is the drop from the input to S over the switch current. In the second copy S and R are held by a source at the selected level, so the selected switch carries no current, and the current of that source is every current into S other than the signal, mostly the seven off switches. Channels 0, 3 and 7 are run, the two ends of the row being farthest from where S and R are labelled. An AC probe of 1 V at 1 MHz on the held S and R gives their capacitance at mid-window with channel 0 selected, and an operating point with EN low gives the supply current of the second copy. A sweep that is missing, short or has a switch that passes nothing turns the R_on, mismatch and leakage figures into failures.
 
+benches/mux8_select.sp checks the decode on one copy of the mux, with EN and SEL through 1 kohm and S and R loaded by the difference amplifier's units to mid-supply. Each of the sixteen inputs is held at its own level behind 255 ohm, SHSk at level 2k and OUTRk at level 2k + 1, the levels spaced (VDD - 0.93 V) / 15 apart from 0.75 V (46 mV at ss). For every code of SEL, first with EN high and then with EN low, a DC sweep lifts every input by 0 and by 30 mV, which keeps the top level inside the window. With EN high, S and R must lie within 10 mV of channel SEL's two levels at both points. With EN low they must move by less than 10 mV, so that they follow no input. This is judged by movement and not by level because S and R then rest at mid-supply, which lies inside the window and can meet an input's level. A code also counts as wrong unless its sweep has both points and the SEL and EN drive levels read back from the same sweep give that code, so a failed or missing analysis is never read as right. The figure is the number of wrong codes out of 16.
+
 The leakage row is held at 10 pA at ff, the bound of the plan. Through the follower's 255 ohm and R_on of at most 1 kohm, 10 pA moves S by about 13 nV, far below the 0.42 mV at VOUT of the crosstalk row, and the same current enters R.
 
 Results
 -------
 
-Every figure below is from ``signoff run signoff/phr_mux8.toml --out build/mux/run -j 2`` at revision 4f9ef0c with the mux's files uncommitted, on the netlist that Magic extracts with wire resistance and capacitance (``parasitics = "rc"``), at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The verdict is SIGNOFF PASS, with DRC clean in KLayout and Magic and LVS matched.
+Every figure below is from ``signoff run signoff/phr_mux8.toml --out build/muxfault/run -j 2`` at revision cbcd39a with the select bench, its row and its fault uncommitted, on the netlist that Magic extracts with wire resistance and capacitance (``parasitics = "rc"``), at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The verdict is SIGNOFF PASS, with DRC clean in KLayout and Magic and LVS matched.
 
 ======================================  ===========  ==========  ==========  ==========
 Row                                     Limit        tt          ss          ff
 ======================================  ===========  ==========  ==========  ==========
 ron, worse side and channel             1000 ohm     463.0 ohm   787.5 ohm   364.5 ohm
 leakage into S or R                     10 pA        0.009 pA    0.0004 pA   0.674 pA
+select, wrong codes of 16               0            0           0           0
 ron_mismatch, S against R (stretch)     none         0.376 ohm   0.376 ohm   0.376 ohm
 load, capacitance on S (stretch)        none         340.1 fF    347.8 fF    330.4 fF
 capacitance on R (printed)              none         315.3 fF    322.0 fF    305.9 fF
@@ -71,6 +74,10 @@ area (stretch)                          none         20,986 um2
 ======================================  ===========  ==========  ==========  ==========
 
 The two end channels read 17 to 18 ohm above channel 3, the resistance of the S and R buses from the row's ends to their labels. The mismatch is the same at every corner because it comes from the wiring: R lies on the outer track of the channel. S carries about 25 fF more than R, from its neighbour tracks.
+
+With EN high, S and R lie within 2.8 mV of the selected channel's levels at worst (ff, channel 7), the drop of the unit's current through the switch and the 255 ohm source, against the band of 10 mV. With EN low they rest at VDD/2 and move by less than 0.1 nV when every input moves 30 mV.
+
+The configuration's fault, tests/faults/mux8_select_swap.patch, swaps bits 0 and 1 of the decode table alike in the schematic and in the layout script, so that channels 1 and 2, and 5 and 6, answer each other's code. A copy of the project with the patch applied and rebuilt by ``make all`` still matches in LVS (``signoff run signoff/phr_mux8.toml --only lvs``). The ron and leakage rows run channels 0, 3 and 7, whose bits 0 and 1 are equal, so the select row is the one aimed at this fault. In the run above it reads 4 at every corner with the fault planted (channels 1, 2, 5 and 6 with EN high, S and R each 90 to 142 mV from their levels), so the fault is caught.
 
 Layout
 ------
