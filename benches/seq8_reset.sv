@@ -45,6 +45,7 @@ module seq8_reset;
         $display("parameter CHANNELS = %0d", cosim.sequencer.CHANNELS);
         $display("parameter N_LEAD = %0d", cosim.sequencer.N_LEAD);
         $display("parameter N_RST = %0d", cosim.sequencer.N_RST);
+        $display("parameter N_WAKE = %0d", cosim.sequencer.N_WAKE);
         $display("parameter N_SETTLE = %0d", cosim.sequencer.N_SETTLE);
         $display("parameter N_MUX = %0d", cosim.sequencer.N_MUX);
         $display("parameter N_READ = %0d", cosim.sequencer.N_READ);

@@ -3,7 +3,7 @@ Wake sequencer
 
 phr_seq (rtl/phr_seq.sv) drives the analog enables and floating-gate resets from the system's WAKE and CAL. It is one state machine on the 1 MHz bench clock, built for one channel (CHANNELS = 1, phr_channel) or for eight (CHANNELS = 8, phr_channel8). WAKE, CAL and, with eight channels, SCAN and CH_IN are asynchronous to CLK and pass through two-stage synchronisers, so EN rises on the third clock edge after WAKE. RST_N clears every register at once and is released on the clock through a two-stage synchroniser of its own, so that no register leaves reset on an edge of its own choosing.
 
-Three counters time the wake. The settle counter counts the cycles since the read pair woke or since its reset ended, a second one counts since the next pair woke, and the step counter counts since SEL last moved. Each saturates at the largest count, so the rules below hold for any setting of the parameters.
+Four counters time the wake. The wake counter counts the cycles since EN rose, the settle counter those since the read pair woke or since its reset ended, a third one those since the next pair woke, and the step counter those since SEL last moved. Each saturates at the largest count, so the rules below hold for any setting of the parameters.
 
 Ports
 -----
@@ -52,18 +52,39 @@ The mode inputs pass through the same synchronisers as WAKE, and the system must
 Parameters
 ----------
 
-========  =======  =====================================================================
-Name      Default  Meaning
-========  =======  =====================================================================
-CHANNELS  1        1 or a power of two up to 8, with PHR_SEQ_SCAN defined above 1
-N_LEAD    10       cycles from a pair's enable to its reset, for the followers to settle
-N_RST     20       cycles of a reset
-N_SETTLE  17       cycles from a pair's enable, or from the end of its reset, to READY
-N_MUX     7        cycles from a move of SEL to READY (eight channels only)
-N_READ    2        cycles of READY in a scan step (eight channels only)
-========  =======  =====================================================================
+========  =======  ==============  ==========================================================
+Name      Default  Eight channels  Meaning
+========  =======  ==============  ==========================================================
+CHANNELS  1        8               1 or a power of two up to 8, with PHR_SEQ_SCAN defined
+                                   above 1
+N_LEAD    10       10              cycles from a pair's enable to its reset, for the
+                                   followers to settle
+N_RST     20       20              cycles of a reset
+N_WAKE    25       25              cycles from EN's rise to READY (eight channels only)
+N_SETTLE  17       15              cycles from a pair's enable, or from the end of its reset,
+                                   to READY
+N_MUX     7        6               cycles from a move of SEL to READY (eight channels only)
+N_READ    2        2               cycles of READY in a scan step (eight channels only)
+========  =======  ==============  ==========================================================
 
-N_SETTLE covers twice the pair's wake, and N_MUX twice the difference amplifier's settling after a mux step and after the disturbance of the next pair's wake, which starts at the same edge. The transistor benches measure these settling times, and the counts follow from them. Every bench takes the counts from the reset test's print of the elaborated design.
+The single channel uses the defaults. rtl/phr_seq8_cosim.sv sets the eight-channel values as parameter overrides, and flow/config8.mk sets the same values as top-level parameters of the flow.
+
+Each count is at least twice a settling time measured on transistors, at 1 us a cycle. The single channel's N_SETTLE covers twice its wake from EN, which the wake bench measures (the note Sequencer settle count). The eight-channel counts cover twice the settling times of the scan bench's ordinary scans at tt, ss and ff (the note Settling times of the eight-channel scan). Both notes name the runs that gave the figures below.
+
+==================  ======  ==========================================================  ==============
+Count               Cycles  Waits for                                                   Worst settling
+==================  ======  ==========================================================  ==============
+N_SETTLE, one       17      phr_channel's output after EN                               8.26 us
+channel
+N_WAKE              25      the first step of a scan or a SINGLE wake: the bias, the    12.48 us
+                            difference amplifier and the first pairs, from EN
+N_SETTLE, eight     15      a pair that wakes with the bias already up, from ENP[k]     7.26 us
+channels                    or from the end of its reset
+N_MUX               6       the mux step, and the disturbance of the next pair's wake   0.65 us
+                            that starts on the same edge, from SEL's move
+==================  ======  ==========================================================  ==============
+
+N_MUX covers the mux step more than nine times over. With 6 cycles every later step of an ordinary scan takes 9 cycles, and N_MUX ends on the same edge as N_SETTLE of the pair read, which woke one step before. Every bench takes the counts from the reset test's print of the elaborated design.
 
 Operation, single channel
 -------------------------
@@ -75,27 +96,27 @@ A calibration whose reset has started runs the reset to its end before EN falls,
 Operation, eight channels
 -------------------------
 
-An ordinary SCAN wake reads the eight channels in eight steps. Step k has SEL = k, and ENP[k+1] rises at its start, so pair k+1 wakes a whole step before it is read. The first step raises EN, ENP[0] and ENP[1] together. READY for channel k rises on the first edge that is at least N_SETTLE cycles after ENP[k] rose and at least N_MUX cycles after SEL moved to k. It stays high for N_READ cycles and falls one cycle before the step ends. Only at the step's end do SEL move and ENP[k] fall, so VOUT is valid from READY's rise until one cycle after its fall. At most two pairs are awake at any time. After the eighth step EN and every ENP fall, and the sequencer waits for WAKE to fall before it accepts a new wake.
+An ordinary SCAN wake reads the eight channels in eight steps. Step k has SEL = k, and ENP[k+1] rises at its start, so pair k+1 wakes a whole step before it is read. The first step raises EN, ENP[0] and ENP[1] together. READY for channel k rises on the first edge that is at least N_WAKE cycles after EN rose, at least N_SETTLE cycles after ENP[k] rose and at least N_MUX cycles after SEL moved to k. It stays high for N_READ cycles and falls one cycle before the step ends. Only at the step's end do SEL move and ENP[k] fall, so VOUT is valid from READY's rise until one cycle after its fall. At most two pairs are awake at any time. After the eighth step EN and every ENP fall, and the sequencer waits for WAKE to fall before it accepts a new wake.
 
-With the default counts the first step takes 20 cycles and every later one 10 (N_MUX + N_READ + 1), because the pair read in a later step has been awake for the whole step before. The eighth READY rises 87 cycles after EN, 89.5 us after WAKE at 1 MHz.
+With the eight-channel counts N_WAKE holds back only the first READY, and the first step takes 28 cycles (N_WAKE + N_READ + 1) and every later one 9. READY of a later step comes 6 cycles after SEL moves, because its pair woke at the start of the step before, 9 cycles earlier, and N_SETTLE ends on the same edge as N_MUX. The eighth READY rises 88 cycles after EN, 90.5 us after WAKE at 1 MHz, within the 100 us that the architecture allows an ordinary scan.
 
 .. code-block:: text
 
-            |                |  |      |  |      |  | //     |      |  |
-   WAKE    ============================================ // ================__
-   EN      ___========================================= // ==============____
-   ENP[0]  ___====================_____________________ // __________________
-   ENP[1]  ___==============================___________ // __________________
-   ENP[2]  _______________________====================_ // __________________
-   ENP[3]  _________________________________=========== // __________________
-   ENP[7]  ____________________________________________ // ==============____
-   READY   ____________________==________==________==__ // _==________==_____
-   SEL, CH    0...................1.........2.........3 // 6...7.............
-   cycle      0                17 20     27 30     37 40       80     87 90
+              |                        |  |     |  |     |  |  //  |     |  |     |  |
+   WAKE    =================================================== // =====================_
+   EN      ___================================================ // ===================___
+   ENP[0]  ___============================____________________ // ______________________
+   ENP[1]  ___=====================================___________ // ______________________
+   ENP[2]  _______________________________==================__ // ______________________
+   ENP[3]  ________________________________________=========== // ______________________
+   ENP[7]  ___________________________________________________ // _==================___
+   READY   ____________________________==_______==_______==___ // _______==_______==____
+   SEL, CH    0...........................1........2........3. // .6........7...........
+   cycle      0                        25 28    34 37    43 46     73    79 82    88 91
 
-A calibration SCAN wake (CAL high) calibrates the pairs one by one inside the scan. RST[k] rises one cycle after SEL has moved to k, or N_LEAD cycles after ENP[k] rose if that is later, and runs for N_RST cycles. READY for channel k then comes N_SETTLE cycles after the reset has ended (and at least N_MUX cycles after SEL moved). The first step takes N_LEAD + N_RST + N_SETTLE + N_READ + 1 cycles (50) and every later one 1 + N_RST + N_SETTLE + N_READ + 1 (41), so the eighth READY rises 334 cycles after EN, 336.5 us after WAKE.
+A calibration SCAN wake (CAL high) calibrates the pairs one by one inside the scan. RST[k] rises one cycle after SEL has moved to k, or N_LEAD cycles after ENP[k] rose if that is later, and runs for N_RST cycles. READY for channel k then comes N_SETTLE cycles after the reset has ended (and at least N_WAKE cycles after EN rose and N_MUX cycles after SEL moved, which both end earlier with these counts). The first step takes N_LEAD + N_RST + N_SETTLE + N_READ + 1 cycles (48) and every later one 1 + N_RST + N_SETTLE + N_READ + 1 (39), so the eighth READY rises 318 cycles after EN, 320.5 us after WAKE.
 
-A SINGLE wake (SCAN low) raises EN and ENP[CH_IN] and sets SEL to CH_IN. READY comes N_SETTLE cycles after EN, or after the reset if CAL is high, and stays high until WAKE falls, as in the single channel.
+A SINGLE wake (SCAN low) raises EN and ENP[CH_IN] together and sets SEL to CH_IN, so its pair wakes with the bias as the first pairs of a scan do. READY comes N_WAKE cycles after EN, or N_SETTLE cycles after the reset if CAL is high, and stays high until WAKE falls, as in the single channel.
 
 CAL_OK has one bit per channel. RST_N clears every bit. Bit k is cleared when pair k's reset starts and is set when that reset has completed and its READY has come, and ordinary reads keep it. A calibration cut before pair k's reset starts therefore leaves bit k as it was, and one cut after the reset but before READY leaves it low.
 
@@ -162,18 +183,20 @@ every case, and the whole run          FG_RST never high while EN is low for lon
 
 The reset test (benches/seq_reset.sv, run by the same bench in Icarus) holds RST_N low with the other inputs unknown, then with WAKE and CAL high and the clock running, then with the clock unknown, and finally releases it in sleep. It counts outputs that are X or Z at each of these four points, and their number is the figure unknown_outputs.
 
-The seq8 bench (scripts/seq8.tcl, a command bench with no corners) runs the eight-channel image through benches/sequencer8.spice around eight instances of the channel model (gain 3.72, offset 0), each woken by its own ENP and reset by its own RST through 1 kohm, with its own surface potential and its own held-gate capacitors. A behavioural selector passes the model chosen by SEL to the 2 pF sampling load while EN is high. The bench reads the sequencer's outputs as events from ngspice's value-change dump of the digital nodes, and VOUT from wrdata. It takes CHANNELS, N_LEAD, N_RST, N_SETTLE, N_MUX and N_READ from benches/seq8_reset.sv and checks every edge against the rules above from the edges before it, so a change of the counts moves the expected times with them. It follows the expected CAL_OK bits and held gate levels through the schedule, and checks CAL_OK[7:0] before and after every case and VOUT at the end of every valid interval against the selected channel's level within 2 mV.
+The seq8 bench (scripts/seq8.tcl, a command bench with no corners) runs the eight-channel image through benches/sequencer8.spice around eight instances of the channel model (gain 3.72, offset 0), each woken by its own ENP and reset by its own RST through 1 kohm, with its own surface potential and its own held-gate capacitors. A behavioural selector passes the model chosen by SEL to the 2 pF sampling load while EN is high. The bench reads the sequencer's outputs as events from ngspice's value-change dump of the digital nodes, and VOUT from wrdata. It takes CHANNELS, N_LEAD, N_RST, N_WAKE, N_SETTLE, N_MUX and N_READ from benches/seq8_reset.sv and checks every edge against the rules above from the edges before it, so a change of the counts moves the expected times with them. Every READY it checks must rise exactly on the latest of N_WAKE after EN, N_SETTLE after its pair's enable or reset and N_MUX after SEL's move. It follows the expected CAL_OK bits and held gate levels through the schedule, and checks CAL_OK[7:0] before and after every case and VOUT at the end of every valid interval against the selected channel's level within 2 mV.
 
 ========================================  ===========================================================================
 Case                                      Checks
 ========================================  ===========================================================================
 power_on                                  every output low and known after RST_N
 single_calibration (channel 5)            EN and ENP[5] only, SEL and CH at 5, RST[5] after N_LEAD for N_RST,
-                                          READY N_SETTLE later and held until WAKE falls, CAL_OK[5] with READY
+                                          READY N_SETTLE after the reset and held until WAKE falls, CAL_OK[5]
+                                          with READY
 scan_ordinary                             every step's ENP, SEL, READY and CH edges, eight READY pulses, READY no
                                           earlier than VOUT settling within 0.5 %, VOUT of the selected channel,
-                                          EN low after the scan while WAKE stays high, only CAL_OK[5] high
-single_ordinary (channel 2)               the mode changed between wakes: ENP[2] only, READY N_SETTLE after EN
+                                          EN low after the scan while WAKE stays high, only CAL_OK[5] high, the
+                                          eighth READY at most 100 us after WAKE
+single_ordinary (channel 2)               the mode changed between wakes: ENP[2] only, READY N_WAKE after EN
 scan_calibration                          every pair's reset after its lead and inside its step, READY N_SETTLE
                                           after the reset, CAL_OK[k] cleared by the reset and set with READY
 scan_read                                 calibrated read with SCAN and CH_IN moved while awake, which the wake
@@ -197,33 +220,33 @@ The eight-channel reset test (benches/seq8_reset.sv) holds RST_N low as the sing
 Results
 -------
 
-In a run of the seq bench alone (`tclsh scripts/seq.tcl build/seq8/single`, with CHANNELS = 1) all 32 cases passed with no unknown output, READY came at least 7.45 us after VOUT had settled within 0.5 %, in the ordinary wake, and the traces were the same as those of the single-channel sequencer before the CHANNELS parameter. The planted fault tests/faults/seq_reset_cut_short.patch, which ends the reset when WAKE falls, gave 20 failures in the same bench on a patched copy.
+In a run of the seq bench (`signoff sim signoff/phr_channel.toml seq`, with CHANNELS = 1, on the uncommitted tree above cbcd39a) all 32 cases passed with no unknown output, and READY came at least 7.45 us after VOUT had settled within 0.5 %, in the ordinary wake. Its wrdata traces were byte for byte those of the same run on cbcd39a, through signoff sim and through `tclsh scripts/seq.tcl` alike. The planted fault tests/faults/seq_reset_cut_short.patch, which ends the reset when WAKE falls, gave 20 failures in `tclsh scripts/seq.tcl` on a patched copy of the same tree.
 
-In a run of the seq8 bench alone (`signoff sim signoff/phr_channel8.toml seq8`, on the uncommitted tree above 4f9ef0c) all 171 cases passed with no unknown output. The run simulated 31.3 ms of bench time, ngspice took 118 s and the whole bench 2 min 49 s. READY came at least 6.99 us after VOUT had settled within 0.5 %, for channel 6 of the ordinary scan.
+In a run of the seq8 bench (`signoff sim signoff/phr_channel8.toml seq8`, on the same tree) all 171 cases passed with no unknown output. The run simulated 30.1 ms of bench time, ngspice took 125 s and the whole bench 3 min 10 s. READY came at least 5.44 us after VOUT had settled within 0.5 %, for channel 4 of the ordinary scan.
 
 =====================================  =========
 Figure                                 Value
 =====================================  =========
 failures                               0
 unknown_outputs                        0
-WAKE to the eighth READY, ordinary     89.50 us
-WAKE to the eighth READY, calibration  336.50 us
+WAKE to the eighth READY, ordinary     90.51 us
+WAKE to the eighth READY, calibration  320.50 us
 =====================================  =========
 
-The planted fault tests/faults/seq_sel_with_ready.patch, which drops READY on the edge that moves SEL, gave 1488 failures in the same bench on a patched copy, in `tclsh scripts/seq8.tcl` and in the patched run of `signoff run signoff/phr_channel8.toml --only faults`. That run's comparison without the patch runs every row of the configuration and was stopped before its end.
+The planted fault tests/faults/seq_sel_with_ready.patch, which drops READY on the edge that moves SEL, gave 1492 failures in `tclsh scripts/seq8.tcl` on a patched copy of the same tree. The fault's row was not run through `signoff run signoff/phr_channel8.toml --only faults` with these counts.
 
 Flow
 ----
 
-scripts/flow.tcl runs the stock OpenROAD flow on sky130_fd_sc_hd with flow/config.mk and flow/phr_seq.sdc for the single channel, or with the configuration and constraints given on its command line. flow/config8.mk defines PHR_SEQ_SCAN, sets CHANNELS = 8 as a top-level parameter and places the block on a 120 um square die, and flow/phr_seq8.sdc adds SCAN and CH_IN to the constrained inputs. Each configuration is timed at the slow and fast corners of the library, each alone, with the 5 % derate of its SDC.
+scripts/flow.tcl runs the stock OpenROAD flow on sky130_fd_sc_hd with flow/config.mk and flow/phr_seq.sdc for the single channel, or with the configuration and constraints given on its command line. flow/config8.mk defines PHR_SEQ_SCAN, sets CHANNELS = 8 and the eight-channel counts as top-level parameters and places the block on a 120 um square die, and flow/phr_seq8.sdc adds SCAN and CH_IN to the constrained inputs. Each configuration is timed at the slow and fast corners of the library, each alone, with the 5 % derate of its SDC.
 
-In runs of the flow benches alone (`signoff sim signoff/phr_channel8.toml flow8` and `tclsh scripts/flow.tcl` with SIGNOFF_DIR set, on the same tree) both configurations routed without violations.
+The single channel's configuration routed without violations in a run of `tclsh scripts/flow.tcl` with SIGNOFF_DIR set, before the wake counter was added, and the flow was not run again for it. The eight-channel configuration with its present counts routed without violations in a run of the flow8 bench (`signoff sim signoff/phr_channel8.toml flow8`, on the uncommitted tree above cbcd39a), which took 3 min 18 s. The flow's elaborated design compares the counters with 24, 14 and 5, which are N_WAKE, N_SETTLE and N_MUX less one.
 
 =============  ==========  ===================  ==================
 Configuration  Violations  Setup slack, slow    Hold slack, fast
 =============  ==========  ===================  ==================
 CHANNELS = 1   0           797.51 ns            0.098 ns
-CHANNELS = 8   0           795.88 ns            0.096 ns
+CHANNELS = 8   0           795.78 ns            0.101 ns
 =============  ==========  ===================  ==================
 
-The eight-channel block placed 4144 um2 of cells at 42 % utilization. The single channel's netlist is not the same as before the CHANNELS parameter, so its slacks moved slightly (797.54 and 0.102 ns from the sequencer before the change, in a run of the same flow).
+The eight-channel block placed 4536 um2 of cells at 46 % utilization. For the single channel, Yosys (read_slang, synth -noabc) gives the same 246 cells, type by type, with and without the wake counter, because the counter drives nothing when CHANNELS = 1.

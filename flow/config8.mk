@@ -5,9 +5,9 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/phr_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/phr_seq8.sdc
 
-# eight channels: the scan ports and the channel count
+# eight channels: the scan ports, the channel count and the scan's counts
 export VERILOG_DEFINES = -D PHR_SEQ_SCAN
-export VERILOG_TOP_PARAMS = CHANNELS 8
+export VERILOG_TOP_PARAMS = CHANNELS 8 N_WAKE 25 N_SETTLE 15 N_MUX 6
 
 # a small block: no abc, and a fixed die that holds the power grid
 export SYNTH_ARGS = -noabc

@@ -6,6 +6,7 @@ module phr_seq #(
     parameter int CHANNELS = 1,
     parameter int N_LEAD = 10,
     parameter int N_RST = 20,
+    parameter int N_WAKE = 25,
     parameter int N_SETTLE = 17,
     parameter int N_MUX = 7,
     parameter int N_READ = 2
@@ -49,7 +50,9 @@ module phr_seq #(
         return first > second ? first : second;
     endfunction
 
-    localparam int COUNT_MAX = larger(larger(larger(N_LEAD, N_RST), larger(N_SETTLE, N_MUX)), N_READ);
+    // N_WAKE is for eight channels only: the single channel's READY waits for N_SETTLE from EN
+    localparam int COUNT_MAX = larger(larger(larger(N_LEAD, N_RST), larger(N_SETTLE, N_MUX)),
+        larger(N_READ, CHANNELS > 1 ? N_WAKE : 1));
     localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
 `ifdef PHR_SEQ_SCAN
@@ -60,7 +63,7 @@ module phr_seq #(
 
     generate
         if (SCAN_PORTS != (CHANNELS > 1) || CHANNELS != 1 << $clog2(CHANNELS) || N_LEAD < 1 || N_RST < 1
-                || N_SETTLE < 1 || N_MUX < 1 || N_READ < 1) begin : bad_parameters
+                || N_WAKE < 1 || N_SETTLE < 1 || N_MUX < 1 || N_READ < 1) begin : bad_parameters
             $error("phr_seq: CHANNELS and PHR_SEQ_SCAN disagree, CHANNELS is no power of two or a count is 0");
         end
     endgenerate
@@ -75,8 +78,9 @@ module phr_seq #(
     logic ready_q;
     logic [CHANNELS-1:0] cal_ok_q;
 
-    // cycles since the read pair woke or its reset ended, since the next pair woke,
-    // and since SEL last moved
+    // cycles since EN rose, since the read pair woke or its reset ended, since the next
+    // pair woke, and since SEL last moved
+    logic [COUNT_BITS-1:0] since_wake;
     logic [COUNT_BITS-1:0] settle;
     logic [COUNT_BITS-1:0] settle_next;
     logic [COUNT_BITS-1:0] step;
@@ -104,6 +108,7 @@ module phr_seq #(
     wire [CHANNELS-1:0] next_pair = shifted[CHANNELS:1];
     wire [CHANNELS-1:0] pair_after = shifted[CHANNELS-1:0];
     wire next_awake = |(enp_q & next_pair);
+    wire wake_settled = CHANNELS == 1 || since_wake >= COUNT_BITS'(N_WAKE - 1);
     wire mux_settled = CHANNELS == 1 || step >= COUNT_BITS'(N_MUX - 1);
 
     function automatic logic [COUNT_BITS-1:0] counted(input logic [COUNT_BITS-1:0] value);
@@ -146,10 +151,12 @@ module phr_seq #(
             reset_q <= 1'b0;
             ready_q <= 1'b0;
             cal_ok_q <= '0;
+            since_wake <= '0;
             settle <= '0;
             settle_next <= '0;
             step <= '0;
         end else begin
+            since_wake <= counted(since_wake);
             settle <= counted(settle);
             settle_next <= next_awake ? counted(settle_next) : '0;
             step <= counted(step);
@@ -163,6 +170,7 @@ module phr_seq #(
             end else begin
                 case (state)
                     SLEEP: begin
+                        since_wake <= '0;
                         settle <= '0;
                         settle_next <= '0;
                         step <= '0;
@@ -207,7 +215,7 @@ module phr_seq #(
                     end
 
                     SETTLE: begin
-                        if (settle >= COUNT_BITS'(N_SETTLE - 1) && mux_settled) begin
+                        if (settle >= COUNT_BITS'(N_SETTLE - 1) && wake_settled && mux_settled) begin
                             state <= state_t'(scanning ? READ : AWAKE);
                             settle <= '0;
                             ready_q <= 1'b1;

@@ -6,8 +6,12 @@ module phr_seq8_cosim (
     output logic [31:0] seq_out
 );
 
+    // counts that cover twice the scan's settling times
     phr_seq #(
-        .CHANNELS(8)
+        .CHANNELS(8),
+        .N_WAKE(25),
+        .N_SETTLE(15),
+        .N_MUX(6)
     ) sequencer (
         .CLK(seq_in[0]),
         .RST_N(seq_in[1]),

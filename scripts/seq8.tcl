@@ -15,6 +15,9 @@ set sync 3.1
 set tolerance 0.05
 set edge 0.002
 
+# longest ordinary scan from WAKE to the eighth READY
+set scan_most 100.0
+
 # channel model gain, the gates' level before any calibration, and the read's tolerance in V
 set gain 3.72
 set hold_start 0.45
@@ -80,7 +83,7 @@ proc mode {time scan channel} {
 
 # cycles from EN to each step's edges, by the rules of the scan
 proc plan {calibrating} {
-    global lead reset settle mux read channels
+    global lead reset wake settle mux read channels
     set steps {}
     set start 0
     set previous_start 0
@@ -90,11 +93,11 @@ proc plan {calibrating} {
         if {$calibrating} {
             set reset_rise [expr {max($start + 1, $enable + $lead)}]
             set reset_fall [expr {$reset_rise + $reset}]
-            set ready_rise [expr {max($reset_fall + $settle, $start + $mux)}]
+            set ready_rise [sequence::ready_due [list 0 $wake $reset_fall $settle $start $mux]]
             dict set step reset_rise $reset_rise
             dict set step reset_fall $reset_fall
         } else {
-            set ready_rise [expr {max($enable + $settle, $start + $mux)}]
+            set ready_rise [sequence::ready_due [list 0 $wake $enable $settle $start $mux]]
         }
         set ready_fall [expr {$ready_rise + $read}]
         dict set step ready_rise $ready_rise
@@ -153,12 +156,13 @@ try {
             puts "reset test, $line"
         }
     }
-    set parameters [sequence::parameters $reset_text {CHANNELS N_LEAD N_RST N_SETTLE N_MUX N_READ}]
+    set parameters [sequence::parameters $reset_text {CHANNELS N_LEAD N_RST N_WAKE N_SETTLE N_MUX N_READ}]
     if {[dict get $parameters CHANNELS] != $channels} {
         error "seq8: the image has [dict get $parameters CHANNELS] channels, not $channels"
     }
     set lead [dict get $parameters N_LEAD]
     set reset [dict get $parameters N_RST]
+    set wake [dict get $parameters N_WAKE]
     set settle [dict get $parameters N_SETTLE]
     set mux [dict get $parameters N_MUX]
     set read [dict get $parameters N_READ]
@@ -172,11 +176,11 @@ try {
 
     # SINGLE wake held until well after READY
     proc single_wake {name kind channel} {
-        global now lead reset settle mux
+        global now lead reset wake settle mux
         mode [expr {$now - 2}] 0 $channel
         set before [cal_ok_now]
         set levels [read_levels]
-        set length [expr {$kind eq "calibration" ? 3 + $lead + $reset + $settle + 8 : 3 + max($settle, $mux) + 8}]
+        set length [expr {3 + max($wake, $mux, $kind eq "calibration" ? $lead + $reset + $settle : $settle) + 8}]
         drive wake $now 1
         drive cal $now [expr {$kind eq "calibration"}]
         set wake_fall [expr {$now + $length}]
@@ -505,7 +509,7 @@ try {
 
     # steps of a scan up to a count, each from its own edges; the step starts after
     proc scan_steps {case count} {
-        global lead reset settle mux read channels sync
+        global lead reset wake settle mux read channels sync
         set name [dict get $case name]
         set wake_rise [dict get $case wake_rise]
         set calibrating [dict get $case calibrating]
@@ -540,11 +544,13 @@ try {
                         || ![within $name rst${channel}_cycles $reset_fall [expr {$reset_rise + $reset}] [expr {$reset_rise + $reset}]]} {
                     return {}
                 }
-                stays $name cal_ok${channel}_cleared_by_reset cal_ok$channel 0 [expr {$reset_rise + $::tolerance}] [expr {$reset_fall + $settle - 0.5}]
                 set reference $reset_fall
             }
+            set expected [sequence::ready_due [list $en_rise $wake $reference $settle $start $mux]]
+            if {$calibrating} {
+                stays $name cal_ok${channel}_cleared_by_reset cal_ok$channel 0 [expr {$reset_rise + $::tolerance}] [expr {$expected - 0.5}]
+            }
             set ready_rise [rise ready $start]
-            set expected [expr {max($reference + $settle, $start + $mux)}]
             if {![within $name ready${channel}_rise $ready_rise $expected $expected]} {
                 return {}
             }
@@ -616,15 +622,15 @@ try {
                         set reference $reset_fall
                         if {[within $name rst_cycles $reset_fall [expr {$reset_rise + $reset}] [expr {$reset_rise + $reset}]]} {
                             set ready_rise [rise ready $wake_rise]
-                            within $name ready_after_settle $ready_rise [expr {max($reset_fall + $settle, $en_rise + $mux)}] \
-                                [expr {max($reset_fall + $settle, $en_rise + $mux)}]
+                            set expected [sequence::ready_due [list $en_rise $wake $reset_fall $settle $en_rise $mux]]
+                            within $name ready_after_settle $ready_rise $expected $expected
                             within $name cal_ok_with_ready [rise cal_ok$channel $wake_rise] $ready_rise $ready_rise
                         }
                     } else {
                         stays $name no_rst rst$channel 0 $wake_rise $end
                         set ready_rise [rise ready $wake_rise]
-                        within $name ready_after_settle $ready_rise [expr {max($en_rise + $settle, $en_rise + $mux)}] \
-                            [expr {max($en_rise + $settle, $en_rise + $mux)}]
+                        set expected [sequence::ready_due [list $en_rise $wake $en_rise $settle $en_rise $mux]]
+                        within $name ready_after_settle $ready_rise $expected $expected
                     }
                     if {[info exists ready_rise] && $ready_rise ne ""} {
                         read_checks $name $channel $en_rise $ready_rise [expr {$wake_fall - 0.1}] [lindex $levels $channel]
@@ -653,6 +659,9 @@ try {
                     }
                     if {!$calibrating && $name eq "scan_ordinary"} {
                         set ordinary_scan [expr {$last - $wake_rise}]
+                        if {$ordinary_scan > $scan_most} {
+                            miss $name scan_time "the eighth READY [format %.2f $ordinary_scan] us after WAKE, not at most $scan_most us"
+                        }
                     }
                 }
                 set count [count_rises ready $wake_rise $end]
@@ -670,8 +679,8 @@ try {
                     set enable [rise enp$pair $wake_rise]
                     set next_pair [expr {$pair + 1}]
                     if {$kind eq "cut_read"} {
-                        within $name ready${pair}_rise [rise ready $start] [expr {max($enable + $settle, $start + $mux)}] \
-                            [expr {max($enable + $settle, $start + $mux)}]
+                        set expected [sequence::ready_due [list [rise en $wake_rise] $wake $enable $settle $start $mux]]
+                        within $name ready${pair}_rise [rise ready $start] $expected $expected
                         set until [expr {$wake_fall + $sync}]
                     } else {
                         set reset_rise [rise rst$pair $wake_rise]

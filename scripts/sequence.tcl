@@ -2,7 +2,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval sequence {
-    namespace export traces edges first_edge last_rise high_intervals overlap longest extremes level_at parameters printed vcd value_at event_edges event_intervals most_high
+    namespace export traces edges first_edge last_rise high_intervals overlap longest extremes level_at parameters printed vcd value_at event_edges event_intervals most_high ready_due
 }
 
 proc sequence::check_trace {times values} {
@@ -214,6 +214,29 @@ proc sequence::high_while_low {high_trace low_trace threshold from to} {
     set inverted [lmap value $values {expr {2.0 * $threshold - $value}}]
     set both [overlap [high_intervals {*}$high_trace $threshold] [high_intervals $times $inverted $threshold]]
     return [longest [overlap $both [list [list $from $to]]]]
+}
+
+# the first time READY may rise, the latest of the reference edges each plus its count
+# of cycles at 1 us a cycle, given as edge count pairs; nothing when an edge is missing
+proc sequence::ready_due {waits} {
+    if {[llength $waits] == 0 || [llength $waits] % 2} {
+        error "sequence: READY waits need edge and count pairs, not '$waits'"
+    }
+    set due {}
+    set missing 0
+    foreach {edge count} $waits {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "sequence: '$count' is not a count of cycles"
+        }
+        if {$edge eq ""} {
+            set missing 1
+        } elseif {![string is double -strict $edge] || [string tolower $edge] in {nan -nan inf -inf}} {
+            error "sequence: edge '$edge' is not a time"
+        } elseif {$due eq "" || $edge + $count > $due} {
+            set due [expr {$edge + $count}]
+        }
+    }
+    return [expr {$missing ? "" : $due}]
 }
 
 # time from the output settling within a fraction of its value at final_time to READY,

@@ -216,6 +216,38 @@ test ready-margin-empty {no samples between the enable and the final time fail} 
     sequence::ready_margin {0 1 2} {0 0.5 0.9} 1.2 1.5 1.4 0.005
 } -returnCodes error -match glob -result {sequence: no output samples*}
 
+# READY's due time
+
+test ready-due-known {EN at 2 with 25, ENP at 30 with 15, SEL at 41 with 6: SEL's count binds at 47} -body {
+    sequence::ready_due {2 25 30 15 41 6}
+} -result 47
+
+test ready-due-each-binds {each wait binds when it ends last, in either order} -body {
+    list [sequence::ready_due {0 25 0 15 0 6}] [sequence::ready_due {0 6 0 15 0 25}] \
+        [sequence::ready_due {28 15 37 6}] [sequence::ready_due {37 6 28 15}] \
+        [sequence::ready_due {0.5 25 30.5 15}] [sequence::ready_due {30.5 15 0.5 25}]
+} -result {25 25 43 43 45.5 45.5}
+
+test ready-due-missing {a missing edge gives nothing} -body {
+    list [sequence::ready_due {{} 25 30 15}] [sequence::ready_due {30 15 {} 6}]
+} -result {{} {}}
+
+test ready-due-garbled-edge {an edge that is no time fails} -body {
+    sequence::ready_due {2 25 x 15}
+} -returnCodes error -result {sequence: edge 'x' is not a time}
+
+test ready-due-garbled-count {a count that is no whole number of cycles fails} -body {
+    list [catch {sequence::ready_due {2 2.5}} first] $first [catch {sequence::ready_due {2 0}} second] $second
+} -result {1 {sequence: '2.5' is not a count of cycles} 1 {sequence: '0' is not a count of cycles}}
+
+test ready-due-unpaired {an edge without its count fails} -body {
+    sequence::ready_due {2 25 30}
+} -returnCodes error -result {sequence: READY waits need edge and count pairs, not '2 25 30'}
+
+test ready-due-empty {no waits fail} -body {
+    sequence::ready_due {}
+} -returnCodes error -match glob -result {sequence: READY waits need*}
+
 # printed figures and parameters
 
 test parameters-read {the reset test's parameters are read by name} -body {

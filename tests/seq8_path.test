@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set project [file dirname $here]
+source [file join $project scripts sequence.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] Seq8-Path-[pid]]
 file delete -force $scratch
 
@@ -56,14 +57,24 @@ if {![file exists [file join $project build seq phr_seq8_cosim.vvp]]} {
     exit 1
 }
 
-# the eighth READY from the counts in the source, EN coming on the third clock edge
-set text [read_file [file join $project rtl phr_seq.sv]]
-foreach name {N_SETTLE N_MUX N_READ} {
-    regexp "$name = (\\d+)" $text -> count($name)
+# the counts as the reset test prints them from the elaborated image
+file mkdir $scratch
+set reset_image [file join $scratch seq8_reset.vvp]
+exec iverilog -g2012 -DPHR_SEQ_SCAN -o $reset_image {*}[lmap path {benches/seq8_reset.sv rtl/phr_seq.sv rtl/phr_seq8_cosim.sv} {
+    file join $project $path
+}]
+set count [sequence::parameters [exec vvp -n $reset_image] {N_WAKE N_SETTLE N_MUX N_READ}]
+dict with count {}
+
+# the eighth READY and pair 7's enable in cycles from EN, by the rules of the scan
+set start 0
+set previous 0
+for {set channel 0} {$channel < 8} {incr channel} {
+    set enable [expr {$channel < 2 ? 0 : $previous}]
+    set eighth [sequence::ready_due [list 0 $N_WAKE $enable $N_SETTLE $start $N_MUX]]
+    set previous $start
+    set start [expr {$eighth + $N_READ + 1}]
 }
-set first [expr {max($count(N_SETTLE), $count(N_MUX)) + $count(N_READ) + 1}]
-set later [expr {$count(N_MUX) + $count(N_READ) + 1}]
-set eighth [expr {$first + 6 * $later + $count(N_MUX)}]
 
 test image-present {the image is found under capitals, the scan ends on time, pair 7 wakes a step before it is read} -body {
     lassign [run_deck [make_root With_Image 1]] status output
@@ -71,7 +82,7 @@ test image-present {the image is found under capitals, the scan ends on time, pa
     set scan [figure $output scan_us]
     set enp7 [figure $output enp7_us]
     list $status [expr {$en > 1.9 && $en < 3.1}] [expr {abs($scan - $en - $eighth) < 0.01}] \
-        [expr {abs($enp7 - $first - 5 * $later) < 0.01}]
+        [expr {abs($enp7 - $enable) < 0.01}]
 } -result {0 1 1 1}
 
 test image-missing {a missing image stops the run at once with a non-zero status} -body {
