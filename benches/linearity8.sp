@@ -17,15 +17,17 @@ vch_in0 ch_in0 0 {vdd}
 vch_in1 ch_in1 0 0
 vch_in2 ch_in2 0 {vdd}
 
-* 1 MHz clock
-vclock clk 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u 250)
+* 1 MHz clock into the sequencer's bridge alone, a windowed sine that sets no breakpoint
+* (as in the scan bench); an edge is seen at most one maximum step (0.25 us) late
+bclock clk 0 v = {vdd} * v(clock_window) * (0.5 + 0.5 * sin(6.283185307e6 * (time - 0.5e-6)))
+vclock_window clock_window 0 pwl(0 0 1.3u 0 1.31u 1)
 
 velectrode electrode 0 0.9
 
 * the sensitivity moves with temperature, so the ph steps are scaled from two spare
 * sensors at ph 4 and 10 to keep the surface span at 228 mV at every corner; the
 * calibration runs at ph 7 (level 6)
-.param step=15u start=60u
+.param step=10u start=60u
 .csparam step={step} start={start}
 vph_low ph_low 0 4
 vph_high ph_high 0 10
@@ -60,7 +62,7 @@ vph7 ph7 0 7
 set num_threads=1
 save v(vout) v(psi5) v(ready) v(ch0) v(ch1) v(ch2)
 let stop = start + 13 * step
-tran 0.1u $&stop
+tran 0.25u $&stop 0 0.25u
 
 * the first point must come after ready, on channel 5
 meas tran ready_rise when v(ready)=0.5 rise=1

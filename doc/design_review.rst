@@ -221,7 +221,7 @@ Each case was run in the shortest simulation that could show it. The figures com
 Faults found in the built channel and in the plan for the drawn leaves and eight channels
 -----------------------------------------------------------------------------------------
 
-The built single channel was read as netlists, runs and cases kept outside the project, and the plan gained the drawn leaves and the eight-channel version. One reviewer with no part in the change worked cases by hand. Nothing was simulated in that reading except a ten-line deck for DR-26, copies of the channel, drift and hold benches for DR-27, and a transmission-gate sweep for DR-33. DR-26 to DR-28 concern the single channel and are closed here. DR-29 to DR-36 concern the eight-channel version, which is not built yet, and each is marked for that work.
+The built single channel was read as netlists, runs and cases kept outside the project, and the plan gained the drawn leaves and the eight-channel version. One reviewer with no part in the change worked cases by hand. Nothing was simulated in that reading except a ten-line deck for DR-26, copies of the channel, drift and hold benches for DR-27, and a transmission-gate sweep for DR-33. DR-26 to DR-28 concern the single channel and are closed here. DR-29 to DR-36 concern the eight-channel version and are closed by its benches, whose figures below come from the whole CI run of the eight channels (doc/notes/ci-time.rst).
 
 .. list-table::
    :header-rows: 1
@@ -254,48 +254,76 @@ The built single channel was read as netlists, runs and cases kept outside the p
    * - DR-29
      - serious
      - Eight steps of twice the pair's wake miss the 100 us scan, two pairs woken ahead draw over 60 uA, and legs switched at their gates share charge with the bias lines.
-     - The legs are now switched in their drain path inside phr_pair (phr_sink), and phr_bias hands out gate lines only. The scan's timing is for the eight-channel work.
-     - eight-channel scan bench, not built yet
-     - eight channels
+     - The legs are switched in their drain path inside phr_pair (phr_sink), and phr_bias hands out gate lines only. Pair k+1 wakes a whole step before it is read. READY waits N_WAKE (25) cycles from EN, N_SETTLE (15) from its pair's enable and N_MUX (6) from the move of SEL, each twice the worst settling that the scan bench measures at tt, ss and ff (12.6, 7.3 and 0.65 us). The ordinary scan takes 90.7 us and draws 36.5 uA at worst.
+     - scan bench, which prints the pair wake, the pair settling, the mux settling and the neighbour's wake disturbance at every corner (scan_time, scan_current and settling rows of signoff/phr_channel8.toml); seq8 bench
+     - yes
    * - DR-30
      - serious
      - One CAL_OK bit cannot say which channels hold a calibration.
-     - CAL_OK gets one bit a channel in the eight-channel sequencer.
-     - eight-channel sequencer bench, not built yet
-     - eight channels
+     - CAL_OK[7:0], one bit a channel, cleared by RST_N and when its pair's reset starts, set when that reset has completed and its READY has come.
+     - seq8 bench: power-on, SINGLE calibration, then SCAN, and WAKE dropped at every cycle of every pair's reset in a calibration scan (171 cases, 0 failures)
+     - yes
    * - DR-31
      - serious
      - The edge that ends READY also moves SEL and drops ENP, so a sample taken at READY's fall races the mux.
-     - READY falls one cycle before SEL moves.
-     - eight-channel scan bench, not built yet
-     - eight channels
+     - READY falls one cycle before SEL moves and ENP[k] falls.
+     - seq8 bench, with the planted fault that moves SEL at READY's fall (caught); scan bench, whose crosstalk and control readings are taken at READY's fall
+     - yes
    * - DR-32
      - minor
      - ENP falling with WAKE while a reset finishes sets the gate at the parked level.
-     - RST only while ENP is high, and ENP held until a started reset ends.
-     - eight-channel sequencer bench, not built yet
-     - eight channels
+     - RST[k] only while ENP[k] is high, and ENP[k] and EN held until a started reset ends.
+     - seq8 bench (WAKE dropped in every reset cycle)
+     - yes
    * - DR-33
      - minor
      - A plain transmission gate has a dead band near 1.0 V at ss, 0 C, 1.62 V.
-     - lvt or boosted pass devices in phr_mux8, R_on over each corner's own window from a DC sweep.
-     - phr_mux8's own row, not built yet
-     - eight channels
+     - phr_mux8 passes the low part of the window through a native nfet_03v3_nvt and the top through a pfet_01v8 of L = 0.35 um. lvt pass devices were rejected because an lvt pfet facing a parked VDD leaks 270 nA per um at ff and 70 C (mux8.rst). R_on is at most 788 ohm over each corner's window (0.75 V to VDD - 0.15 V), and the seven off switches leave under 1 pA on S and R at ff.
+     - phr_mux8's own rows (ron, leakage, select) from DC sweeps of the extracted mux
+     - yes
    * - DR-34
      - minor
      - A calibration scan takes about 0.32 ms and cannot meet a 100 us row.
-     - The scan row names the ordinary scan, and the calibration scan's time is printed.
-     - eight-channel scan bench, not built yet
-     - eight channels
+     - The scan row names the ordinary scan, and the calibration scan's time is printed (322.6 us).
+     - scan bench (cal_scan_time rows)
+     - yes
    * - DR-35
      - minor
      - 0.1 % of a 114 mV step is near what the default reltol resolves.
-     - Crosstalk decks run at reltol of 1e-4, as every bench now does, with a control scan without the step.
-     - eight-channel crosstalk bench, not built yet
-     - eight channels
+     - The scan bench runs at reltol of 1e-4 with a control scan identical to the one before it. The control moves every reading by at most 0.039 mV at VOUT, against 0.05, and the crosstalk is at most 0.0061 mV at the surface, against 0.114.
+     - scan bench (scan_control and scan_crosstalk rows)
+     - yes
    * - DR-36
      - minor
      - The single channel's 20-sample mismatch plan on eight channels would take 45 to 50 min of CI.
-     - Eight draws in one run, three samples at tt and one at ss and ff.
-     - CI time, eight channels
-     - eight channels
+     - The eight channels are eight draws in one run, with three samples at tt. signoff takes no fewer than two samples a row, and two at ss and ff would not fit in CI, so ss and ff run once without mismatch. The scan runs are the longest single runs of CI, and the other configurations run at a lower priority beside them.
+     - CI time, recorded in doc/notes/ci-time.rst
+     - yes
+
+Faults found in the drawn leaves
+--------------------------------
+
+The landed single channel with its three drawn leaves was read as configurations, netlists, layout pages and runs, and the whole CI, decks at three corners and the hold bench with the reset pfet drain's junction scaled to 0.8 and 1.2 were run again. Both faults are planned after the eight channels and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Run exists
+   * - DR-37
+     - serious
+     - With the reset pfet drain's junction at 0.8 or 1.2 of the model's, the hold bench at ff gives a differential loss of 7.81 and -7.46 mV per second of sleep at 70 C, against 0.28 mV at the models' ratio and the drift row's 1 mV, so the drift row and T_cal hold only at the ratio that the kit's models give.
+     - Planned: a hold that does not rest on two junction types cancelling, and the two gates matched in the capacitance that a lost charge sees.
+     - ``make junction``, which is to print the differential loss and T_cal at 0.8, 1 and 1.2
+     - next step
+   * - DR-38
+     - minor
+     - The follower loops and four of the model's block runs use the leaf schematics although the pair and the diffamp are drawn, so the model's two rows are labelled schematic.
+     - Planned: the block runs on the extracted leaves, and the follower loops judged on the extracted pair where the loop can be broken there.
+     - model bench and stability bench
+     - next step

@@ -1,0 +1,55 @@
+phr_channel8
+============
+
+phr_channel8 reads eight sensing gates through one difference amplifier. Each channel is a phr_pair with its own sensing and reference floating gates, so the rejection, hold and crossing of a channel are those of the single channel. The eight pairs share one phr_bias (NBIAS, NCAS and VRST), and phr_mux8 connects the selected pair's two follower outputs to the S and R inputs of one phr_diffamp. The wake sequencer phr_seq, built with CHANNELS = 8, wakes the pairs one step ahead of the read, selects them in turn and raises READY for each channel once VOUT has settled.
+
+.. code-block:: text
+
+   pair 0 ─ SHS0, OUTR0 ─┐
+   pair 1 ─ SHS1, OUTR1 ─┤  phr_mux8        S, R
+      ...                ├─ (two 8:1) ────────── phr_diffamp ── VOUT
+   pair 7 ─ SHS7, OUTR7 ─┘  SEL[2:0], EN
+   phr_bias ─ NBIAS, NCAS and VRST to every pair, IBA to the op-amp
+   phr_seq (CHANNELS = 8) ─ EN, ENP[7:0], RST[7:0], SEL[2:0], READY, CH[2:0], CAL_OK[7:0]
+
+spice/phr_channel8.spice assembles the top from the drawn leaves. The pairs stand in a column at a pitch of 82 um with the mux beside its middle, and the routes from the pairs to the mux (91 to 337 um of met2), the bias lines along the column (700 um) and the short routes to the difference amplifier are estimated wire loads in that netlist. A top-level layout would need a router and is not drawn.
+
+Ports
+-----
+
+==============  =========  ===================================================================
+Port            Direction  Description
+==============  =========  ===================================================================
+VDD, VSS        supply     1.62 to 1.98 V
+IREF            in         1 uA reference current, present while EN is high
+EN              in         enable of the bias, the mux and the difference amplifier
+ENP0 to ENP7    in         enable of pair k
+RST0 to RST7    in         floating-gate reset of pair k, only while ENP k is high
+SEL0 to SEL2    in         channel connected to the difference amplifier, SEL0 least significant
+FGS0 to FGS7    inout      sensing floating gate of channel k
+SHD0 to SHD7    out        shield drive of channel k's sensing plate
+REFE            in         reference electrode shared by the eight channels, 0.6 to 1.2 V
+VOUT            out        VDD/2 + 4 (V_S - V_R) of the selected channel, into 2 pF
+==============  =========  ===================================================================
+
+Every control input is 1.8 V logic from phr_seq, whose eight-channel ports, modes and counts are described in sequencer.rst.
+
+Operation
+---------
+
+An ordinary SCAN wake raises EN, ENP0 and ENP1 with SEL = 0. Step k selects channel k and wakes pair k + 1, so every pair is awake a whole step before it is read and no more than two pairs are awake at once. READY for channel k rises when VOUT has settled, and VOUT stays valid until one cycle after READY falls, because SEL moves and ENP k falls only one cycle later. After the eighth step every enable falls. A calibration SCAN wake resets each pair inside its step, after the pair has settled and before its READY, and sets that channel's CAL_OK bit with its READY. A SINGLE wake reads, and if asked calibrates, the one channel on CH_IN.
+
+.. code-block:: text
+
+   cycle      0                        25 28    34 37    43 46     73    79 82    88 91
+   EN      ___================================================ // ===================___
+   ENP[0]  ___============================____________________ // ______________________
+   ENP[1]  ___=====================================___________ // ______________________
+   ENP[2]  _______________________________==================__ // ______________________
+   ENP[7]  ___________________________________________________ // _==================___
+   READY   ____________________________==_______==_______==___ // _______==_______==____
+   SEL, CH    0...........................1........2........3. // .6........7...........
+
+The first READY waits 25 cycles from EN, twice the 12.5 us in which the bias, the difference amplifier and the first two pairs settle together. A later READY comes 6 cycles after SEL moves, when its pair has been awake for 15 cycles, twice the 7.3 us of a pair that wakes with the bias already up. The mux step and the disturbance of the next pair's wake settle within 0.65 us. The settling times are measured by the scan bench at every corner (the note Settling times of the eight-channel scan), and the counts are set to twice the worst.
+
+The mux's pass devices are native nfet_03v3_nvt and pfet_01v8 transmission gates (mux8.rst), whose on-resistance stays below 0.8 kohm over each corner's follower window and whose off switches leave under 1 pA on S and R although the parked pairs hold their outputs at VDD.
