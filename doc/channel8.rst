@@ -53,3 +53,44 @@ An ordinary SCAN wake raises EN, ENP0 and ENP1 with SEL = 0. Step k selects chan
 The first READY waits 25 cycles from EN, twice the 12.5 us in which the bias, the difference amplifier and the first two pairs settle together. A later READY comes 6 cycles after SEL moves, when its pair has been awake for 15 cycles, twice the 7.3 us of a pair that wakes with the bias already up. The mux step and the disturbance of the next pair's wake settle within 0.65 us. The settling times are measured by the scan bench at every corner (the note Settling times of the eight-channel scan), and the counts are set to twice the worst.
 
 The mux's pass devices are native nfet_03v3_nvt and pfet_01v8 transmission gates (mux8.rst), whose on-resistance stays below 0.8 kohm over each corner's follower window and whose off switches leave under 1 pA on S and R although the parked pairs hold their outputs at VDD.
+
+Testbenches
+-----------
+
+=============  =====================================================================================
+Bench          What it runs
+=============  =====================================================================================
+scan           a calibration scan at pH 7 and five ordinary scans: a at pH 7 - d_k and b at pH 7 + d_k
+               (d_k = 3 pH x 0.78^k, so that every channel steps by its own amount), c equal to b
+               (control), d as c with channel 3 down by 114 mV (crosstalk) and e as c with the
+               electrode 50 mV up (rejection); readings at each READY's rise (gain) and fall (control,
+               crosstalk, rejection), each checked against the channel on CH; settling times from
+               scripts/scan.tcl
+sleep8         an ordinary scan, then 10 ms with the clock stopped; supply current from 5 to 10 ms
+linearity8     a SINGLE calibration wake of channel 5, then 13 surface levels over 228 mV, endpoint
+               line of VOUT against the surface (scripts/linearity.tcl)
+seq8, flow8    the sequencer's self-checking bench around eight channel models, its reset test in
+               Icarus, and the stock OpenROAD flow with CHANNELS = 8 (sequencer.rst)
+=============  =====================================================================================
+
+Every deck holds the gates with gmin of 1e-18 S and abstol of 1e-16 A at the configuration's reltol of 1e-4. The scan and linearity benches clock the sequencer with a windowed sine, which sets no breakpoint, so the sequencer sees each edge at most one maximum step (0.25 us) late (the note Run time of the eight-channel scan).
+
+Results
+-------
+
+The figures below are from the whole CI run at revision 18584e7 (``.ci/run`` on a clean clone with an empty HOME, 21 minutes), with the pair, the difference amplifier, the bias and the mux extracted from their layouts. signoff/phr_channel8.toml and signoff/phr_mux8.toml both ended SIGNOFF PASS. The scan rows take three mismatch samples at tt. signoff takes no fewer than two samples a row and CI holds no more runs, so ss and ff run once without mismatch, and the single channel's rejection rows keep their twenty samples there.
+
+==========================================  =================  ============  =============  ============
+Row                                         Limit              tt (3)        ss             ff
+==========================================  =================  ============  =============  ============
+Gain of every channel, V/V                  3.496 to 4.104     3.715-3.723   3.720-3.722    3.697-3.701
+Crosstalk at the surface, mV                at most 0.114      0.0061        0.0038         0.0038
+Control scan at VOUT, mV                    at most 0.05       0.039         0.017          0.021
+Ordinary scan, us                           at most 100        90.58         90.67          90.63
+Calibration scan, us                        none               322.6         322.6          322.6
+Average scan current, uA                    at most 60         35.0-36.5
+Rejection of the worst channel, dB          at least 40 (tt),  54.2          43.1           46.6
+                                            30 (ss, ff)
+Nonlinearity of channel 5, % of span        at most 0.5        0.0098        0.019          0.035
+Sleep current, uA                           at most 0.5                                     0.0068
+==========================================  =================  ============  =============  ============

@@ -14,3 +14,12 @@ Second cause. A third run, on a clean clone at revision 29bf4e2 whose benches we
 Second fix. The hold script takes its part as an argument, sleep or loss, and the configuration runs them as two benches, hold and hold_loss, each at the corners its rows judge. The crossing script takes whole or cases, and the mismatch samples run the cases alone as the bench crossing_mismatch. ``signoff sim signoff/phr_channel.toml hold hold_loss --corner ff`` gave the figures of the whole run at 4779f36 (differential loss 0.28269 mV, T_cal 29.258 s, loss gain 3.6948 V/V, loss bottom margin 0.06544 V) from 4 sleep runs and 2 loss runs, and ``signoff sim signoff/phr_channel.toml crossing_mismatch --corner tt --samples 4`` gave the same 0.2894457 mV (3 sigma) as before.
 
 Result of the second fix. ``.ci/run`` on a clean clone at revision fa90d39, with an empty HOME, passed with every configuration at SIGNOFF PASS and printed ``ci: 21 min``; the channel's rows took 1216 s. Its worst figures of the loss rows (gain 3.6948 V/V, top margin 0.11793 V, bottom margin 0.06544 V, pair margin 0.23483 V, gate floor 0.3181 V), T_cal (29.258 s), the differential loss (0.28269 mV), the rejection rows and the crossing mismatch shift (0.2894 mV) are those of the whole run at 4779f36.
+
+Eight channels
+--------------
+
+Cause. The eight-channel version added two configurations, phr_mux8 (about 5 minutes) and phr_channel8, whose five scan runs are the longest single runs of CI (about 13 to 15 minutes each with the processor to themselves, already with the windowed sine clock of the note on the scan's run time). ``.ci/run`` on a clean clone at revision 4bfca12, with an empty HOME, passed with all six configurations at SIGNOFF PASS but printed ``ci: 32 min``. All six started at once, so sixteen ngspice runs shared the eight cores, each scan run took 26 to 28 minutes, the eight-channel linearity run at ss took 29 minutes, and the last 9 minutes held little but these runs and the eight channels' fault.
+
+Fix. The eight-channel linearity bench now clocks the sequencer with the windowed sine as the scan bench does, with a level every 10 us instead of 15 us (``signoff sim signoff/phr_channel8.toml linearity8`` took 83, 427 and 77 s at tt, ss and ff, side by side). ``.ci/run`` starts the eight-channel configuration at normal priority and the other five with ``nice -n 10``, so the scan runs take the processor first and the single channel's many short runs fill the cores around them.
+
+Result. ``.ci/run`` on a clean clone at revision 18584e7, with an empty HOME, passed with all six configurations at SIGNOFF PASS and printed ``ci: 21 min``. The scan runs took 13 to 15 minutes, the eight channels' rows 944 s and the single channel's 1254 s, and every scan figure equalled the run at 4bfca12.

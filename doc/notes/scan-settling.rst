@@ -23,3 +23,5 @@ wake_disturbance_us    0.08 to 0.45 us    0.05 to 0.33 us    0.10 to 0.44 us    
 =====================  =================  =================  =================  =============================
 
 The pairs that wake with EN settle in about 12 us, 1.7 times as long as a pair that wakes with the bias already up, and longer than the single channel's 8.3 us from EN. With N_SETTLE of 17, READY for channel 0 comes 17 us after ENP0, 1.4 times the first step's settling, so the count does not cover twice it. A single N_SETTLE of 25 would cover the first step but would also hold every later READY 25 cycles after its pair's enable and stretch the scan past 100 us. The first step needs a count of its own (25 cycles from EN at these figures), while 15 cycles cover twice the later pairs' wake and N_MUX could fall to 2 cycles.
+
+Fix. The sequencer gained the count N_WAKE (25 cycles from EN) for the first READY of a wake, and the eight-channel counts became N_SETTLE = 15 and N_MUX = 6 (sequencer.rst). The whole CI run at 18584e7 gave the same settling times within 0.1 us (first step 11.6 to 12.6 us, later pairs 6.4 to 7.3 us, mux step at most 0.65 us, wake disturbance at most 0.45 us), an ordinary scan of 90.5 to 90.7 us and a calibration scan of 322.6 us.

@@ -1,6 +1,6 @@
 # phr_channel
 
-phr_channel is a differential floating-gate pH readout channel in SKY130 for a duty-cycled implantable pH monitor. The sensing floating gate (FGS) is the met5 plate under the passivation of the pH-sensitive surface, and a reference floating gate (FGR) is coupled to the same reference electrode through a cap_mim_m3_1 capacitor of the passivation's value. On a calibration wake in a pH 7 buffer both gates are reset to VRST and then left floating, so every later wake reads the change of surface potential since calibration. Each gate drives a pfet_01v8 source follower held at constant drain current and drain-source voltage with its well at its source, so the gate capacitance of M1 is bootstrapped. The sensing plate's met1 shield is driven at the gate's own level (SHD, the follower output less the V_SG of a replica of M1), and FGR carries an equal dummy and load driven the same way, so both gates see the same structure and a change of V_SG after calibration reaches the held level only through M1's own 44 fF. A two-stage Miller op-amp in a res_high_po difference amplifier of gain 4 subtracts the two followers, so the reference-electrode and bulk potential cancel. Everything analog except the VRST keeper is off between samples.
+phr_channel is a differential floating-gate pH readout channel in SKY130 for a duty-cycled implantable pH monitor. The sensing floating gate (FGS) is the met5 plate under the passivation of the pH-sensitive surface, and a reference floating gate (FGR) is coupled to the same reference electrode through a cap_mim_m3_1 capacitor of the passivation's value. On a calibration wake in a pH 7 buffer both gates are reset to VRST and then left floating, so every later wake reads the change of surface potential since calibration. Each gate drives a pfet_01v8 source follower held at constant drain current and drain-source voltage with its well at its source, so the gate capacitance of M1 is bootstrapped. The sensing plate's met1 shield is driven at the gate's own level (SHD, the follower output less the V_SG of a replica of M1), and FGR carries an equal dummy and load driven the same way, so both gates see the same structure and a change of V_SG after calibration reaches the held level only through M1's own 44 fF. A two-stage Miller op-amp in a res_high_po difference amplifier of gain 4 subtracts the two followers, so the reference-electrode and bulk potential cancel. Everything analog except the VRST keeper is off between samples. The eight-channel version, phr_channel8, reads eight such pairs through one analog mux and one difference amplifier (section Eight channels).
 
 ```
         phr_isfet (bench)                      phr_pair (drawn)                       phr_diffamp (drawn)
@@ -25,6 +25,8 @@ IREF ─ phr_bias (drawn: cascoded mirror, VRST from VSS, keeper, EN) ─ NBIAS,
 | phr_bias | xschem/phr_bias.sch, layout/phr_bias.tcl | wide-swing cascoded mirror from IREF handing out NBIAS and NCAS, VRST as two nfet diodes less a replica of M1 (referred to VSS), sleep keeper, EN power-down (doc/bias.rst) |
 | phr_pair | spice/phr_pair.spice, layout/phr_pair.tcl | both followers, both reset gates, the reference capacitor and the two bias legs (doc/pair_layout.rst) |
 | phr_diffamp | spice/phr_diffamp.spice, layout/phr_diffamp.tcl | the array and the op-amp, with AOUT and FB as separate pins (doc/diffamp_layout.rst) |
+| phr_mux8 | xschem/phr_mux8.sch, layout/phr_mux8.tcl | two 8:1 muxes of native nfet and pfet transmission gates from the pairs' outputs to the diffamp, with the decoder of SEL (doc/mux8.rst) |
+| phr_channel8 | spice/phr_channel8.spice | eight phr_pair, phr_mux8, one phr_diffamp and one phr_bias, with estimated loads of the routes (doc/channel8.rst) |
 | phr_channel | spice/phr_channel.spice | phr_pair, phr_diffamp and phr_bias, ENP tied to EN, AOUT and FB joined as VOUT, estimated loads of the routes between them |
 | phr_isfet | model/phr_isfet.va | bench model of the sensor with its plate and met1 shield (site binding, Gouy-Chapman-Stern), see doc/isfet_model.rst |
 | phr_channel_model | model/phr_channel_model.va | channel model of gain, offset, wake settling and floating-gate drift, fitted from block runs, see doc/channel_model.rst |
@@ -59,7 +61,7 @@ The wake sequencer phr_seq (rtl/phr_seq.sv, with CLK, RST_N, WAKE and CAL in, EN
 
 ## Layout
 
-Every analog block of the channel is drawn, each by its own short script from the kit's device generators in Magic, with layout/draw.tcl holding the rectangles, vias and generator calls that the three scripts share. `make layout` writes build/layout/NAME.gds, and `make render` draws the images below from them.
+Every analog block of the channel is drawn, each by its own short script from the kit's device generators in Magic, with layout/draw.tcl holding the rectangles, vias and generator calls that the four scripts share. `make layout` writes build/layout/NAME.gds, and `make render` draws the images below from them.
 
 ![phr_pair](doc/phr_pair.png)
 
@@ -73,11 +75,15 @@ phr_diffamp (layout/phr_diffamp.tcl, doc/diffamp_layout.rst) interleaves the sen
 
 phr_bias (layout/phr_bias.tcl, doc/bias.rst) stands the reference and the sinks that copy it side by side with matching fingers, the pfet mirror's legs likewise, and draws the VRST replica as the follower's M1.
 
-Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml): DRC in KLayout and in Magic, LVS against its schematic, and its own rows on the block alone. signoff/phr_channel.toml lists the three leaves with their layouts, so every bench simulates their extracted netlists.
+![phr_mux8](doc/phr_mux8.png)
+
+phr_mux8 (layout/phr_mux8.tcl, doc/mux8.rst) is one row of eight slices, each holding a channel's decode gate and its S and R switches drawn alike, with the S and R buses along the row and tapped at its middle.
+
+Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml, signoff/phr_mux8.toml): DRC in KLayout and in Magic, LVS against its schematic, and its own rows on the block alone. signoff/phr_channel.toml lists the three leaves of the single channel with their layouts, and signoff/phr_channel8.toml the four of the eight channels, so every bench simulates their extracted netlists.
 
 ## Results
 
-Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS. signoff/pending lists the eight-channel parts not built yet and the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
+Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS. signoff/pending lists the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved, and the two faults of the last design review (DR-37 and DR-38) that are planned for the step after the eight channels. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -126,13 +132,47 @@ Five planted faults are caught in the same run: the followers' wells tied to VDD
 
 The extracted channel's gain is about 5 % below the schematics', because the gate routes in the pair carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/pair_layout.rst). T_cal is about half the schematics', because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst), and doc/junction_ratio.rst states it against the ratio of the n and p junction currents, which the kit's models do not corner. The untrimmed offset at the surface widened from 9.9 mV to 14.2 mV (3 sigma at tt) with the bias legs in the pair and the new cascode line. The calibration removes it, so it enters no error term. The error budget's largest terms are the differential drift over T_cal (up to 8.3 mV at the surface, 0.22 pH) and the offset that a crossing of temperature and supply leaves at the capacitor corners (6.4 mV, 0.17 pH). The crossings outside CI are recorded in doc/crossings.rst, the solver's convergence in doc/notes/solver-convergence.rst, and the model's long records in doc/model_records.rst.
 
+## Eight channels
+
+phr_channel8 (spice/phr_channel8.spice, doc/channel8.rst) reads eight sensing gates, each in its own phr_pair with its own reference gate, through phr_mux8 and one phr_diffamp, with one phr_bias for all. The wake sequencer, built with CHANNELS = 8, wakes pair k + 1 while channel k is read, so no more than two pairs are awake, and raises READY for each channel once VOUT has settled (doc/sequencer.rst). A calibration scan resets the pairs one by one inside the scan, and CAL_OK has one bit a channel. A SINGLE wake reads one channel. The mux passes the follower window through a native nfet_03v3_nvt and a pfet_01v8 in parallel, because lvt pass devices leak microamps from the parked pairs' outputs at ff and 70 C (doc/mux8.rst).
+
+The scan bench (benches/scan.sp) runs a calibration scan and five ordinary scans on the extracted pair, diffamp, bias and mux with the sequencer co-simulated: two scans at pH 7 - d_k and 7 + d_k (d_k falling by 0.78 a channel from 3 pH, so a swapped select moves a gain out of its window), a control scan equal to the one before it, one with channel 3's surface down by 114 mV, and one with the electrode 50 mV up. Every reading is checked against the channel that the sequencer reports. The rows run with three mismatch samples at tt and once without mismatch at ss and ff, because signoff takes no fewer than two samples a row and CI holds no more (doc/notes/scan-run-time.rst).
+
+Every figure below is from the whole CI run at revision 18584e7 (`.ci/run` on a clean clone, 21 minutes on 8 cores), with the pair, diffamp, bias and mux extracted from their layouts and the sequencer co-simulated. The scan rows take three mismatch samples at tt and one run without mismatch at ss and ff. Both configurations end SIGNOFF PASS.
+
+| Row of signoff/phr_channel8.toml | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| scan_gain_tt, scan_gain, each channel's gain at its own READY | 3.496 to 4.104 V/V | 3.697 V/V (3.697 to 3.723) | ff | met, extracted |
+| scan_crosstalk_tt, scan_crosstalk, move of every other reading when channel 3 steps by 114 mV, at the surface | at most 0.114 mV | 0.0061 mV | tt, sample 3 | met, extracted |
+| scan_control_tt, scan_control, move of every reading between two identical scans, at VOUT | at most 0.05 mV | 0.039 mV | tt, sample 3 | met, extracted |
+| scan_time_tt, scan_time, ordinary scan from WAKE to the eighth READY | at most 100 us | 90.7 us | ss | met, extracted |
+| scan_current, average over an ordinary scan, reference included | at most 60 uA | 36.5 uA | tt, sample 3 | met, extracted |
+| scan_rejection_tt, worst channel | at least 40 dB | 54.2 dB | tt, sample 1 | met, extracted |
+| scan_rejection, worst channel | at least 30 dB | 43.1 dB | ss | met, extracted |
+| linearity8, channel 5 through the mux, 228 mV span | at most 0.5 % of span | 0.035 % | ff | met, extracted |
+| sleep8, eight pairs parked, clock stopped | at most 0.5 uA | 0.0068 uA | ff | met, extracted |
+| cal_scan_time (stretch), calibration scan from WAKE to the eighth READY | none | 322.6 us | ss | measured |
+| scan_pair_wake (stretch), first step from EN | none | 11.6 to 12.6 us | tt | measured |
+| scan_pair_settle (stretch), a later pair from its enable | none | 6.4 to 7.3 us, 12.0 us for pair 1, which wakes with EN | ss | measured |
+| scan_mux_settle, scan_wake_disturbance (stretch) | none | 0.65 us, 0.45 us | tt | measured |
+| seq8_bench, seq8_reset, sequencer bench failures (171 cases) and unknown outputs | 0 | 0 | one corner | met |
+| flow8_drc, flow8_setup, flow8_hold, stock flow with CHANNELS = 8 | 0, at least 0 ns | 0, 795.8 ns, 0.101 ns | slow and fast libraries | met |
+| phr_mux8 ron, worse side over 0.75 V to VDD - 0.15 V (own row) | at most 1000 ohm | 787 ohm | ss | met, extracted with wire resistance |
+| phr_mux8 leakage, into S or R from the seven off switches (own row) | at most 10 pA | 0.67 pA | ff | met, extracted |
+| phr_mux8 select, codes of SEL that select the wrong channel (own row) | 0 | 0 | every corner | met, extracted |
+| Area of phr_mux8 | none | 20,986 um2 | | measured |
+
+Two more planted faults are caught in that run: SEL moving on READY's falling edge in the sequencer (seq8_bench, 1492 misses in a run outside CI), and two select bits swapped in the mux's decoder alike in its schematic and layout, so that LVS still matches (phr_mux8's select row, 4 codes wrong). The scan bench gives each channel its own surface step so that a swapped select would move that channel's gain, but the fault is planted on the mux's own bench, because the scan runs are the longest in CI, and it was not run on the scan bench.
+
+The pairs that wake with EN (the first two of a scan) settle in about 12 us, against 7.3 us for a pair that wakes with the bias already up, because the bias lines then charge the gates of all sixteen legs. The sequencer therefore holds the first READY 25 cycles from EN and every later one 15 cycles from its pair's enable (doc/notes/scan-settling.rst). The mux itself settles within 0.65 us of a select change. The eight-channel top has no layout: its routes are estimated loads in spice/phr_channel8.spice, and the scan bench's clock is a windowed sine into the sequencer's input bridge, which halves the run (doc/notes/scan-run-time.rst).
+
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits on the extracted leaves and holds each figure to the specification. `signoff run signoff/phr_pair.toml`, `signoff/phr_diffamp.toml` and `signoff/phr_bias.toml` check each drawn leaf's DRC and LVS and its own rows on the block alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
+The project is judged by `signoff`, a tool that the project needs and does not contain; it is installed on the machine. `signoff run signoff/phr_channel.toml` builds nothing, runs every bench of the configuration at the corners of the locked limits on the extracted leaves and holds each figure to the specification. `signoff run signoff/phr_pair.toml`, `signoff/phr_diffamp.toml`, `signoff/phr_bias.toml` and `signoff/phr_mux8.toml` check each drawn leaf's DRC and LVS and its own rows on the block alone, and `signoff run signoff/phr_channel8.toml` judges the eight-channel version's own rows on the same extracted leaves. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
 
 ## Use
 
-The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/, all four at once, printing each log when all have ended (doc/notes/ci-time.rst says why).
+The tools are ngspice 45 with its d_cosim model, xschem 3.4.7, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib, and the sky130A kit under $PDK_ROOT (default /opt/pdk). `.ci/run` installs the distribution's packages, builds everything, passes the tests and runs the whole sign-off on every configuration in signoff/, all six at once, the eight-channel configuration at normal priority and the others below it, printing each log when all have ended (doc/notes/ci-time.rst says why).
 
 Build the netlists, both Verilog-A models, the sequencer's co-simulation image and the three drawn leaves, then run the whole channel at typical:
 
