@@ -8,7 +8,10 @@ vsupply vdd 0 {vdd}
 * reltol the configuration's 1e-4
 .options gmin=1e-18 abstol=1e-16 method=gear
 
-* wake a at 1 ms reads ph 7 and ph 8 for the gain, wake b reads ph 7 after 1 s
+* calibration at ph 7; the surface moves to hold_ph in the sleep before wake a, which
+* reads it and a step of 1 ph toward ph 7 for the gain; wake b reads hold_ph after 1 s
+.param hold_ph=7
+.param ph_step={hold_ph > 7 ? -1 : 1}
 .param ta=1m tb={ta+1}
 .param tend={tb+100u}
 .csparam ta={ta} tb={tb} tend={tend}
@@ -21,7 +24,8 @@ iiref vdd iref pwl(0 0 2u 0 2.002u 1u 100u 1u 100.002u 0
 + {ta+2u} 0 {ta+2.002u} 1u {ta+100u} 1u {ta+100.002u} 0
 + {tb+2u} 0 {tb+2.002u} 1u {tb+100u} 1u {tb+100.002u} 0)
 velectrode electrode 0 0.9
-vph ph 0 pwl(0 7 {ta+65u} 7 {ta+66u} 8 {ta+0.5m} 8 {ta+0.501m} 7)
+vph ph 0 pwl(0 7 0.5m 7 0.501m {hold_ph} {ta+65u} {hold_ph} {ta+66u} {hold_ph+ph_step}
++ {ta+0.5m} {hold_ph+ph_step} {ta+0.501m} {hold_ph})
 
 * control: a 200 fF hold node on a reverse junction with no saturation current, whose only
 * leak is the simulator's gmin, shows the bench's own drift
@@ -48,8 +52,10 @@ meas tran control_a find v(control) at=$&read_a
 meas tran control_b find v(control) at=$&read_b
 let gain = (vout_gain - vout_a) / (psi_gain - psi_a)
 let drift = 1000 * (vout_b - vout_a) / gain
+let drift_size = abs(drift)
 let control_drift = 1000 * (control_b - control_a)
-echo "drift_mv = $&drift"
+echo "drift_mv = $&drift_size"
+echo "drift_signed_mv = $&drift"
 echo "control_mv = $&control_drift"
 echo "hold_gain_vv = $&gain"
 .endc

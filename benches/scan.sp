@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 .options xtrtol=7
 
 * six scans, each in a window of its own clock burst with a short sleep between: the
-* calibration scan, then a at ph 7 - d_k, b at ph 7 + d_k, c as b (control), d as c with
+* calibration scan, then a at ph 7 -+ d_k, b at ph 7 +- d_k, c as b (control), d as c with
 * channel 3 down by 3 ph (crosstalk), e as c with the electrode 50 mV up (rejection)
 .param ncal=350 nscan=100 ngap=12
 .param t0=1u t1={t0+(ncal+ngap)*1u} t2={t1+(nscan+ngap)*1u} t3={t2+(nscan+ngap)*1u}
@@ -52,15 +52,16 @@ vclock_window clock_window 0 pwl(0 0 {t0+0.3u} 0 {t0+0.31u} 1 {t0+ncal*1u} 1 {t0
 + {t4+0.3u} 0 {t4+0.31u} 1 {t4+nscan*1u} 1 {t4+nscan*1u+10n} 0
 + {t5+0.3u} 0 {t5+0.31u} 1 {t5+nscan*1u} 1 {t5+nscan*1u+10n} 0)
 
-* surfaces and electrode, moved in the sleep before each scan
-vph0 ph0 0 pwl(0 7 {pa} 7 {pa+1u} {7-d0} {pb} {7-d0} {pb+1u} {7+d0})
+* surfaces and electrode, moved in the sleep before each scan; even channels read below
+* ph 7 from scan b on and odd ones above, so the control scan holds gates on both sides
+vph0 ph0 0 pwl(0 7 {pa} 7 {pa+1u} {7+d0} {pb} {7+d0} {pb+1u} {7-d0})
 vph1 ph1 0 pwl(0 7 {pa} 7 {pa+1u} {7-d1} {pb} {7-d1} {pb+1u} {7+d1})
-vph2 ph2 0 pwl(0 7 {pa} 7 {pa+1u} {7-d2} {pb} {7-d2} {pb+1u} {7+d2})
+vph2 ph2 0 pwl(0 7 {pa} 7 {pa+1u} {7+d2} {pb} {7+d2} {pb+1u} {7-d2})
 vph3 ph3 0 pwl(0 7 {pa} 7 {pa+1u} {7-d3} {pb} {7-d3} {pb+1u} {7+d3}
 + {pd} {7+d3} {pd+1u} {7+d3-3} {pe} {7+d3-3} {pe+1u} {7+d3})
-vph4 ph4 0 pwl(0 7 {pa} 7 {pa+1u} {7-d4} {pb} {7-d4} {pb+1u} {7+d4})
+vph4 ph4 0 pwl(0 7 {pa} 7 {pa+1u} {7+d4} {pb} {7+d4} {pb+1u} {7-d4})
 vph5 ph5 0 pwl(0 7 {pa} 7 {pa+1u} {7-d5} {pb} {7-d5} {pb+1u} {7+d5})
-vph6 ph6 0 pwl(0 7 {pa} 7 {pa+1u} {7-d6} {pb} {7-d6} {pb+1u} {7+d6})
+vph6 ph6 0 pwl(0 7 {pa} 7 {pa+1u} {7+d6} {pb} {7+d6} {pb+1u} {7-d6})
 vph7 ph7 0 pwl(0 7 {pa} 7 {pa+1u} {7-d7} {pb} {7-d7} {pb+1u} {7+d7})
 velectrode electrode 0 pwl(0 0.9 {pe} 0.9 {pe+1u} 0.95)
 
