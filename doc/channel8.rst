@@ -60,9 +60,10 @@ Testbenches
 =============  =====================================================================================
 Bench          What it runs
 =============  =====================================================================================
-scan           a calibration scan at pH 7 and five ordinary scans: a at pH 7 - d_k and b at pH 7 + d_k
-               (d_k = 3 pH x 0.78^k, so that every channel steps by its own amount), c equal to b
-               (control), d as c with channel 3 down by 114 mV (crosstalk) and e as c with the
+scan           a calibration scan at pH 7 and five ordinary scans: a at pH 7 + d_k and b at pH 7 - d_k
+               for the even channels and the other way round for the odd ones (d_k = 3 pH x 0.78^k,
+               so that every channel steps by its own amount), c equal to b (control, channels at
+               pH 4.0, 5.2, 5.9 and 6.4 and at 7.5, 8.1, 8.4 and 9.3), d as c with channel 3 down by 114 mV (crosstalk) and e as c with the
                electrode 50 mV up (rejection); readings at each READY's rise (gain) and fall (control,
                crosstalk, rejection), each checked against the channel on CH; settling times from
                scripts/scan.tcl

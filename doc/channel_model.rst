@@ -53,8 +53,8 @@ sleep_level        V     0           difference amplifier's output before its wa
 r_out              ohm   1e3         not fitted
 c_hold             F     1e-12       not fitted, the bench's hold capacitors
 t_reset            s     1e-6        not fitted
-drift_differential V/s   0           minus the hold bench's differential loss per 1 s of sleep, at the surface
-drift_common       V/s   0           the hold bench's common-mode loss per 1 s of sleep, awake
+drift_differential V/s   0           minus the hold bench's differential loss per 1 s of sleep, at the surface, surface at pH 7
+drift_common       V/s   0           the hold bench's common-mode loss per 1 s of sleep, awake, surface at pH 7
 v_edge             V     0.05        not fitted, width of the logic thresholds
 ================== ===== =========== ===========================================================================
 
@@ -117,4 +117,4 @@ Limits of the model
 
 The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 7.2 mV at the output (ss). That difference was not traced to its source and is not in the model.
 The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt in the same whole run gives the output settled 10.67 us after WAKE, which is 8.16 us after the enable, against the model's 7.51 us, and the difference was not traced.
-The drift is a constant rate per second of sleep, taken at one temperature and electrode level, and the model has no temperature of its own.
+The drift is a constant rate per second of sleep, taken at one temperature and electrode level with the surface at the calibration pH, and the model has no temperature of its own. The drift bench's rows with the surface held at pH 4 and 10 are not fitted into the model.

@@ -155,8 +155,8 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-21
      - serious
      - A VSS-referred VRST near 0.45 V weakens the off reset nfet, and its channel could leak the whole hold budget.
-     - In sleep the keeper holds VRST near the gates' sleep level, 0.82, 0.65 and 0.98 V at tt, ss and ff, so the off reset channel sees a few tens of millivolts. The off reset pfet's gate is pulled up to VRST, not VDD, which removed a gate-induced drain leakage of up to 45 fA (reset-pfet-leakage note).
-     - hold bench (switch V_DS printed), drift bench
+     - In sleep the keeper holds VRST near the gates' sleep level, 0.82, 0.65 and 0.98 V at tt, ss and ff, so the off reset channel sees a few tens of millivolts. The off reset pfet's gate sits at VHOLD, one pfet diode above a copy of the keeper's VRST, so it stays above both of the pfet's terminals over pH 4 to 10 and within about 0.65 V of the held gate, below the gate-induced drain leakage of a gate at VDD (reset-pfet-leakage and reset-gate hold level notes).
+     - hold bench (switch V_DS printed), drift bench with the surface at pH 4, 7 and 10
      - yes
    * - DR-22
      - serious
@@ -303,7 +303,7 @@ The built single channel was read as netlists, runs and cases kept outside the p
 Faults found in the drawn leaves
 --------------------------------
 
-The landed single channel with its three drawn leaves was read as configurations, netlists, layout pages and runs, and the whole CI, decks at three corners and the hold bench with the reset pfet drain's junction scaled to 0.8 and 1.2 were run again. Both faults are planned after the eight channels and stand in signoff/pending.
+The landed single channel with its three drawn leaves was read as configurations, netlists, layout pages and runs, and the whole CI, decks at three corners and the hold bench with the reset pfet drain's junction scaled to 0.8 and 1.2 were run again. DR-37 and DR-38 are planned after the eight channels and stand in signoff/pending. DR-39 was found later, in the hold with the surface away from pH 7, and is closed.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,9 @@ The landed single channel with its three drawn leaves was read as configurations
      - Planned: the block runs on the extracted leaves, and the follower loops judged on the extracted pair where the loop can be broken there.
      - model bench and stability bench
      - next step
+   * - DR-39
+     - serious
+     - With the surface at pH 4 after calibration, the reset pfet's gate slept below the held gate, and 1 s at 70 C drifted 4.7 mV (ff, 1.62 V).
+     - Gate held a diode above a keeper copy.
+     - drift_surface rows, scan control
+     - yes

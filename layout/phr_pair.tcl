@@ -276,12 +276,20 @@ proc follower {side} {
     return [list $top $bottom]
 }
 
-proc resetgate {side} {
+# the reset gate in two parts: the hold level and its inverter, and the switch on the gate
+proc resetgate {side part} {
     set g [expr {$side eq "s" ? "FGS" : "FGR"}]
     set n [string toupper $side]
+    if {$part eq "hold"} {
+        return [list \
+            [list rh4_$side n {0.42 16 1} [list KS_$n KS_$n VSS VSS]] \
+            [list rh3_$side n {0.42 16 1} [list KN_$n KN_$n KS_$n VSS]] \
+            [list rh2_$side p {16 0.5 1} [list KN_$n KN_$n VHOLD_$n VHOLD_$n]] \
+            [list rh1_$side p {16 0.5 1} [list VHOLD_$n VHOLD_$n VDD VDD]] \
+            [list rm3_$side p {0.42 0.5 1} [list RSTB_$n RST VHOLD_$n VHOLD_$n]] \
+            [list rm4_$side n {0.42 0.5 1} [list RSTB_$n RST VSS VSS]]]
+    }
     return [list \
-        [list rm3_$side n {0.42 4 1} [list VRST VRST RSTB_$n VSS]] \
-        [list rm4_$side n {0.42 8 1} [list RSTB_$n RST VSS VSS]] \
         [list rm2_$side p {0.42 8 1} [list $g RSTB_$n VRST VDD] 0.04] \
         [list rm1_$side n {0.42 2 1} [list $g RST VRST VSS]]]
 }
@@ -312,16 +320,18 @@ set refcap [tagged [list \
     [list c1 mim [list $refcap_w $refcap_w] {FGR REFE}] \
     [list c4 mim [list $load_w $load_w] {DR VSS}]] 1]
 
-# the bias legs stand at the outer ends of the nfet row, under the pfets that take their current
-set top_row [concat [tagged $top_s 0] [list {{spacer_s gap 0.0 {}} 0}] [tagged [resetgate s] 0] $quad \
-    [tagged [lreverse [resetgate r]] 1] $refcap [tagged [lreverse $top_r] 1]]
+# the bias legs stand at the outer ends of the nfet row, under the pfets that take their current;
+# the hold levels stand outside the reference capacitors and the gap, so the gate tracks stay short
+set top_row [concat [tagged $top_s 0] [tagged [resetgate s hold] 0] [list {{spacer_s gap 0.0 {}} 0}] \
+    [tagged [resetgate s switch] 0] $quad [tagged [lreverse [resetgate r switch]] 1] $refcap \
+    [tagged [lreverse [resetgate r hold]] 1] [tagged [lreverse $top_r] 1]]
 set bottom_row [concat [tagged [sink s] 0] [tagged $bottom_s 0] \
     [tagged [lreverse $bottom_r] 1] [tagged [lreverse [sink r]] 1]]
 
 # a gap on the sensing side as wide as the reference capacitors, found by a dry run
 set drawing 0
 build_row $top_row 0.0 0.0 down
-lset top_row [llength $top_s] 0 2 [expr {$origin(m7_s) + $origin(m7_r) - $origin(m1_ra) - $origin(m1_rb)}]
+lset top_row [expr {[llength $top_s] + [llength [resetgate s hold]]}] 0 2 [expr {$origin(m7_s) + $origin(m7_r) - $origin(m1_ra) - $origin(m1_rb)}]
 set drawing 1
 
 # top row, stubs down into the upper channel

@@ -150,10 +150,17 @@ proc budget::terms {values} {
     set t_cal [budget::least_of [budget::entries $values hold_t_cal]]
     foreach temperature {37 70} {
         set loss [budget::largest_of [budget::where_matching $values hold_differential_loss "temp=$temperature\\M"]]
-        lappend terms [list "Differential drift over T_cal ([format %.3g [lindex $t_cal 1]] s) at $temperature C" \
+        lappend terms [list "Differential drift over T_cal ([format %.3g [lindex $t_cal 1]] s) at $temperature C, surface at pH 7" \
             "hold_differential_loss, hold_t_cal" [lindex $loss 0] \
             [expr {[lindex $loss 1] * [lindex $t_cal 1]}] drift$temperature]
     }
+
+    # the hold bench keeps the surface at the calibration pH; the drift rows hold it at pH 4 and 10
+    set span [budget::largest_of [concat [budget::entries $values drift_surface] \
+        [budget::entries $values drift_surface_low_supply]]]
+    lappend terms [list "Differential drift over T_cal ([format %.3g [lindex $t_cal 1]] s) at 70 C, surface at pH 4 or 10" \
+        "drift_surface, drift_surface_low_supply, hold_t_cal" [lindex $span 0] \
+        [expr {[lindex $span 1] * [lindex $t_cal 1]}] drift70span]
 
     set wake [budget::largest $values hold_differential_per_wake]
     lappend terms [list "Ordinary wakes over T_cal at one sample a second" "hold_differential_per_wake, hold_t_cal" \
@@ -191,7 +198,7 @@ proc budget::document {values run} {
     lappend text ""
     lappend text [measure::table $header $rows]
     lappend text ""
-    lappend text "Noise is a random term and is given as 3 sigma of the difference of two readings. The differential drift grows from zero at the calibration to the figure shown at the end of T_cal, and only the larger of its two lines enters the totals. The charge that each ordinary wake moves between the gates adds up the same way, and it is carried at one wake a second over T_cal. The worst-case sum is [format %.2f $worst] mV ([format %.3f [expr {$worst / $budget::sensitivity_mv}]] pH), and the root sum of squares is [format %.2f $rss] mV ([format %.3f [expr {$rss / $budget::sensitivity_mv}]] pH)."
+    lappend text "Noise is a random term and is given as 3 sigma of the difference of two readings. The differential drift grows from zero at the calibration to the figure shown at the end of T_cal, and only the largest of its three lines enters the totals. The hold bench that gives T_cal and the first two lines keeps the surface at the calibration pH, and the drift bench gives the third with the surface held at pH 4 and 10 after the calibration. The charge that each ordinary wake moves between the gates adds up the same way, and it is carried at one wake a second over T_cal. The worst-case sum is [format %.2f $worst] mV ([format %.3f [expr {$worst / $budget::sensitivity_mv}]] pH), and the root sum of squares is [format %.2f $rss] mV ([format %.3f [expr {$rss / $budget::sensitivity_mv}]] pH)."
     lappend text ""
     lappend text "The differential drift over T_cal and the offset that a crossing of temperature and supply adds at the capacitor corners are the largest terms. The drift is set by the sensor's own leakage onto FGS and by the residual of the reset gates' junctions, and it is proportional to the calibration interval, so a system that calibrates more often than T_cal reduces it in proportion. The crossing term is the change of V_S - V_R at pH 7 between a calibration at one end of 0 to 70 C and 1.62 to 1.98 V and a read at the other, which the gain cannot cancel. The run measures it only across the whole 70 K and 0.36 V."
     lappend text ""

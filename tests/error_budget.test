@@ -33,6 +33,9 @@ proc run_values {} {
         hold_differential_loss,ff refe=1.2 temp=70,-0.3,mV,schematic
         hold_differential_per_wake,tt refe=0.6 temp=37,0.001,mV,schematic
         hold_differential_per_wake,ff refe=0.6 temp=70,-0.002,mV,schematic
+        drift_surface,tt hold_ph=4 temp=70,0.1,mV,schematic
+        drift_surface,ss hold_ph=10 temp=70,0.25,mV,schematic
+        drift_surface_low_supply,ff hold_ph=10 temp=70 vdd=1.62,0.2,mV,schematic
     }]
 }
 
@@ -105,7 +108,7 @@ test terms-run {every term from a known run} -body {
         lappend found [format %.4g $surface]
     }
     set found
-} -result {0.2121 5.7 1.14 0.5 -1.5 2 6 -9 -0.06}
+} -result {0.2121 5.7 1.14 0.5 -1.5 2 6 -9 7.5 -0.06}
 
 test terms-drift-missing {a run without the 37 C hold fails} -body {
     budget::terms [budget::read_values [string trim {
@@ -124,6 +127,23 @@ test terms-drift-missing {a run without the 37 C hold fails} -body {
         hold_differential_loss,ff temp=70,-0.3,mV,s
     }]]
 } -returnCodes error -result {budget: no row hold_differential_loss at temp=37\M}
+
+test terms-span-missing {a run without the drift over the surface span fails} -body {
+    set values [run_values]
+    dict unset values drift_surface
+    budget::terms $values
+} -returnCodes error -result {budget: no row drift_surface in the run}
+
+test terms-span-larger {the larger span drift sets the line, from either row} -body {
+    set found {}
+    foreach low {0.2 0.5} {
+        set values [run_values]
+        dict set values drift_surface_low_supply [list [list "ff hold_ph=4 temp=70 vdd=1.62" $low]]
+        set term [lsearch -inline -glob [budget::terms $values] "{Differential drift*pH 4 or 10}*"]
+        lappend found [lindex $term 2] [format %.4g [lindex $term 3]]
+    }
+    set found
+} -result {{ss hold_ph=10 temp=70} 7.5 {ff hold_ph=4 temp=70 vdd=1.62} 15}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -4,37 +4,89 @@ K {}
 V {}
 S {}
 E {}
-N -300 -220 -200 -220 {lab=VDD}
-N -300 220 420 220 {lab=VSS}
-N -300 -180 100 -180 {lab=VRST}
-N 100 -180 100 0 {lab=VRST}
+N -600 -320 -480 -320 {lab=VDD}
+N -480 -320 -480 -250 {lab=VDD}
+N -600 260 -200 260 {lab=VSS}
+N -480 190 -480 260 {lab=VSS}
+N -200 70 -200 260 {lab=VSS}
+N -480 -190 -480 -170 {lab=VHOLD}
+N -480 -170 -480 -150 {lab=VHOLD}
+N -480 -150 -480 -130 {lab=VHOLD}
+N -520 -220 -520 -170 {lab=VHOLD}
+N -520 -170 -480 -170 {lab=VHOLD}
+N -480 -100 -450 -100 {lab=VHOLD}
+N -450 -100 -450 -130 {lab=VHOLD}
+N -450 -130 -480 -130 {lab=VHOLD}
+N -480 -70 -480 -50 {lab=KN}
+N -480 -50 -480 -10 {lab=KN}
+N -480 -10 -480 10 {lab=KN}
+N -520 -100 -520 -50 {lab=KN}
+N -520 -50 -480 -50 {lab=KN}
+N -520 40 -520 -10 {lab=KN}
+N -520 -10 -480 -10 {lab=KN}
+N -480 70 -480 110 {lab=KS}
+N -480 110 -480 130 {lab=KS}
+N -520 160 -520 110 {lab=KS}
+N -520 110 -480 110 {lab=KS}
+N -480 -150 -200 -150 {lab=VHOLD}
+N -200 -150 -170 -150 {lab=VHOLD}
+N -200 -150 -200 -130 {lab=VHOLD}
+N -170 -150 -170 -100 {lab=VHOLD}
+N -170 -100 -200 -100 {lab=VHOLD}
+N -200 -70 -200 -30 {lab=RSTB}
+N -200 -30 -200 10 {lab=RSTB}
+N -340 -30 -240 -30 {lab=RST}
+N -240 -100 -240 40 {lab=RST}
+N -280 -30 -280 200 {lab=RST}
+N -280 200 200 200 {lab=RST}
+N 200 120 200 200 {lab=RST}
+N -200 -30 -60 -30 {lab=RSTB}
+N -60 -30 -60 -200 {lab=RSTB}
+N -60 -200 200 -200 {lab=RSTB}
+N 200 -200 200 -120 {lab=RSTB}
+N -340 -260 100 -260 {lab=VRST}
+N 100 -260 100 0 {lab=VRST}
 N 100 0 170 0 {lab=VRST}
-N -140 -180 -140 -130 {lab=VRST}
-N -180 -180 -180 -100 {lab=VRST}
-N -140 -70 -140 10 {lab=RSTB}
-N -140 70 -140 220 {lab=VSS}
-N -140 40 -110 40 {lab=VSS}
-N -110 40 -110 220 {lab=VSS}
-N -300 -30 -180 -30 {lab=RST}
-N -180 -30 -180 40 {lab=RST}
-N -220 -30 -220 140 {lab=RST}
-N -220 140 200 140 {lab=RST}
-N 200 120 200 140 {lab=RST}
-N -140 -30 -60 -30 {lab=RSTB}
-N -60 -140 -60 -30 {lab=RSTB}
-N -60 -140 200 -140 {lab=RSTB}
-N 200 -140 200 -120 {lab=RSTB}
 N 170 -80 170 80 {lab=VRST}
 N 230 -80 230 80 {lab=FG}
 N 230 0 420 0 {lab=FG}
-C {iopin.sym} -300 -220 2 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 220 2 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -30 0 0 {name=p3 lab=RST}
-C {ipin.sym} -300 -180 0 0 {name=p4 lab=VRST}
+C {iopin.sym} -600 -320 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 260 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -340 -30 0 0 {name=p3 lab=RST}
+C {ipin.sym} -340 -260 0 0 {name=p4 lab=VRST}
 C {iopin.sym} 420 0 0 0 {name=p5 lab=FG}
-C {sky130_fd_pr/nfet_01v8.sym} -160 -100 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} -500 -220 0 0 {name=MH1
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 -220 2 0 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MH2
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -500 40 0 0 {name=MH3
 W=0.42
-L=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,10 +98,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -140 -100 2 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -160 40 0 0 {name=M4
+C {lab_pin.sym} -480 40 2 0 {name=l2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -500 160 0 0 {name=MH4
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,11 +113,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {pull-up to vrst, not vdd, so the off pfet's
-gate sits near its drain and shows no gidl;
-long, it draws from vrst during reset; m4 longer
-still, so in sleep rstb sits near vrst and the
-pfet stays off with the gates above vrst} -100 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 160 2 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -100 0 0 {name=M3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -220 40 0 0 {name=M4
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -200 40 2 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 3 1 {name=M2
 W=0.42
 L=8
@@ -80,12 +157,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 200 -80 3 0 {name=l1 lab=VDD}
-C {lab_wire.sym} -80 -30 0 0 {name=l3 lab=RSTB}
-T {fg drain 5.8% larger, its leakage
-cancels the nfet drain at ff, 70 C;
-long, so its channel leaks little
-with its gate near vrst} 250 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -80 3 0 {name=l5 lab=VDD}
+C {lab_wire.sym} -100 -30 0 0 {name=l6 lab=RSTB}
+C {lab_wire.sym} -380 -150 0 0 {name=l7 lab=VHOLD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 1 1 {name=M1
 W=0.42
 L=2
@@ -100,5 +174,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 200 80 1 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 200 80 1 0 {name=l8 lab=VSS}
+T {hold level: a replica of the bias
+keeper at half its current, one pfet
+diode above the keeper's vrst, so the
+off pfet's gate sits above its drain
+and source but within gidl reach} -760 -420 0 0 0.2 0.2 {}
+T {fg drain 5.8% larger, its leakage
+cancels the nfet drain at ff, 70 C;
+long, so its channel leaks little} 250 -170 0 0 0.2 0.2 {}
 T {long channel, low off leakage} 250 150 0 0 0.2 0.2 {}
+T {inverter on the hold level} -330 -360 0 0 0.2 0.2 {}

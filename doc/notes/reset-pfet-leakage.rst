@@ -33,4 +33,4 @@ ff, 70 C, 1.98 V             0.77               -0.64
 
 At 37 C and above the remaining loss is the junction balance and the reset devices' own leakage, about 0.1 fA per gate, which is of the order of the sensor's own leakage.
 
-With the gate-level shield drive the gates sleep up to 0.13 V above the keeper at ss, and the inverter is now M3 of 0.42/4 um against M4 of 0.42/8 um, so that RSTB sleeps closer to VRST and the pfet stays off (hold leakage note).
+With the gate-level shield drive the gates sleep up to 0.13 V above the keeper at ss, and the inverter became M3 of 0.42/4 um against M4 of 0.42/8 um, so that RSTB slept closer to VRST (hold leakage note). A pull-up to VRST still leaves the pfet's gate below a held gate that sleeps above VRST, and the gate is now held one pfet diode above a copy of the keeper's level (the note on the reset pfet's gate held below the held gate).

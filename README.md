@@ -17,7 +17,7 @@ IREF ─ phr_bias (drawn: cascoded mirror, VRST from VSS, keeper, EN) ─ NBIAS,
 | Cell | Source | Contents |
 |---|---|---|
 | phr_follower | xschem/phr_follower.sch | pfet_01v8 follower M1 (29/0.18 um, 44 fF gate), cascode holding its V_SD, nfet shunt loop, gate-level shield drive (replica of M1 at its density), output and shield drive parked at VDD in sleep |
-| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices, its pfet's gate pulled up to VRST in hold, VRST to the gate |
+| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices from VRST to the gate, its pfet's gate held off at VHOLD, one pfet diode above a copy of the bias keeper's level, by the reset gate's own stack |
 | phr_refcap | xschem/phr_refcap.sch | cap_mim_m3_1 from REFE to FGR, a 74.4 fF dummy from FGR to DR and a 253 fF load on DR, equal to the sensing plate's shield |
 | phr_sink | xschem/phr_sink.sch | a follower's bias leg: cascoded nfet sink on NBIAS and NCAS, switched in its drain path by ENP |
 | phr_rarray | xschem/phr_rarray.sch | res_high_po_0p69 units of L = 435 um, gain 4, Thevenin legs to VDD and VSS, power-down switches |
@@ -136,7 +136,7 @@ The extracted channel's gain is about 5 % below the schematics', because the gat
 
 phr_channel8 (spice/phr_channel8.spice, doc/channel8.rst) reads eight sensing gates, each in its own phr_pair with its own reference gate, through phr_mux8 and one phr_diffamp, with one phr_bias for all. The wake sequencer, built with CHANNELS = 8, wakes pair k + 1 while channel k is read, so no more than two pairs are awake, and raises READY for each channel once VOUT has settled (doc/sequencer.rst). A calibration scan resets the pairs one by one inside the scan, and CAL_OK has one bit a channel. A SINGLE wake reads one channel. The mux passes the follower window through a native nfet_03v3_nvt and a pfet_01v8 in parallel, because lvt pass devices leak microamps from the parked pairs' outputs at ff and 70 C (doc/mux8.rst).
 
-The scan bench (benches/scan.sp) runs a calibration scan and five ordinary scans on the extracted pair, diffamp, bias and mux with the sequencer co-simulated: two scans at pH 7 - d_k and 7 + d_k (d_k falling by 0.78 a channel from 3 pH, so a swapped select moves a gain out of its window), a control scan equal to the one before it, one with channel 3's surface down by 114 mV, and one with the electrode 50 mV up. Every reading is checked against the channel that the sequencer reports. The rows run with three mismatch samples at tt and once without mismatch at ss and ff, because signoff takes no fewer than two samples a row and CI holds no more (doc/notes/scan-run-time.rst).
+The scan bench (benches/scan.sp) runs a calibration scan and five ordinary scans on the extracted pair, diffamp, bias and mux with the sequencer co-simulated: two scans at pH 7 + d_k and 7 - d_k for the even channels and the other way round for the odd ones (d_k falling by 0.78 a channel from 3 pH, so a swapped select moves a gain out of its window), a control scan equal to the one before it, which holds four channels below pH 7 (down to pH 4) and four above, one with channel 3's surface down by 114 mV, and one with the electrode 50 mV up. Every reading is checked against the channel that the sequencer reports. The rows run with three mismatch samples at tt and once without mismatch at ss and ff, because signoff takes no fewer than two samples a row and CI holds no more (doc/notes/scan-run-time.rst).
 
 Every figure below is from the whole CI run at revision 18584e7 (`.ci/run` on a clean clone, 21 minutes on 8 cores), with the pair, diffamp, bias and mux extracted from their layouts and the sequencer co-simulated. The scan rows take three mismatch samples at tt and one run without mismatch at ss and ff. Both configurations end SIGNOFF PASS.
 
