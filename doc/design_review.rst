@@ -155,7 +155,7 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-21
      - serious
      - A VSS-referred VRST near 0.45 V weakens the off reset nfet, and its channel could leak the whole hold budget.
-     - In sleep the keeper holds VRST near the gates' sleep level, 0.82, 0.65 and 0.98 V at tt, ss and ff, so the off reset channel sees a few tens of millivolts. The off reset pfet's gate sits at VHOLD, one pfet diode above a copy of the keeper's VRST, so it stays above both of the pfet's terminals over pH 4 to 10 and within about 0.65 V of the held gate, below the gate-induced drain leakage of a gate at VDD (reset-pfet-leakage and reset-gate hold level notes).
+     - In sleep the keeper holds VRST near the gates' sleep level, 0.82, 0.65 and 0.98 V at tt, ss and ff, so the off reset channel sees a few tens of millivolts. The off reset pfet's gate sits 0.26 to 0.42 V above the keeper's VRST, an lvt diode below a copy of the keeper's level plus one pfet diode, so it stays above both of the pfet's terminals over pH 4 to 10 and well below the gate-induced drain leakage of a gate at VDD (reset-pfet-leakage and reset-gate hold level notes).
      - hold bench (switch V_DS printed), drift bench with the surface at pH 4, 7 and 10
      - yes
    * - DR-22
@@ -330,6 +330,6 @@ The landed single channel with its three drawn leaves was read as configurations
    * - DR-39
      - serious
      - With the surface at pH 4 after calibration, the reset pfet's gate slept below the held gate, and 1 s at 70 C drifted 4.7 mV (ff, 1.62 V).
-     - Gate held a diode above a keeper copy.
+     - Gate held above both terminals from a keeper copy.
      - drift_surface rows, scan control
      - yes

@@ -286,8 +286,8 @@ proc resetgate {side part} {
             [list rh3_$side n {0.42 16 1} [list KN_$n KN_$n KS_$n VSS]] \
             [list rh2_$side p {16 0.5 1} [list KN_$n KN_$n VHOLD_$n VHOLD_$n]] \
             [list rh1_$side p {16 0.5 1} [list VHOLD_$n VHOLD_$n VDD VDD]] \
-            [list rm3_$side p {0.42 0.5 1} [list RSTB_$n RST VHOLD_$n VHOLD_$n]] \
-            [list rm4_$side n {0.42 0.5 1} [list RSTB_$n RST VSS VSS]]]
+            [list rm3_$side nlvt {1 0.5 1} [list VHOLD_$n VHOLD_$n RSTB_$n VSS]] \
+            [list rm4_$side n {0.42 1 1} [list RSTB_$n RST VSS VSS]]]
     }
     return [list \
         [list rm2_$side p {0.42 8 1} [list $g RSTB_$n VRST VDD] 0.04] \
@@ -321,9 +321,12 @@ set refcap [tagged [list \
     [list c4 mim [list $load_w $load_w] {DR VSS}]] 1]
 
 # the bias legs stand at the outer ends of the nfet row, under the pfets that take their current;
-# the hold levels stand outside the reference capacitors and the gap, so the gate tracks stay short
+# the hold levels stand outside the reference capacitors and the gap, so the gate tracks stay short,
+# and a clearance keeps C2's gate slot away from the reference pfet's RSTB slot, which the
+# sensing side does not have beside it
 set top_row [concat [tagged $top_s 0] [tagged [resetgate s hold] 0] [list {{spacer_s gap 0.0 {}} 0}] \
-    [tagged [resetgate s switch] 0] $quad [tagged [lreverse [resetgate r switch]] 1] $refcap \
+    [tagged [resetgate s switch] 0] $quad [tagged [lreverse [resetgate r switch]] 1] \
+    [list {{clear_r gap 4.0 {}} 0}] $refcap \
     [tagged [lreverse [resetgate r hold]] 1] [tagged [lreverse $top_r] 1]]
 set bottom_row [concat [tagged [sink s] 0] [tagged $bottom_s 0] \
     [tagged [lreverse $bottom_r] 1] [tagged [lreverse [sink r]] 1]]

@@ -28,15 +28,14 @@ N -480 70 -480 110 {lab=KS}
 N -480 110 -480 130 {lab=KS}
 N -520 160 -520 110 {lab=KS}
 N -520 110 -480 110 {lab=KS}
-N -480 -150 -200 -150 {lab=VHOLD}
-N -200 -150 -170 -150 {lab=VHOLD}
+N -480 -150 -240 -150 {lab=VHOLD}
+N -240 -150 -200 -150 {lab=VHOLD}
 N -200 -150 -200 -130 {lab=VHOLD}
-N -170 -150 -170 -100 {lab=VHOLD}
-N -170 -100 -200 -100 {lab=VHOLD}
 N -200 -70 -200 -30 {lab=RSTB}
 N -200 -30 -200 10 {lab=RSTB}
 N -340 -30 -240 -30 {lab=RST}
-N -240 -100 -240 40 {lab=RST}
+N -240 -30 -240 40 {lab=RST}
+N -240 -100 -240 -150 {lab=VHOLD}
 N -280 -30 -280 200 {lab=RST}
 N -280 200 200 200 {lab=RST}
 N 200 120 200 200 {lab=RST}
@@ -114,8 +113,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -480 160 2 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -100 0 0 {name=M3
-W=0.42
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -100 0 0 {name=M3
+W=1
 L=0.5
 nf=1
 mult=1
@@ -125,12 +124,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
+C {lab_pin.sym} -200 -100 2 0 {name=l9 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -220 40 0 0 {name=M4
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,4 +184,6 @@ T {fg drain 5.8% larger, its leakage
 cancels the nfet drain at ff, 70 C;
 long, so its channel leaks little} 250 -170 0 0 0.2 0.2 {}
 T {long channel, low off leakage} 250 150 0 0 0.2 0.2 {}
-T {inverter on the hold level} -330 -360 0 0 0.2 0.2 {}
+T {lvt diode from the hold level; rstb
+sits where it passes the pull-down's
+leakage, 0.26 to 0.42 V over vrst} -330 -400 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ IREF ─ phr_bias (drawn: cascoded mirror, VRST from VSS, keeper, EN) ─ NBIAS,
 | Cell | Source | Contents |
 |---|---|---|
 | phr_follower | xschem/phr_follower.sch | pfet_01v8 follower M1 (29/0.18 um, 44 fF gate), cascode holding its V_SD, nfet shunt loop, gate-level shield drive (replica of M1 at its density), output and shield drive parked at VDD in sleep |
-| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices from VRST to the gate, its pfet's gate held off at VHOLD, one pfet diode above a copy of the bias keeper's level, by the reset gate's own stack |
+| phr_resetgate | xschem/phr_resetgate.sch | transmission gate of L = 2 and 8 um devices from VRST to the gate, its pfet's gate held off 0.26 to 0.42 V above the keeper's VRST by an lvt diode from VHOLD, the middle of the reset gate's own copy of the bias keeper |
 | phr_refcap | xschem/phr_refcap.sch | cap_mim_m3_1 from REFE to FGR, a 74.4 fF dummy from FGR to DR and a 253 fF load on DR, equal to the sensing plate's shield |
 | phr_sink | xschem/phr_sink.sch | a follower's bias leg: cascoded nfet sink on NBIAS and NCAS, switched in its drain path by ENP |
 | phr_rarray | xschem/phr_rarray.sch | res_high_po_0p69 units of L = 435 um, gain 4, Thevenin legs to VDD and VSS, power-down switches |
