@@ -50,7 +50,7 @@ An ordinary SCAN wake raises EN, ENP0 and ENP1 with SEL = 0. Step k selects chan
    READY   ____________________________==_______==_______==___ // _______==_______==____
    SEL, CH    0...........................1........2........3. // .6........7...........
 
-The first READY waits 25 cycles from EN, twice the 12.5 us in which the bias, the difference amplifier and the first two pairs settle together. A later READY comes 6 cycles after SEL moves, when its pair has been awake for 15 cycles, twice the 7.3 us of a pair that wakes with the bias already up. The mux step and the disturbance of the next pair's wake settle within 0.65 us. The settling times are measured by the scan bench at every corner (the note Settling times of the eight-channel scan), and the counts are set to twice the worst.
+The first READY waits 25 cycles from EN, twice the 12.5 us in which the bias, the difference amplifier and the first two pairs settle together. A later READY comes 6 cycles after SEL moves, when its pair has been awake for 15 cycles, more than twice the 6.9 us of a pair that wakes with the bias already up. The mux step settles within 1.44 us and the disturbance of the next pair's wake within 0.85 us. The settling times are measured by the scan bench at every corner (the note Settling times of the eight-channel scan), and the counts are set to twice the worst.
 
 The mux's pass devices are native nfet_03v3_nvt and pfet_01v8 transmission gates (mux8.rst), whose on-resistance stays below 0.8 kohm over each corner's follower window and whose off switches leave under 1 pA on S and R although the parked pairs hold their outputs at VDD.
 
@@ -79,19 +79,19 @@ Every deck holds the gates with gmin of 1e-18 S and abstol of 1e-16 A at the con
 Results
 -------
 
-The figures below are from the whole CI run at revision 18584e7 (``.ci/run`` on a clean clone with an empty HOME, 21 minutes), with the pair, the difference amplifier, the bias and the mux extracted from their layouts. signoff/phr_channel8.toml and signoff/phr_mux8.toml both ended SIGNOFF PASS. The scan rows take three mismatch samples at tt. signoff takes no fewer than two samples a row and CI holds no more runs, so ss and ff run once without mismatch, and the single channel's rejection rows keep their twenty samples there.
+The figures below are from the whole CI run at revision 5bebf4a (``.ci/run`` on a clean clone with an empty HOME, 22 minutes), with the pair, the difference amplifier, the bias and the mux extracted from their layouts. signoff/phr_channel8.toml and signoff/phr_mux8.toml both ended SIGNOFF PASS. The scan rows take three mismatch samples at tt. signoff takes no fewer than two samples a row and CI holds no more runs, so ss and ff run once without mismatch, and the single channel's rejection rows keep their twenty samples there. The control scan holds channels 0, 2, 4 and 6 below pH 7 (down to pH 4) and the others above.
 
 ==========================================  =================  ============  =============  ============
 Row                                         Limit              tt (3)        ss             ff
 ==========================================  =================  ============  =============  ============
-Gain of every channel, V/V                  3.496 to 4.104     3.715-3.723   3.720-3.722    3.697-3.701
-Crosstalk at the surface, mV                at most 0.114      0.0061        0.0038         0.0038
-Control scan at VOUT, mV                    at most 0.05       0.039         0.017          0.021
-Ordinary scan, us                           at most 100        90.58         90.67          90.63
-Calibration scan, us                        none               322.6         322.6          322.6
-Average scan current, uA                    at most 60         35.0-36.5
-Rejection of the worst channel, dB          at least 40 (tt),  54.2          43.1           46.6
+Gain of every channel, V/V                  3.496 to 4.104     3.721-3.731   3.733-3.735    3.709-3.716
+Crosstalk at the surface, mV                at most 0.114      0.0079        0.0040         0.0044
+Control scan at VOUT, mV                    at most 0.05       0.041         0.023          0.030
+Ordinary scan, us                           at most 100        90.50-90.63   90.62          90.65
+Calibration scan, us                        none               322.5-322.7   322.5          322.6
+Average scan current, uA                    at most 60         35.7-36.8
+Rejection of the worst channel, dB          at least 40 (tt),  48.7          41.6           48.9
                                             30 (ss, ff)
-Nonlinearity of channel 5, % of span        at most 0.5        0.0098        0.019          0.035
-Sleep current, uA                           at most 0.5                                     0.0068
+Nonlinearity of channel 5, % of span        at most 0.5        0.016         0.025          0.033
+Sleep current, uA                           at most 0.5                                     0.050
 ==========================================  =================  ============  =============  ============

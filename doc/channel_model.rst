@@ -87,27 +87,27 @@ The bench prints gain_error_pct, the model's gain as gain_vv, every fitted param
 Results
 -------
 
-The figures below are from the model bench of the whole sign-off run at 4779f36 (``signoff run signoff/phr_channel.toml``).
+The figures below are from the model bench of the whole CI run at 5bebf4a (``signoff run signoff/phr_channel.toml`` in ``.ci/run``).
 The pair is the extracted layout in the gate, pair and transistor runs, the whole channel is extracted in the transistor run, and the other block runs use the leaf schematics.
 
 ============================== ======= ======= =======
 Figure                         tt      ss      ff
 ============================== ======= ======= =======
-gain_error_pct (%)             0.011   0.006   0.066
-model gain (V/V)               3.7230  3.7326  3.7047
-transistor gain (V/V)          3.7226  3.7329  3.7022
-coupling                       0.9478  0.9480  0.9472
-crosstalk onto FGR             0.0128  0.0114  0.0145
+gain_error_pct (%)             0.005   0.018   0.013
+model gain (V/V)               3.7363  3.7459  3.7181
+transistor gain (V/V)          3.7365  3.7466  3.7176
+coupling                       0.9513  0.9515  0.9507
+crosstalk onto FGR             0.0130  0.0116  0.0145
 follower gain                  0.9968  0.9976  0.9951
 difference-amplifier gain      3.9918  3.9926  3.9882
 op-amp open-loop gain (dB)     73.7    73.8    70.7
 offset at VOUT (mV)            1.23    1.20    1.57
-transistor offset at VOUT (mV) -2.26   -5.96   6.14
+transistor offset at VOUT (mV) -3.00   -6.05   4.46
 tau (us)                       0.126   0.152   0.147
-tau_start (us)                 1.31    1.28    1.38
+tau_start (us)                 1.32    1.28    1.37
 amplifier wake (us)            1.48    1.76    1.14
-pair wake (us)                 7.52    7.77    7.42
-model wake (us)                7.51    7.74    7.45
+pair wake (us)                 7.57    7.81    7.39
+model wake (us)                7.56    7.78    7.41
 ============================== ======= ======= =======
 
 The records of linearity, drift over T_cal and a day of samples are in doc/model_records.rst.
@@ -115,6 +115,6 @@ The records of linearity, drift over T_cal and a day of samples are in doc/model
 Limits of the model
 -------------------
 
-The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 7.2 mV at the output (ss). That difference was not traced to its source and is not in the model.
-The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt in the same whole run gives the output settled 10.67 us after WAKE, which is 8.16 us after the enable, against the model's 7.51 us, and the difference was not traced.
+The offset holds only the difference amplifier's static offset at the followers' levels, and the transistor run's offset after calibration differs from it by up to 7.3 mV at the output (ss). That difference was not traced to its source and is not in the model.
+The wake is fitted from blocks that are woken apart, and it falls short of the whole channel's. The wake bench at tt in the same whole run gives the output settled 10.65 us after WAKE, which is 8.15 us after the enable, against the model's 7.56 us, and the difference was not traced.
 The drift is a constant rate per second of sleep, taken at one temperature and electrode level with the surface at the calibration pH, and the model has no temperature of its own. The drift bench's rows with the surface held at pH 4 and 10 are not fitted into the model.

@@ -137,7 +137,7 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-18
      - serious
      - No interval between buffer calibrations was set, and ordinary wakes never reset the gates.
-     - T_cal is the interval that keeps the awake common-mode loss within 35 mV at ff and 70 C. The hold bench prints 29.1 s, and 57 to 108 s at 37 C (59.8 s at ff and 70 C on the schematics). The loss is the residual of the reset gate's two drain junctions, about 0.1 fA per gate on the schematics, which no size change removes (hold-leakage-sources note), and the drawn drain's perimeter, 0.16 % short on the 5 nm grid, doubles it (layout-junction-balance note). The interval serves a bench, not an implant, and a reset switch of another kind is the next step.
+     - T_cal is the interval that keeps the awake common-mode loss within 35 mV at ff and 70 C. With the surface at the calibration pH the hold bench prints 28.3 s, and 50 to 89 s at 37 C, in the CI run at 5bebf4a (59.8 s at ff and 70 C on the schematics in an earlier run). The loss is the residual of the reset gate's two drain junctions, about 0.1 fA per gate on the schematics, which no size change removes (hold-leakage-sources note), and the drawn drain's perimeter, 0.16 % short on the 5 nm grid, doubles it (layout-junction-balance note). The interval serves a bench, not an implant, and a reset switch of another kind is the next step.
      - hold bench (own rows)
      - yes, figure stated
    * - DR-19
@@ -161,7 +161,7 @@ The first cut was read as netlists and runs, and the change to the held gates wa
    * - DR-22
      - serious
      - The sensor's own leakage lands on FGS alone and does not fall with temperature.
-     - The hold bench runs with the electrode at 0.6 and 1.2 V, at 37 and 70 C. The differential loss is 0.27 mV per 1 s sleep at the surface or less, against the 1 mV of the drift row.
+     - The hold bench runs with the electrode at 0.6 and 1.2 V, at 37 and 70 C. The differential loss is 0.26 mV per 1 s sleep at the surface or less with the surface at the calibration pH, and the drift bench gives 0.21 mV or less with it held at pH 4 or 10, against the 1 mV of the drift row.
      - hold bench (hold_differential_loss)
      - yes
    * - DR-23
@@ -199,7 +199,7 @@ Each case was run in the shortest simulation that could show it. The figures com
      - Status
    * - 1
      - Ordinary wakes never reset the gates, so common-mode leakage adds up over many sleeps until the followers leave their window.
-     - It holds. The hold bench measures the loss per 1 s sleep at every corner, at 37 and 70 C and with the electrode at 0.6 and 1.2 V, and sets T_cal from it (29.1 s at ff and 70 C). Wakes whose gates start with the loss of T_cal in them, in both signs, keep their gain and margins at ss and ff (DR-18).
+     - It holds. The hold bench measures the loss per 1 s sleep at every corner, at 37 and 70 C and with the electrode at 0.6 and 1.2 V, and sets T_cal from it (28.3 s at ff and 70 C, surface at the calibration pH). Wakes whose gates start with the loss of T_cal in them, in both signs, keep their gain and margins at ss and ff (DR-18).
      - hold bench and rows
      - closed, T_cal stated
    * - 2
@@ -248,13 +248,13 @@ The built single channel was read as netlists, runs and cases kept outside the p
    * - DR-28
      - serious
      - T_cal rests on the reset gate's n and p drain junctions cancelling, and the kit's models never move junction leakage with process, so no corner shows a ratio error of silicon.
-     - ``make junction`` runs the hold bench at ff with the reset pfet drain's junction on the held gates scaled to 0.8 and 1.2 of the drawn one, and doc/junction_ratio.rst records T_cal at 70 C and at 37 C for each. At either ratio T_cal at ff and 70 C falls from 29 s to 0.36 s, and at 37 C from 59 s to 10 to 16 s, as the failing case foresaw. The datasheet states T_cal against that ratio and that the models do not corner junction leakage. A reset switch whose leakage does not rest on that balance remains the fix, and it is not built.
+     - ``make junction`` runs the hold bench at ff with the reset pfet drain's junction on the held gates scaled to 0.8 and 1.2 of the drawn one, and doc/junction_ratio.rst records T_cal at 70 C and at 37 C for each. At either ratio T_cal at ff and 70 C falls from 28 s to 0.36 s, and at 37 C from 50 s to 10 to 17 s (``make junction`` at 5bebf4a), as the failing case foresaw. The datasheet states T_cal against that ratio and that the models do not corner junction leakage. A reset switch whose leakage does not rest on that balance remains the fix, and it is not built.
      - ``make junction``, outside CI
      - yes
    * - DR-29
      - serious
      - Eight steps of twice the pair's wake miss the 100 us scan, two pairs woken ahead draw over 60 uA, and legs switched at their gates share charge with the bias lines.
-     - The legs are switched in their drain path inside phr_pair (phr_sink), and phr_bias hands out gate lines only. Pair k+1 wakes a whole step before it is read. READY waits N_WAKE (25) cycles from EN, N_SETTLE (15) from its pair's enable and N_MUX (6) from the move of SEL, each twice the worst settling that the scan bench measures at tt, ss and ff (12.6, 7.3 and 0.65 us). The ordinary scan takes 90.7 us and draws 36.5 uA at worst.
+     - The legs are switched in their drain path inside phr_pair (phr_sink), and phr_bias hands out gate lines only. Pair k+1 wakes a whole step before it is read. READY waits N_WAKE (25) cycles from EN, N_SETTLE (15) from its pair's enable and N_MUX (6) from the move of SEL, each twice the worst settling that the scan bench measures at tt, ss and ff (12.6, 7.3 and 0.65 us when the counts were set; the CI run at 5bebf4a gives 12.6, 6.9 and 1.44 us at worst). The ordinary scan takes 90.7 us and draws 36.8 uA at worst.
      - scan bench, which prints the pair wake, the pair settling, the mux settling and the neighbour's wake disturbance at every corner (scan_time, scan_current and settling rows of signoff/phr_channel8.toml); seq8 bench
      - yes
    * - DR-30
@@ -284,13 +284,13 @@ The built single channel was read as netlists, runs and cases kept outside the p
    * - DR-34
      - minor
      - A calibration scan takes about 0.32 ms and cannot meet a 100 us row.
-     - The scan row names the ordinary scan, and the calibration scan's time is printed (322.6 us).
+     - The scan row names the ordinary scan, and the calibration scan's time is printed (322.7 us).
      - scan bench (cal_scan_time rows)
      - yes
    * - DR-35
      - minor
      - 0.1 % of a 114 mV step is near what the default reltol resolves.
-     - The scan bench runs at reltol of 1e-4 with a control scan identical to the one before it. The control moves every reading by at most 0.039 mV at VOUT, against 0.05, and the crosstalk is at most 0.0061 mV at the surface, against 0.114.
+     - The scan bench runs at reltol of 1e-4 with a control scan identical to the one before it. With four channels below pH 7 and four above, the control moves every reading by at most 0.041 mV at VOUT, against 0.05, and the crosstalk is at most 0.0079 mV at the surface, against 0.114.
      - scan bench (scan_control and scan_crosstalk rows)
      - yes
    * - DR-36

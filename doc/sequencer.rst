@@ -69,7 +69,7 @@ N_READ    2        2               cycles of READY in a scan step (eight channel
 
 The single channel uses the defaults. rtl/phr_seq8_cosim.sv sets the eight-channel values as parameter overrides, and flow/config8.mk sets the same values as top-level parameters of the flow.
 
-Each count is at least twice a settling time measured on transistors, at 1 us a cycle. The single channel's N_SETTLE covers twice its wake from EN, which the wake bench measures (the note Sequencer settle count). The eight-channel counts cover twice the settling times of the scan bench's ordinary scans at tt, ss and ff (the note Settling times of the eight-channel scan). Both notes name the runs that gave the figures below.
+Each count is at least twice a settling time measured on transistors, at 1 us a cycle. The single channel's N_SETTLE covers twice its wake from EN, which the wake bench measures (the note Sequencer settle count). The eight-channel counts cover twice the settling times of the scan bench's ordinary scans at tt, ss and ff (the note Settling times of the eight-channel scan). Both notes name the runs that gave the figures below. In the CI run at 5bebf4a the first step of a scan settles in up to 12.6 us (scan_pair_wake), so N_WAKE is 1.98 times it, a later pair in up to 6.9 us and the mux step in up to 1.44 us, and every READY of the scan bench reads its channel within the gain, crosstalk and control rows.
 
 ==================  ======  ==========================================================  ==============
 Count               Cycles  Waits for                                                   Worst settling

@@ -23,3 +23,5 @@ Cause. The eight-channel version added two configurations, phr_mux8 (about 5 min
 Fix. The eight-channel linearity bench now clocks the sequencer with the windowed sine as the scan bench does, with a level every 10 us instead of 15 us (``signoff sim signoff/phr_channel8.toml linearity8`` took 83, 427 and 77 s at tt, ss and ff, side by side). ``.ci/run`` starts the eight-channel configuration at normal priority and the other five with ``nice -n 10``, so the scan runs take the processor first and the single channel's many short runs fill the cores around them.
 
 Result. ``.ci/run`` on a clean clone at revision 18584e7, with an empty HOME, passed with all six configurations at SIGNOFF PASS and printed ``ci: 21 min``. The scan runs took 13 to 15 minutes, the eight channels' rows 944 s and the single channel's 1254 s, and every scan figure equalled the run at 4bfca12.
+
+With the reset gates' hold stacks, the first cut's pfet pull-up lost the scan's operating point at ss, and that scan ran past its 30 minutes, so ``.ci/run`` at 8ef2942 failed after 32 minutes (the note on the reset pfet's gate held below the held gate). With the lvt diode pull-up, ``.ci/run`` on a clean clone at 5bebf4a, with an empty HOME, passed with all six configurations at SIGNOFF PASS and printed ``ci: 22 min``, with the drift bench's eight runs at pH 4 and 10 added to the single channel.

@@ -22,4 +22,4 @@ A first cut pulled RSTB up to VHOLD through a pfet switched by RST. It held the 
 
 Each hold stack stands on the outer side of its follower's reset switch, beyond the gap or the reference capacitors. A first layout that put it between the switch and the capacitors lengthened both gate tracks by about 50 um and added 1.6 fF of unbootstrapped and 6 fF of bootstrapped capacitance to each gate. With the stacks outside, the reference pfet's RSTB slot stood beside C2's slot on FGR, which the sensing side has no twin of, and FGR carried 0.74 fF to its RSTB against 0.16 fF between FGS and its own. RSTB settles for milliseconds after each reset while VHOLD recovers, and that difference carried its creep into every reading: the control scan at tt moved a reading by 0.127 mV and at ss by 0.136 mV. A clearance of 4 um between the reference switch and C2 brings FGR's coupling to 0.25 fF and the control scan at tt to 0.035 mV (``signoff sim`` of the scan at tt and ss, samples 0).
 
-Result. The same drift runs on the redrawn pair give 0.012 to 0.20 mV, the worst at ff, 1.62 V and pH 10, and the hold bench's differential loss stays within 0.25 mV per 1 s sleep (``signoff sim`` of the drift and hold benches, extracted leaves, after the change). The drift bench's cases at pH 4 and 10 are now the rows drift_surface (tt, ss and ff at 70 C) and drift_surface_low_supply (ff, 70 C, 1.62 V), and the scan bench reads its control scan with the even channels below pH 7.
+Result. In the whole CI run at 5bebf4a (``.ci/run`` on a clean clone, 22 minutes, every configuration SIGNOFF PASS) the drift bench gives 0.006 to 0.21 mV of 1 s drift at 70 C over pH 4, 7 and 10, the worst at ff, 1.62 V and pH 10, and the hold bench's differential loss stays within 0.26 mV per 1 s sleep. The control scan moves a reading by at most 0.041 mV at VOUT (tt, three samples), 0.023 mV at ss and 0.030 mV at ff. The sixteen hold stacks raise the eight channels' sleep current from 0.0068 to 0.050 uA at ff and 70 C, and the single channel's from 0.0063 to 0.0117 uA. The rejection rows moved to 47.8 dB at tt and 41.4 dB at ss (20 samples), against 54.6 and 43.2 dB before the change, which was not traced further, and every row of both channel configurations holds. The drift bench's cases at pH 4 and 10 are the rows drift_surface (tt, ss and ff at 70 C) and drift_surface_low_supply (ff, 70 C, 1.62 V), and the scan bench reads its control scan with the even channels below pH 7.

@@ -55,7 +55,7 @@ VOUT is referred to VDD/2, and the calibration stores the surface potential, not
 
 Calibration and read may lie at opposite ends of 0 to 70 C and of 1.62 to 1.98 V. The crossing bench calibrates at one end and reads at the other, both ways, with the surface at pH 4 and 10 and the electrode 50 mV above and below its calibration level, so the allowed temperature change between calibration and read is the whole range of 70 K.
 
-The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below. Both are tens of seconds at the models' junctions, which suits a bench but not an implant. They rest on the n and p junctions cancelling, which the kit's models never corner: with the reset pfet drain's junction current at 0.8 or 1.2 of the model's, T_cal at ff and 70 C falls to 0.36 s (doc/junction_ratio.rst). A reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
+The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. The reset pfet's gate is held above both of its terminals wherever the surface has moved after the calibration, so its channel adds nothing over pH 4 to 10 (the drift_surface rows, doc/notes/reset-gate-hold-level.rst). T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below, both measured with the surface at the calibration pH. Both are tens of seconds at the models' junctions, which suits a bench but not an implant. They rest on the n and p junctions cancelling, which the kit's models never corner: with the reset pfet drain's junction current at 0.8 or 1.2 of the model's, T_cal at ff and 70 C falls to 0.36 s (doc/junction_ratio.rst). A reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
 
 The wake sequencer phr_seq (rtl/phr_seq.sv, with CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is described in doc/sequencer.rst. It runs in Icarus through d_cosim in every bench that wakes the channel with a transient (benches/sequencer.spice). EN and FG_RST leave it through 1 kohm with 2 ns edges from the supply, and the bench reference current is switched by the same EN. The drift bench and the crossing and hold command benches hold the gates without a clock, and the noise and stability benches have no transient, so these drive EN and FG_RST from the bench. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls. The benches stop the clock in sleep only after EN has fallen.
 
@@ -83,54 +83,56 @@ Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml,
 
 ## Results
 
-Every figure below is from one whole sign-off run at revision 4779f36 (`signoff run` on signoff/phr_pair.toml, signoff/phr_diffamp.toml, signoff/phr_bias.toml and then signoff/phr_channel.toml, 11 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All four verdicts are SIGNOFF PASS. signoff/pending lists the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved, the two faults of the last design review (DR-37 and DR-38) that are planned for the step after the eight channels, and the mux's crossings outside CI, which have not been run. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
+Every figure below is from the whole CI run at revision 5bebf4a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration, 22 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All six verdicts are SIGNOFF PASS. signoff/pending lists the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved, the two faults of the last design review (DR-37 and DR-38) that are planned for the step after the eight channels, the mux's crossings outside CI, which have not been run, and the records outside CI that were made before the reset gate's hold level and have not been run since. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.723 V/V | tt | met, extracted |
-| function, whole-channel gain | 3.496 to 4.104 V/V | 3.703 V/V | ff | met, extracted |
-| gain, surface to output | 3.496 to 4.104 V/V | 3.702 V/V | ff | met, extracted |
-| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 54.6 dB | tt, 0 C, 1.98 V, sample 15 | met, extracted |
-| rejection, ss and ff, 20 samples | at least 30 dB | 43.2 dB | ss, sample 15 | met, extracted |
-| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.037 % | ff | met, extracted |
+| function_tt, whole-channel gain at tt | 3.496 to 4.104 V/V | 3.737 V/V | tt | met, extracted |
+| function, whole-channel gain | 3.496 to 4.104 V/V | 3.717 V/V | ff | met, extracted |
+| gain, surface to output | 3.496 to 4.104 V/V | 3.718 V/V | ff | met, extracted |
+| rejection_tt, tt over supply and temperature, 20 samples | at least 40 dB | 47.8 dB | tt, 0 C, 1.62 V, sample 9 | met, extracted |
+| rejection, ss and ff, 20 samples | at least 30 dB | 41.4 dB | ss, sample 9 | met, extracted |
+| nonlinearity, 228 mV surface span | at most 0.5 % of span | 0.035 % | ff | met, extracted |
 | wake, from WAKE, later of READY and 0.5 % settling, sequencer co-simulated | at most 50 us | 19.5 us (READY) | every corner | met, extracted |
 | supply_active | at most 60 uA | 30.2 uA | tt | met, extracted |
-| supply_sleep, clock stopped | at most 0.5 uA | 0.0063 uA | ff | met, extracted |
-| model_gain, channel model against transistors | at most 2 % | 0.066 % | ff | met, schematic block runs |
+| supply_sleep, clock stopped | at most 0.5 uA | 0.0117 uA | ff | met, extracted |
+| model_gain, channel model against transistors | at most 2 % | 0.018 % | ss | met, schematic block runs |
 | opamp_pm, gain-4 loop | at least 45 deg | 63.1 deg | ff | met, op-amp extracted |
 | follower_pm, worse follower | at least 45 deg | 74.9 deg | ff | met, follower schematic |
-| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -14.2 to 13.0 mV | tt | measured, extracted |
-| drift, 1 s hold at 70 C (stretch) | at most 1 mV | 0.132 mV | ff | met, extracted |
-| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 45.0 uV rms | ff | met, extracted |
+| offset, untrimmed, at the surface, 3 sigma of 20 samples (stretch) | none | -16.2 to 10.5 mV | tt | measured, extracted |
+| drift, 1 s hold at 70 C, surface at the calibration pH (stretch) | at most 1 mV | 0.104 mV | ff | met, extracted |
+| drift_surface, the same with the surface held at pH 4 and 10 (own row) | at most 1 mV | 0.139 mV | ff, pH 10 | met, extracted |
+| drift_surface_low_supply, the same at 1.62 V (own row) | at most 1 mV | 0.213 mV | ff, 1.62 V, pH 10 | met, extracted |
+| noise, 0.1 Hz to 1 kHz, .noise estimate (stretch) | at most 50 uV rms | 44.6 uV rms | ff | met, extracted |
 | seq_bench, sequencer bench failures (32 cases) | 0 | 0 | one corner | met |
 | seq_reset, outputs unknown after reset in Icarus | 0 | 0 | one corner | met |
 | flow_drc, routing violations of the stock flow | 0 | 0 | | met |
 | flow_setup, setup slack at the slow and fast libraries, 5 % derate | at least 0 ns | 797.5 ns | | met |
-| flow_hold, hold slack at the slow and fast libraries, 5 % derate | at least 0 ns | 0.102 ns | | met |
-| model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.705 V/V | ff | met |
-| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.64 mV | ff | met |
+| flow_hold, hold slack at the slow and fast libraries, 5 % derate | at least 0 ns | 0.108 ns | | met |
+| model_fit_gain, channel model's gain (own row) | 3.496 to 4.104 V/V | 3.718 V/V | ff | met |
+| supply_step, VOUT - VDD/2 after 1.98 to 1.62 V (own row) | -2 to 2 mV | 0.75 mV | ff | met |
 | opamp_pair_margin, input pair V_DS - V_DSAT (own row) | at least 0 V | 0.240 V | ss | met |
-| gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.359 V | ss | met |
-| crossing_gain, calibration and read at opposite ends of 0 to 70 C and 1.62 to 1.98 V (own row) | 3.496 to 4.104 V/V | 3.688 V/V | ff | met |
-| crossing_top_margin, crossing_bottom_margin (own rows) | at least 0 V | 26 mV top, 35 mV bottom | ss, ff | met |
-| crossing_pair_margin, crossing_gate_floor (own rows) | at least 0 V | 0.172 V, 0.261 V | ss | met |
-| crossing_control, split runs against one run (own row) | at most 1 mV | 0.37 mV | ss | met |
-| crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.7 to 6.0 mV | tt, ff | measured |
-| hold_differential_loss, per 1 s sleep at the surface (stretch) | at most 1 mV | 0.28 mV | ff, 70 C, REFE 1.2 V | met |
-| hold_differential_per_wake, per ordinary wake at the surface (stretch) | none | -0.0005 to -0.0101 mV | tt, REFE 0.6 V, 37 C | measured, the solver's error at this reltol (doc/notes/hold-per-wake-resolution.rst) |
-| hold_t_cal, T_cal at ff and 70 C (stretch) | none | 29.3 s | ff, REFE 0.6 V | measured |
-| hold_interval_37, interval at 37 C (stretch) | none | 59 to 115 s | tt, ss, ff | measured |
-| hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.695 V/V, 65 mV at the bottom | ff | met |
+| gate_floor, least held gate voltage in every wake (own row) | at least 0.2 V | 0.361 V | ss | met |
+| crossing_gain, calibration and read at opposite ends of 0 to 70 C and 1.62 to 1.98 V (own row) | 3.496 to 4.104 V/V | 3.703 V/V | ff | met |
+| crossing_top_margin, crossing_bottom_margin (own rows) | at least 0 V | 17 mV top, 42 mV bottom | ss, ff | met |
+| crossing_pair_margin, crossing_gate_floor (own rows) | at least 0 V | 0.165 V, 0.265 V | ss | met |
+| crossing_control, split runs against one run (own row) | at most 1 mV | 0.56 mV | ff | met |
+| crossing_shift, change of V_S - V_R across the crossing (stretch) | none | 0.6 to 5.5 mV | tt, ff | measured |
+| hold_differential_loss, per 1 s sleep at the surface, surface at the calibration pH (stretch) | at most 1 mV | 0.26 mV | ff, 37 C, REFE 1.2 V | met |
+| hold_differential_per_wake, per ordinary wake at the surface (stretch) | none | -0.0052 to 0.0002 mV | tt, REFE 0.6 V, 37 C | measured, the solver's error at this reltol (doc/notes/hold-per-wake-resolution.rst) |
+| hold_t_cal, T_cal at ff and 70 C, surface at the calibration pH (stretch) | none | 28.3 s | ff, REFE 0.6 V | measured |
+| hold_interval_37, interval at 37 C, surface at the calibration pH (stretch) | none | 50 to 89 s | tt, ss, ff | measured |
+| hold_loss_gain and margins, wakes with the loss of T_cal (own rows) | as the crossing rows | 3.712 V/V, 96 mV at the bottom | ff | met |
 | phr_pair follower_gain, gates to SHS - OUTR (pair's own row) | 0.99 to 1.0 V/V | 0.9948 V/V | ff | met, extracted |
 | phr_diffamp closed_loop_gain, S - R to VOUT (own row) | 3.96 to 4.04 V/V | 3.993 V/V | ff | met, extracted |
 | phr_diffamp phase_margin, loop broken between AOUT and FB (own row) | at least 45 deg | 60.9 deg | ff | met, extracted |
 | phr_bias leg_current, a phr_sink leg into a follower's current diode (own row) | 0.9 to 1.1 uA | 0.971 uA | ff, 0 C | met, extracted |
 | phr_bias VRST awake and in sleep (own rows) | 0.47 to 0.57 V awake, 0.5 to 1.1 V in sleep | 0.478 V, 0.984 V | ss, ff | met, extracted |
-| Areas of phr_pair, phr_diffamp and phr_bias | none | 38,377, 33,728 and 11,337 um2 | | measured |
+| Areas of phr_pair, phr_diffamp and phr_bias | none | 45,855, 33,728 and 11,337 um2 | | measured |
 
 Five planted faults are caught in the same run: the followers' wells tied to VDD in the drawn pair (the channel's gain), a feedback unit left out of the array's schematic (the model's fitted gain), the sequencer's reset cut short when WAKE falls (seq_bench), M1's well tied to VDD in the pair's layout (LVS of phr_pair), and the compensation capacitor's top plate landed on the op-amp's mirror node in the diffamp's layout (its phase margin, -74.6 to -80.5 deg).
 
-The extracted channel's gain is about 5 % below the schematics', because the gate routes in the pair carry 7.7 fF on FGS and 12.0 fF on FGR that the followers do not bootstrap (doc/pair_layout.rst). T_cal is about half the schematics', because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst), and doc/junction_ratio.rst states it against the ratio of the n and p junction currents, which the kit's models do not corner. The untrimmed offset at the surface widened from 9.9 mV to 14.2 mV (3 sigma at tt) with the bias legs in the pair and the new cascode line. The calibration removes it, so it enters no error term. The error budget's largest terms are the differential drift over T_cal (up to 8.3 mV at the surface, 0.22 pH) and the offset that a crossing of temperature and supply leaves at the capacitor corners (6.4 mV, 0.17 pH). The crossings outside CI are recorded in doc/crossings.rst, the solver's convergence in doc/notes/solver-convergence.rst, and the model's long records in doc/model_records.rst.
+The extracted channel's gain is about 5 % below the schematics', because the gate routes in the pair carry 6.9 fF on FGS and 10.9 fF on FGR that the followers do not bootstrap (doc/pair_layout.rst). When the pair was first drawn, T_cal fell to about half the schematics', because the drawn reset pfet drain's perimeter falls 0.16 % short of the schematic's on the 5 nm grid, which doubles the junction residual at 70 C (doc/notes/layout-junction-balance.rst), and doc/junction_ratio.rst states T_cal against the ratio of the n and p junction currents, which the kit's models do not corner. The untrimmed offset at the surface is -16.2 to 10.5 mV (3 sigma at tt). The calibration removes it, so it enters no error term. The error budget's largest terms are the differential drift over T_cal (up to 7.4 mV at the surface, 0.20 pH, with the surface at the calibration pH, and 6.0 mV with it held at pH 4 or 10) and the offset that a crossing of temperature and supply leaves at the capacitor corners (5.9 mV, 0.16 pH). The crossings outside CI are recorded in doc/crossings.rst, the solver's convergence in doc/notes/solver-convergence.rst, and the model's long records in doc/model_records.rst.
 
 ## Eight channels
 
@@ -138,23 +140,23 @@ phr_channel8 (spice/phr_channel8.spice, doc/channel8.rst) reads eight sensing ga
 
 The scan bench (benches/scan.sp) runs a calibration scan and five ordinary scans on the extracted pair, diffamp, bias and mux with the sequencer co-simulated: two scans at pH 7 + d_k and 7 - d_k for the even channels and the other way round for the odd ones (d_k falling by 0.78 a channel from 3 pH, so a swapped select moves a gain out of its window), a control scan equal to the one before it, which holds four channels below pH 7 (down to pH 4) and four above, one with channel 3's surface down by 114 mV, and one with the electrode 50 mV up. Every reading is checked against the channel that the sequencer reports. The rows run with three mismatch samples at tt and once without mismatch at ss and ff, because signoff takes no fewer than two samples a row and CI holds no more (doc/notes/scan-run-time.rst).
 
-Every figure below is from the whole CI run at revision 18584e7 (`.ci/run` on a clean clone, 21 minutes on 8 cores), with the pair, diffamp, bias and mux extracted from their layouts and the sequencer co-simulated. The scan rows take three mismatch samples at tt and one run without mismatch at ss and ff. Both configurations end SIGNOFF PASS.
+Every figure below is from the same CI run at revision 5bebf4a, with the pair, diffamp, bias and mux extracted from their layouts and the sequencer co-simulated. The scan rows take three mismatch samples at tt and one run without mismatch at ss and ff. Both configurations end SIGNOFF PASS.
 
 | Row of signoff/phr_channel8.toml | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| scan_gain_tt, scan_gain, each channel's gain at its own READY | 3.496 to 4.104 V/V | 3.697 V/V (3.697 to 3.723) | ff | met, extracted |
-| scan_crosstalk_tt, scan_crosstalk, move of every other reading when channel 3 steps by 114 mV, at the surface | at most 0.114 mV | 0.0061 mV | tt, sample 3 | met, extracted |
-| scan_control_tt, scan_control, move of every reading between two identical scans, at VOUT | at most 0.05 mV | 0.039 mV | tt, sample 3 | met, extracted |
-| scan_time_tt, scan_time, ordinary scan from WAKE to the eighth READY | at most 100 us | 90.7 us | ss | met, extracted |
-| scan_current, average over an ordinary scan, reference included | at most 60 uA | 36.5 uA | tt, sample 3 | met, extracted |
-| scan_rejection_tt, worst channel | at least 40 dB | 54.2 dB | tt, sample 1 | met, extracted |
-| scan_rejection, worst channel | at least 30 dB | 43.1 dB | ss | met, extracted |
-| linearity8, channel 5 through the mux, 228 mV span | at most 0.5 % of span | 0.035 % | ff | met, extracted |
-| sleep8, eight pairs parked, clock stopped | at most 0.5 uA | 0.0068 uA | ff | met, extracted |
-| cal_scan_time (stretch), calibration scan from WAKE to the eighth READY | none | 322.6 us | ss | measured |
-| scan_pair_wake (stretch), first step from EN | none | 11.6 to 12.6 us | tt | measured |
-| scan_pair_settle (stretch), a later pair from its enable | none | 6.4 to 7.3 us, 12.0 us for pair 1, which wakes with EN | ss | measured |
-| scan_mux_settle, scan_wake_disturbance (stretch) | none | 0.65 us, 0.45 us | tt | measured |
+| scan_gain_tt, scan_gain, each channel's gain at its own READY | 3.496 to 4.104 V/V | 3.709 V/V (3.709 to 3.735) | ff | met, extracted |
+| scan_crosstalk_tt, scan_crosstalk, move of every other reading when channel 3 steps by 114 mV, at the surface | at most 0.114 mV | 0.0079 mV | tt, sample 2 | met, extracted |
+| scan_control_tt, scan_control, move of every reading between two identical scans, four channels below pH 7 and four above, at VOUT | at most 0.05 mV | 0.041 mV | tt, sample 2 | met, extracted |
+| scan_time_tt, scan_time, ordinary scan from WAKE to the eighth READY | at most 100 us | 90.7 us | ff | met, extracted |
+| scan_current, average over an ordinary scan, reference included | at most 60 uA | 36.8 uA | tt, sample 3 | met, extracted |
+| scan_rejection_tt, worst channel | at least 40 dB | 48.7 dB | tt, sample 1 | met, extracted |
+| scan_rejection, worst channel | at least 30 dB | 41.6 dB | ss | met, extracted |
+| linearity8, channel 5 through the mux, 228 mV span | at most 0.5 % of span | 0.033 % | ff | met, extracted |
+| sleep8, eight pairs parked, clock stopped | at most 0.5 uA | 0.050 uA | ff | met, extracted |
+| cal_scan_time (stretch), calibration scan from WAKE to the eighth READY | none | 322.7 us | tt, sample 1 | measured |
+| scan_pair_wake (stretch), first step from EN | none | 11.7 to 12.6 us | tt, ss, ff | measured |
+| scan_pair_settle (stretch), a later pair from its enable | none | 6.4 to 6.9 us, 12.1 us for pair 1, which wakes with EN | ss | measured |
+| scan_mux_settle, scan_wake_disturbance (stretch) | none | 0.47 to 1.44 us, 0.16 to 0.85 us | tt | measured |
 | seq8_bench, seq8_reset, sequencer bench failures (171 cases) and unknown outputs | 0 | 0 | one corner | met |
 | flow8_drc, flow8_setup, flow8_hold, stock flow with CHANNELS = 8 | 0, at least 0 ns | 0, 795.8 ns, 0.101 ns | slow and fast libraries | met |
 | phr_mux8 ron, worse side over 0.75 V to VDD - 0.15 V (own row) | at most 1000 ohm | 787 ohm | ss | met, extracted with wire resistance |
@@ -164,7 +166,7 @@ Every figure below is from the whole CI run at revision 18584e7 (`.ci/run` on a 
 
 Two more planted faults are caught in that run: SEL moving on READY's falling edge in the sequencer (seq8_bench, 1492 misses in a run outside CI), and two select bits swapped in the mux's decoder alike in its schematic and layout, so that LVS still matches (phr_mux8's select row, 4 codes wrong). The scan bench gives each channel its own surface step so that a swapped select would move that channel's gain, but the fault is planted on the mux's own bench, because the scan runs are the longest in CI, and it was not run on the scan bench.
 
-The pairs that wake with EN (the first two of a scan) settle in about 12 us, against 7.3 us for a pair that wakes with the bias already up, because the bias lines then charge the gates of all sixteen legs. The sequencer therefore holds the first READY 25 cycles from EN and every later one 15 cycles from its pair's enable (doc/notes/scan-settling.rst). The mux itself settles within 0.65 us of a select change. The eight-channel top has no layout: its routes are estimated loads in spice/phr_channel8.spice, and the scan bench's clock is a windowed sine into the sequencer's input bridge, which halves the run (doc/notes/scan-run-time.rst).
+The pairs that wake with EN (the first two of a scan) settle in about 12 us, against 6.9 us for a pair that wakes with the bias already up, because the bias lines then charge the gates of all sixteen legs. The sequencer therefore holds the first READY 25 cycles from EN and every later one 15 cycles from its pair's enable (doc/notes/scan-settling.rst). The mux itself settles within 1.44 us of a select change (0.47 us at the fastest channel). The eight-channel top has no layout: its routes are estimated loads in spice/phr_channel8.spice, and the scan bench's clock is a windowed sine into the sequencer's input bridge, which halves the run (doc/notes/scan-run-time.rst).
 
 ## Sign-off
 
