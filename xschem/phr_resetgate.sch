@@ -179,7 +179,7 @@ T {hold level: a replica of the bias
 keeper at half its current, one pfet
 diode above the keeper's vrst, so the
 off pfet's gate sits above its drain
-and source but within gidl reach} -760 -420 0 0 0.2 0.2 {}
+and source and below its gidl bound} -760 -420 0 0 0.2 0.2 {}
 T {fg drain 5.8% larger, its leakage
 cancels the nfet drain at ff, 70 C;
 long, so its channel leaks little} 250 -170 0 0 0.2 0.2 {}
