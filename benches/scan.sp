@@ -14,8 +14,9 @@ vsupply vdd 0 {vdd}
 .options xtrtol=7
 
 * six scans, each in a window of its own clock burst with a short sleep between: the
-* calibration scan, then a at ph 7 -+ d_k, b at ph 7 +- d_k, c as b (control), d as c with
-* channel 3 down by 3 ph (crosstalk), e as c with the electrode 50 mV up (rejection)
+* calibration scan, then a at ph 7 +- d_k, b at ph 7 -+ d_k (upper sign for the even channels),
+* c as b (control), d as c with channel 3 down by 3 ph (crosstalk), e as c with the electrode
+* 50 mV up (rejection)
 .param ncal=350 nscan=100 ngap=12
 .param t0=1u t1={t0+(ncal+ngap)*1u} t2={t1+(nscan+ngap)*1u} t3={t2+(nscan+ngap)*1u}
 + t4={t3+(nscan+ngap)*1u} t5={t4+(nscan+ngap)*1u} tend={t5+nscan*1u}

@@ -276,7 +276,7 @@ proc follower {side} {
     return [list $top $bottom]
 }
 
-# the reset gate in two parts: the hold level and its inverter, and the switch on the gate
+# the reset gate in two parts: the hold stack with RSTB's diode and pull-down, and the switch
 proc resetgate {side part} {
     set g [expr {$side eq "s" ? "FGS" : "FGR"}]
     set n [string toupper $side]
