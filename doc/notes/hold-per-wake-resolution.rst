@@ -14,4 +14,6 @@ REFE 1.2 V, 37 C, uV          -9.60      0.63       0.06       0.49
 REFE 1.2 V, 70 C, uV          -4.20      1.67       1.25       0.85
 ============================  =========  =========  =========  =========
 
-At the configuration's reltol of 1e-4 the figure reads -3 to -10 uV at the surface. Below 5e-5 it stays within 1.7 uV of zero but moves by up to 1 uV, and changes sign, between halvings, so it has no converged value to a tenth. Its size is below about 2 uV per wake, and the -3 to -10 uV of the CI runs is the solver's charge error, which DR-27 foresaw. Every other figure of the hold bench converged at 1e-4 (see the note on solver convergence). The CI runs keep 1e-4, because a tighter tolerance gives no converged value either and no other figure needs it, and the figure at 1e-4 is larger than every figure below it. The error budget carries that figure over T_cal at one wake a second, about 0.3 mV at the surface, which overstates the term.
+At the configuration's reltol of 1e-4 that run read -3 to -10 uV at the surface. Below 5e-5 it stayed within 1.7 uV of zero but moved by up to 1 uV, and changed sign, between halvings, so it has no converged value to a tenth.
+
+With the reset gates' hold stacks, ``make convergence`` at revision b93ad14 (the note on solver convergence) reads -0.2 to -5.2 uV at 1e-4, and halving the tolerance moves it by 16 to 48 % at three of the four settings. Its size is a few uV per wake at most, the solver's charge error, which DR-27 foresaw. Every other figure of the hold bench converged at 1e-4 in that run. The CI runs keep 1e-4, because a tighter tolerance gives no converged value either and no other figure needs it. The error budget carries the largest figure at 1e-4 (-5.2 uV, REFE 0.6 V, 37 C) over T_cal at one wake a second, 0.148 mV at the surface in the CI run at 5bebf4a; at that setting the figure at 5e-5 is smaller (-3.9 uV), so the term is overstated.

@@ -83,7 +83,7 @@ Each drawn leaf has its own configuration of kind analog (signoff/phr_pair.toml,
 
 ## Results
 
-Every figure below is from the whole CI run at revision 5bebf4a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration, 22 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All six verdicts are SIGNOFF PASS. signoff/pending lists the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved, the two faults of the last design review (DR-37 and DR-38) that are planned for the step after the eight channels, the mux's crossings outside CI, which have not been run, and the records outside CI that were made before the reset gate's hold level and have not been run since. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
+Every figure below is from the whole CI run at revision 5bebf4a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration, 22 minutes on 8 cores) at tt (37 C, 1.8 V), ss (0 C, 1.62 V) and ff (70 C, 1.98 V). The pair, the difference amplifier and the bias are their extracted layouts in every bench of the channel, so signoff labels the gain, rejection and nonlinearity rows, and every other transistor row of the channel, as extracted. Three rows are labelled schematic: the model's two rows, whose block runs use the leaf schematics, and the stability rows, because the follower loops are broken inside the follower's schematic (the op-amp loop is broken on the extracted difference amplifier). All six verdicts are SIGNOFF PASS. signoff/pending lists the differential change per wake, which does not converge to a tenth when the solver's tolerance is halved, the two faults of the last design review (DR-37 and DR-38) that are planned for the step after the eight channels, and the mux's crossings outside CI, which have not been run. The datasheet (doc/datasheet.rst) has the curves, doc/results.rst has every row with its least and greatest figure, and doc/error_budget.rst refers every error of a reading to the surface and to pH, all from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
