@@ -55,7 +55,7 @@ VOUT is referred to VDD/2, and the calibration stores the surface potential, not
 
 Calibration and read may lie at opposite ends of 0 to 70 C and of 1.62 to 1.98 V. The crossing bench calibrates at one end and reads at the other, both ways, with the surface at pH 4 and 10 and the electrode 50 mV above and below its calibration level, so the allowed temperature change between calibration and read is the whole range of 70 K.
 
-The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. The reset pfet's gate is held above both of its terminals wherever the surface has moved after the calibration, so its channel adds nothing over pH 4 to 10 (the drift_surface rows, doc/notes/reset-gate-hold-level.rst). T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below, both measured with the surface at the calibration pH. Both are tens of seconds at the models' junctions, which suits a bench but not an implant. They rest on the n and p junctions cancelling, which the kit's models never corner: with the reset pfet drain's junction current at 0.8 or 1.2 of the model's, T_cal at ff and 70 C falls to 0.36 s (doc/junction_ratio.rst). A reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
+The held gates lose common-mode charge in sleep through the residual of the reset gate's two drain junctions (about 0.1 fA per gate) and the sensor's own leakage. The reset pfet's gate is held above both of its terminals wherever the surface has moved after the calibration, and the 1 s drift at 70 C stays within 0.21 mV at the surface over pH 4 to 10, against 0.10 mV at the calibration pH (the drift and drift_surface rows of the CI run at 5bebf4a, doc/notes/reset-gate-hold-level.rst). T_cal, the interval between buffer calibrations that keeps the awake common-mode loss within 35 mV at ff and 70 C, and the interval that the loss allows at 37 C, are given in the results below, both measured with the surface at the calibration pH. Both are tens of seconds at the models' junctions, which suits a bench but not an implant. They rest on the n and p junctions cancelling, which the kit's models never corner: with the reset pfet drain's junction current at 0.8 or 1.2 of the model's, T_cal at ff and 70 C falls to 0.36 s (doc/junction_ratio.rst). A reset switch of another kind is the next step (doc/notes/hold-leakage-sources.rst).
 
 The wake sequencer phr_seq (rtl/phr_seq.sv, with CLK, RST_N, WAKE and CAL in, EN, FG_RST, READY and CAL_OK out) is described in doc/sequencer.rst. It runs in Icarus through d_cosim in every bench that wakes the channel with a transient (benches/sequencer.spice). EN and FG_RST leave it through 1 kohm with 2 ns edges from the supply, and the bench reference current is switched by the same EN. The drift bench and the crossing and hold command benches hold the gates without a clock, and the noise and stability benches have no transient, so these drive EN and FG_RST from the bench. The system must keep CLK running until EN is low, because a calibration that has started its reset runs to the end of it before EN falls. The benches stop the clock in sleep only after EN has fallen.
 
