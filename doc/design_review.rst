@@ -243,7 +243,7 @@ The built single channel was read as netlists, runs and cases kept outside the p
      - serious
      - Ten ordinary wakes at the default reltol moved VOUT by about 0.9 mV at tt and ff, mostly the solver's charge error on the held gates, and no bench showed that its figure had converged.
      - Every bench runs at reltol of 1e-4 from the configuration, and ``make convergence`` runs every bench that holds a gate at 1e-4 and at 5e-5, at tt or at ff for the rows that only ff judges, and records the change of each figure (doc/notes/solver-convergence.rst). The hold bench prints the differential change per ordinary wake from ten wakes 1 ms apart and the differential loss per second apart, and the error budget carries the change per wake at one sample a second over T_cal.
-     - hold bench (hold_differential_per_wake), ``make convergence``, error budget. Every figure converged to a tenth except the change per wake, which reads -0.2 to -5.2 uV at 1e-4 and moves by 16 to 48 % at three of four settings when the tolerance is halved, and stands in signoff/pending (doc/notes/hold-per-wake-resolution.rst)
+     - hold bench (hold_differential_per_wake), ``make convergence``, error budget. Every figure converged to a tenth except the change per wake, which reads -0.2 to -5.2 uV at 1e-4 and moves by 16 to 48 % at three of four settings when the tolerance is halved (make convergence at b93ad14), and stands in signoff/pending (doc/notes/hold-per-wake-resolution.rst)
      - yes
    * - DR-28
      - serious
